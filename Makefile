@@ -1,0 +1,44 @@
+# Swakeep build: leaf-cell netlists from xschem, the controller through Yosys,
+# the measurement tests, and the main job (the typical march).
+# Each block's own targets stand in mk/*.mk.
+
+SHELL      := /bin/bash
+BUILD      := build
+XSCHEM_OUT := $(BUILD)/xschem
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETS  := $(CELLS:%=$(XSCHEM_OUT)/%.spice)
+PYTHON     ?= python3
+# xschem writes its start-up state under HOME; keep it inside build/ so that an
+# empty or read-only HOME does not matter.
+XHOME      := $(abspath $(BUILD)/home)
+
+STIMULI    := march access access_codes
+STIM_FILES := $(STIMULI:%=$(BUILD)/stim/%_stim.spice)
+
+.PHONY: all cells stim test march clean
+all: cells ctrl bench-netlists stim
+
+cells: $(CELL_NETS)
+
+$(XSCHEM_OUT)/%.spice: cells/%.sch xschemrc
+	@mkdir -p $(XSCHEM_OUT) $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -q -x -n -s --rcfile xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(XSCHEM_OUT) $< >$(XSCHEM_OUT)/$*.log 2>&1
+	@test -s $@ || { cat $(XSCHEM_OUT)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+stim: $(STIM_FILES)
+
+$(BUILD)/stim/%_stim.spice: meas/stimulus.py
+	$(PYTHON) -m meas.stimulus $* $(BUILD)/stim
+
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+march: all
+	signoff sim signoff/swakeep.toml march --corner tt
+
+clean:
+	rm -rf $(BUILD)
+
+-include mk/*.mk

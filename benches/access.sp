@@ -1,0 +1,29 @@
+* access: read access of the whole Swakeep macro, clock pin to the last DOUT bit
+* Reset, six idle cycles (the corner's band code is agreed, DR-7), then row 15
+* (the far row) is written with 0xAAAA, so that the far column's bit 15 reads the
+* conducting value, and row 14 with its inverse; row 14 is read, then row 15:
+* every DOUT bit moves in the measured read (worst previous data). The post
+* script meas/access_post.py prints t_access_ns and the keeper code in force at
+* the measured edge, and fails unless it is the corner's {band}.
+* The column is the schematic with estimated wires until it is drawn; the
+* specification sets this row on the extracted column (signoff/pending).
+.include $ROOT/benches/macro_fixture.spice
+.include $ROOT/build/stim/access_stim.spice
+
+* band code pins from the corner's {band}: BAND0 = band mod 2, BAND1 = band div 2
+vs_band0 s_BAND0 0 {vdd*(band-2*floor(band/2))}
+vs_band1 s_BAND1 0 {vdd*floor(band/2)}
+
+.tran 20p 270n 0 1n
+.control
+save v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata access.txt v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.endc
+.end

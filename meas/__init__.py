@@ -1,0 +1,1 @@
+"""Swakeep's own measurements: they turn ngspice waveforms into figures."""

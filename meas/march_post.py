@@ -1,0 +1,93 @@
+"""Post script of the march bench: scores DOUT and prints the march's figures.
+
+Reads $SIGNOFF_DIR/march.txt (the deck's wrdata table) and the plan that
+meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
+
+  bits_ok              correct bit reads of 512 (DOUT at each read cycle's end, DR-3)
+  e_read_pj            mean energy from the macro's VDD over a read cycle, per 16-bit word
+  m_enfar_pren_ns      least delay from EN_FAR's fall to PRE_N's fall (DR-1)
+  m_enfar_latch_ns     least delay from EN_FAR's fall to the input latches' opening (DR-1)
+  m_laten_gbl_ns       least delay from LAT_EN's fall to a discharged GBL's rise (DR-2)
+  t_latch_close_ns     largest delay from the CLK pin's rise to the input latches' close
+  code_start           keeper code in force at the first write; the run fails unless it is {band}
+
+Exits non-zero when any figure cannot be made.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+from meas import readout
+from meas.wave import MeasureError, read_table
+
+# Probed nodes, as the deck saves them (the macro instance is xm).
+CLOCK = "v(clk)"
+EN_FAR = "v(xm.en_far)"
+PRE_N = "v(xm.pre_n)"
+LAT_EN = "v(xm.lat_en)"
+LATCH_GATE = "v(xm.xctrl.lat_g)"
+GBLS = {0: "v(xm.xc0.gbl)", 15: "v(xm.xc15.gbl)"}
+SUPPLY = "i(vddm)"
+KEN = ("v(xm.ken_n1)", "v(xm.ken_n2)", "v(xm.ken_n3)")
+
+
+def figures(table, plan, vdd, band, emit=lambda name, value: None):
+    """The march's figures as a dict; emit(name, value) sees each one as soon as it is made."""
+    period = plan["period_ns"]
+    edges = plan["edges_ns"]
+    active = [k for k, op in enumerate(plan["ops"]) if op in ("read", "write")]
+    reads = plan["reads"]
+    if not active:
+        raise MeasureError("the plan has no read or write cycles")
+    found = _Found(emit)
+    found["bits_ok"], misses = readout.score_reads(table, reads, vdd)
+    for cycle, bit, expected, volts in misses:
+        print(f"miss: cycle {cycle} bit {bit} expected {expected} read {volts:.3f} V")
+    found["e_read_pj"] = readout.charge_energy_pj(table, SUPPLY, [(r["edge_ns"], r["end_ns"]) for r in reads], vdd)
+    falling = [(edges[k] + period / 2 - 0.5, edges[k] + period - 0.5) for k in active]
+    found["m_enfar_pren_ns"] = readout.least_delay_ns(table, EN_FAR, "fall", PRE_N, "fall", vdd, falling)
+    found["m_enfar_latch_ns"] = readout.least_delay_ns(table, EN_FAR, "fall", LATCH_GATE, "rise", vdd, falling)
+    discharged = []
+    for bit, gbl in GBLS.items():
+        windows = [(r["edge_ns"] + period / 2 - 0.5, r["end_ns"] - 0.5) for r in reads if r["word"] >> bit & 1]
+        if not windows:
+            raise MeasureError(f"no read discharges column {bit}'s GBL")
+        discharged.append(readout.least_delay_ns(table, LAT_EN, "fall", gbl, "rise", vdd, windows))
+    found["m_laten_gbl_ns"] = min(discharged)
+    rising = [(edges[k] - 0.5, edges[k] + period / 2 - 0.5) for k in range(1, len(edges))]
+    found["t_latch_close_ns"] = readout.largest_delay_ns(table, CLOCK, "rise", LATCH_GATE, "fall", vdd, rising)
+    first = edges[active[0]]
+    found["code_start"] = readout.code_in_force(table, first, vdd, KEN)
+    if found["code_start"] != band:
+        raise MeasureError(f"keeper code {found['code_start']} is in force at the first write, not the corner's {band}")
+    return dict(found)
+
+
+class _Found(dict):
+    def __init__(self, emit):
+        super().__init__()
+        self.emit = emit
+
+    def __setitem__(self, name, value):
+        super().__setitem__(name, value)
+        self.emit(name, value)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        band = int(float(os.environ["SIGNOFF_BAND"]))
+        plan = json.loads(Path("build/stim/march_plan.json").read_text())
+        table = read_table(folder / "march.txt")
+        figures(table, plan, vdd, band, lambda name, value: print(f"{name} = {value:.6g}", flush=True))
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"march_post: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

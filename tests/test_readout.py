@@ -1,0 +1,202 @@
+"""Known answers and refused inputs for meas/readout.py and meas/stimulus.py."""
+
+import unittest
+
+from meas import readout, stimulus
+from meas.wave import MeasureError
+
+VDD = 1.2
+
+
+def ramp_table(**signals):
+    """A table on a 10 ps grid over 0..40 ns; each signal is a function of time in ns."""
+    times = [k * 10e-12 for k in range(4001)]
+    table = {"time": times}
+    for name, shape in signals.items():
+        table[name] = [shape(t * 1e9) for t in times]
+    return table
+
+
+def step(at_ns, rise=True, width=0.1):
+    """A 0 -> VDD (or VDD -> 0) linear edge centred at at_ns."""
+    def shape(t):
+        share = min(1.0, max(0.0, (t - at_ns + width / 2) / width))
+        return VDD * (share if rise else 1 - share)
+    return shape
+
+
+def word_outputs(word, settle_ns, previous):
+    """DOUT bits that go from the previous word's levels to word's at settle_ns (bit b settles b*10 ps later)."""
+    outputs = {}
+    for bit in range(16):
+        new, old = word >> bit & 1, previous >> bit & 1
+        if new == old:
+            outputs[f"v(dout{bit})"] = (lambda level: lambda t: level * VDD)(new)
+        else:
+            outputs[f"v(dout{bit})"] = step(settle_ns + bit * 0.01, rise=bool(new))
+    return outputs
+
+
+READ = {"cycle": 1, "edge_ns": 10.0, "end_ns": 30.0, "row": 3, "word": 0x5555}
+
+
+class ScoreReads(unittest.TestCase):
+    def test_all_right(self):
+        table = ramp_table(**word_outputs(0x5555, 12.0, 0xAAAA))
+        self.assertEqual(readout.score_reads(table, [READ], VDD), (16, []))
+
+    def test_inverted_word_scores_zero(self):
+        # DOUT = not Q (DR-3) must fail every bit, not pass
+        table = ramp_table(**word_outputs(0xAAAA, 12.0, 0x5555))
+        ok, misses = readout.score_reads(table, [READ], VDD)
+        self.assertEqual(ok, 0)
+        self.assertEqual(len(misses), 16)
+
+    def test_mid_level_is_a_miss(self):
+        outputs = word_outputs(0x5555, 12.0, 0xAAAA)
+        outputs["v(dout0)"] = lambda t: 0.5 * VDD
+        ok, misses = readout.score_reads(ramp_table(**outputs), [READ], VDD)
+        self.assertEqual((ok, misses[0][1]), (15, 0))
+
+    def test_missing_output_fails(self):
+        outputs = word_outputs(0x5555, 12.0, 0xAAAA)
+        del outputs["v(dout7)"]
+        with self.assertRaises(MeasureError):
+            readout.score_reads(ramp_table(**outputs), [READ], VDD)
+
+    def test_no_reads_fails(self):
+        with self.assertRaises(MeasureError):
+            readout.score_reads(ramp_table(), [], VDD)
+
+
+class AccessTime(unittest.TestCase):
+    def test_known_access(self):
+        # clock rises at 10 ns; bits settle from 12.5 ns, the last (bit 15) at 12.65 ns
+        table = ramp_table(**{"v(clk)": step(10.0)}, **word_outputs(0x5555, 12.5, 0xAAAA))
+        access, moved = readout.access_time(table, READ, VDD)
+        self.assertAlmostEqual(access, 2.65, places=2)
+        self.assertEqual(moved, 16)
+
+    def test_pulse_to_zero_counts_last_crossing(self):
+        # a bit reading 1 that pulses to 0 and comes back at 13 ns: its last rise counts
+        outputs = word_outputs(0x5555, 12.0, 0xAAAA)
+        outputs["v(dout0)"] = lambda t: VDD * (0 if 11.0 < t < 13.0 else 1)
+        table = ramp_table(**{"v(clk)": step(10.0)}, **outputs)
+        access, _ = readout.access_time(table, READ, VDD)
+        self.assertAlmostEqual(access, 3.0, places=1)
+
+    def test_wrong_final_value_fails(self):
+        table = ramp_table(**{"v(clk)": step(10.0)}, **word_outputs(0xAAAA, 12.0, 0x5555))
+        with self.assertRaises(MeasureError):
+            readout.access_time(table, READ, VDD)
+
+    def test_missing_clock_edge_fails(self):
+        table = ramp_table(**{"v(clk)": lambda t: 0.0}, **word_outputs(0x5555, 12.0, 0xAAAA))
+        with self.assertRaises(MeasureError):
+            readout.access_time(table, READ, VDD)
+
+
+class CodeInForce(unittest.TestCase):
+    def test_codes(self):
+        for code in range(4):
+            levels = [0 if leg < code else VDD for leg in range(3)]
+            table = ramp_table(**{f"v(ken_n{leg + 1})": (lambda v: lambda t: v)(levels[leg]) for leg in range(3)})
+            self.assertEqual(readout.code_in_force(table, 5.0, VDD), code)
+
+    def test_not_thermometer_fails(self):
+        table = ramp_table(**{"v(ken_n1)": lambda t: VDD, "v(ken_n2)": lambda t: 0.0, "v(ken_n3)": lambda t: VDD})
+        with self.assertRaises(MeasureError):
+            readout.code_in_force(table, 5.0, VDD)
+
+    def test_mid_level_fails(self):
+        table = ramp_table(**{"v(ken_n1)": lambda t: 0.6, "v(ken_n2)": lambda t: VDD, "v(ken_n3)": lambda t: VDD})
+        with self.assertRaises(MeasureError):
+            readout.code_in_force(table, 5.0, VDD)
+
+
+class Energy(unittest.TestCase):
+    def test_known_charge(self):
+        # -1 mA for 1 ns inside each 10 ns window: 1 pC at 1.2 V is 1.2 pJ per window
+        table = ramp_table(**{"i(vdd)": lambda t: -1e-3 if (t % 10.0) < 1.0 else 0.0})
+        energy = readout.charge_energy_pj(table, "i(vdd)", [(0.0, 10.0), (10.0, 20.0), (20.0, 30.0)], VDD)
+        self.assertAlmostEqual(energy, 1.2, delta=0.03)
+
+    def test_window_outside_fails(self):
+        table = ramp_table(**{"i(vdd)": lambda t: 0.0})
+        with self.assertRaises(MeasureError):
+            readout.charge_energy_pj(table, "i(vdd)", [(30.0, 50.0)], VDD)
+
+    def test_no_window_fails(self):
+        with self.assertRaises(MeasureError):
+            readout.charge_energy_pj(ramp_table(**{"i(vdd)": lambda t: 0.0}), "i(vdd)", [], VDD)
+
+
+class Delays(unittest.TestCase):
+    def test_least_and_largest_in_both_orders(self):
+        # a falls at 5 and 25 ns; b falls 0.3 ns after the first and 0.8 ns after the second
+        a = lambda t: VDD * (0 if 5.0 < t % 20 < 15.0 else 1)
+        for shifts in ((0.3, 0.8), (0.8, 0.3)):
+            b = (lambda s: lambda t: VDD * (0 if (5.0 + (s[0] if t < 20 else s[1])) < t % 20 < 15.0 else 1))(shifts)
+            table = ramp_table(a=a, b=b)
+            windows = [(1.0, 12.0), (21.0, 32.0)]
+            self.assertAlmostEqual(readout.least_delay_ns(table, "a", "fall", "b", "fall", VDD, windows), 0.3, delta=0.015)
+            self.assertAlmostEqual(readout.largest_delay_ns(table, "a", "fall", "b", "fall", VDD, windows), 0.8, delta=0.015)
+
+    def test_early_second_edge_is_negative(self):
+        a = step(6.0, rise=False)
+        b = step(5.5, rise=False)
+        table = ramp_table(a=a, b=b)
+        self.assertAlmostEqual(readout.least_delay_ns(table, "a", "fall", "b", "fall", VDD, [(1.0, 12.0)]), -0.5, places=2)
+
+    def test_swapped_edge_fails(self):
+        table = ramp_table(a=step(6.0, rise=False), b=step(6.5, rise=False))
+        with self.assertRaises(MeasureError):
+            readout.least_delay_ns(table, "a", "rise", "b", "fall", VDD, [(1.0, 12.0)])
+
+
+class Stimulus(unittest.TestCase):
+    def test_checkerboard(self):
+        self.assertEqual(stimulus.checkerboard(0), 0xAAAA)
+        self.assertEqual(stimulus.checkerboard(1), 0x5555)
+        self.assertEqual(stimulus.checkerboard(2), 0xAAAA)
+
+    def test_march_reads_512_bits_with_adjacent_rows_opposite(self):
+        _, plan = stimulus.make("march")
+        self.assertEqual(len(plan["reads"]) * 16, 512)
+        for first, second in zip(plan["reads"], plan["reads"][1:]):
+            if second["row"] == first["row"] + 1:
+                self.assertEqual(first["word"] ^ second["word"], 0xFFFF)
+        self.assertEqual(plan["reads"][16]["word"], plan["reads"][0]["word"] ^ 0xFFFF)
+
+    def test_inputs_change_at_hold_time_after_the_edge(self):
+        text, plan = stimulus.make("march")
+        line = next(l for l in text.splitlines() if l.startswith("vs_addr0 "))
+        times = [float(word[:-1]) for word in line[line.index("(") + 1:-1].split()[0::2]]
+        centres = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
+        edges = plan["edges_ns"]
+        for centre in centres:
+            offsets = [centre - edge for edge in edges if edge < centre]
+            self.assertAlmostEqual(min(offsets), stimulus.HOLD_NS, places=6)
+
+    def test_access_reads_inverse_first(self):
+        _, plan = stimulus.make("access")
+        first, second = plan["reads"]
+        self.assertEqual(first["word"] ^ second["word"], 0xFFFF)
+        self.assertEqual(second["row"], 15)
+
+    def test_access_codes_changes_band_once(self):
+        _, plan = stimulus.make("access_codes")
+        self.assertEqual([code for _, code in plan["band_plan"]], [3, 0])
+        self.assertEqual(len(plan["reads"]), 4)
+
+    def test_unknown_bench_fails(self):
+        with self.assertRaises(stimulus.PlanError):
+            stimulus.make("nothing")
+
+    def test_bad_row_fails(self):
+        with self.assertRaises(stimulus.PlanError):
+            stimulus.cycles([("write", 16, 0)])
+
+
+if __name__ == "__main__":
+    unittest.main()
