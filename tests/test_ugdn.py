@@ -1,0 +1,265 @@
+"""Known answers and refused inputs for meas/ugdn.py, meas/ugdn_post.py and
+meas/keeper_sweep.py.
+
+The synthetic LBLN(Vn) curve used here is 0 below Vn = 0.1 V and
+60 (Vn - 0.1)^2 above it: it meets Vn, rising, at exactly Vn = 0.15 V (the
+other root of 60 (v - 0.1)^2 = v, 0.0667 V, lies where the curve is 0) and
+passes VDD/2 = 0.66 V at Vn = 0.205 V. tests/cases/ugdn_known.txt is that curve
+in 10 mV steps as the ugdn bench's table (row 0 holds 0, rows 1-7 hold 1,
+PRE_N and RWL0 high, KEN_N1..3 low: code 3, LBL = 1.32 V - Vn), so its UGDN is
+150 mV and LBL there 1170 mV.
+"""
+
+import json
+import os
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+from meas import keeper_sweep, ugdn_post
+from meas.ugdn import ugdn
+from meas.wave import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.32
+
+
+def known_table_text():
+    """The generator of tests/cases/ugdn_known.txt: the curve of this module's docstring."""
+    lines = ["time v(rwl1) v(rwl7) v(lbln_u) v(xcol.lbl_u) v(ken_n1) v(ken_n2) v(ken_n3) v(pre_n) v(rwl0) "
+             "v(xcol.xb0.q) v(xcol.xb1.q) v(xcol.xb2.q) v(xcol.xb3.q) v(xcol.xb4.q) v(xcol.xb5.q) v(xcol.xb6.q) v(xcol.xb7.q)"]
+    for step in range(27):
+        vn = round(step * 0.01, 10)
+        lbln = 60 * (vn - 0.1) ** 2 if vn > 0.1 + 1e-12 else 2e-6
+        row = [step * 1e-6, vn, vn, lbln, VDD - vn, 0, 0, 0, VDD, VDD, 0] + [VDD] * 7
+        lines.append(" ".join(f"{value:.6e}" for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def ramp(step=1e-4, top=0.3):
+    return [index * step for index in range(int(round(top / step)) + 1)]
+
+
+def curve(vn):
+    return [60 * (v - 0.1) ** 2 if v > 0.1 else 2e-6 for v in vn]
+
+
+class Crossing(unittest.TestCase):
+    def test_known_rising_crossing(self):
+        vn = ramp()
+        value, _, lbl = ugdn(vn, curve(vn), VDD, lbl=[VDD - v for v in vn])
+        # 150 mV to 0.05 mV: a factor of 2 (75 or 300 mV) or the trivial
+        # meeting near 0 would be far outside
+        self.assertAlmostEqual(value, 0.150, delta=5e-5)
+        self.assertAlmostEqual(lbl, VDD - 0.150, delta=5e-5)
+
+    def test_trivial_meeting_near_zero_is_not_taken(self):
+        vn = ramp()
+        lbln = curve(vn)
+        # LBLN starts below Vn, passes it at 0.5 mV (a trivial rising meeting)
+        # and falls back below it at 1 mV, before the real crossing at 150 mV
+        lbln[0] = -1e-4
+        for index in range(1, 10):
+            lbln[index] = 1.5e-3
+        value, _, _ = ugdn(vn, lbln, VDD)
+        self.assertAlmostEqual(value, 0.150, delta=5e-5)
+
+    def test_only_the_trivial_meeting_fails(self):
+        vn = ramp()
+        # LBLN above Vn from 0.5 mV on, flipping at 0.2 V: no margin crossing
+        lbln = [-1e-4] + [v + 2e-3 + (5 * (v - 0.15) if v > 0.15 else 0) for v in vn[1:]]
+        with self.assertRaises(MeasureError):
+            ugdn(vn, lbln, VDD)
+
+    def test_curve_that_never_crosses_fails(self):
+        vn = ramp()
+        with self.assertRaises(MeasureError):
+            ugdn(vn, [2e-6] * len(vn), VDD)
+
+    def test_falling_only_crossing_does_not_count(self):
+        vn = ramp()
+        # LBLN falls from 0.5 V to 0 while Vn rises: it crosses Vn falling only
+        lbln = [0.5 * (1 - v / 0.3) for v in vn]
+        with self.assertRaises(MeasureError):
+            ugdn(vn, lbln, VDD)
+
+    def test_falling_crossing_before_the_real_one_is_skipped(self):
+        vn = ramp()
+        lbln = curve(vn)
+        for index, v in enumerate(vn):
+            if v < 0.05:
+                lbln[index] = 0.05 - v  # above Vn, falling through it at 25 mV
+        value, _, _ = ugdn(vn, lbln, VDD)
+        self.assertAlmostEqual(value, 0.150, delta=5e-5)
+
+    def test_microvolt_dip_of_vn_at_the_flip_is_a_ramp(self):
+        vn = ramp()
+        lbln = curve(vn)
+        flip = next(i for i, v in enumerate(lbln) if v >= VDD / 2)
+        dipped = list(vn)
+        dipped[flip - 1] -= 2e-6  # LBL coupling onto the RWLs as it falls
+        value, _, _ = ugdn(dipped, lbln, VDD)
+        self.assertAlmostEqual(value, 0.150, delta=5e-5)
+        dipped[flip - 1] -= 5e-3  # a 5 mV fall is no ramp
+        with self.assertRaises(MeasureError):
+            ugdn(dipped, lbln, VDD)
+
+    def test_vn_that_does_not_rise_fails(self):
+        vn = ramp()
+        lbln = curve(vn)
+        flat = [min(v, 0.12) for v in vn]  # Vn stops at 120 mV; LBLN still flips
+        with self.assertRaises(MeasureError):
+            ugdn(flat, lbln, VDD)
+
+    def test_bad_inputs_fail(self):
+        vn = ramp()
+        with self.assertRaises(MeasureError):
+            ugdn(vn, curve(vn)[:-1], VDD)
+        with self.assertRaises(MeasureError):
+            ugdn(vn[:2], curve(vn)[:2], VDD)
+        with self.assertRaises(MeasureError):
+            ugdn(vn, curve(vn), 0.0)
+        with self.assertRaises(MeasureError):
+            ugdn(vn, curve(vn), VDD, lbl=[1.0])
+
+
+class PostScript(unittest.TestCase):
+    def test_case_file_is_its_generators_output(self):
+        self.assertEqual((CASES / "ugdn_known.txt").read_text(), known_table_text())
+
+    def table(self, edit=None):
+        lines = (CASES / "ugdn_known.txt").read_text().splitlines()
+        if edit:
+            lines = edit(lines)
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("\n".join(lines) + "\n")
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_known_case(self):
+        value, lbl, code = ugdn_post.measure(CASES / "ugdn_known.txt", VDD, 3)
+        self.assertAlmostEqual(value, 150.0, delta=0.01)
+        self.assertAlmostEqual(lbl, 1170.0, delta=0.01)
+        self.assertEqual(code, 3)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            ugdn_post.measure(CASES / "ugdn_absent.txt", VDD, 3)
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(MeasureError):
+            ugdn_post.measure(CASES / "ugdn_garbled.txt", VDD, 3)
+
+    def test_missing_vector_fails(self):
+        def drop_lbln(lines):
+            return [" ".join(w for i, w in enumerate(line.split()) if i != 3) for line in lines]
+        with self.assertRaises(MeasureError):
+            ugdn_post.measure(self.table(drop_lbln), VDD, 3)
+
+    def test_failed_write_fails(self):
+        def row3_low(lines):
+            head = lines[0].split()
+            column = head.index("v(xcol.xb3.q)")
+            out = [lines[0]]
+            for line in lines[1:]:
+                words = line.split()
+                words[column] = "0.0"
+                out.append(" ".join(words))
+            return out
+        with self.assertRaises(MeasureError):
+            ugdn_post.measure(self.table(row3_low), VDD, 3)
+
+    def test_code_unlike_band_fails(self):
+        with self.assertRaises(MeasureError):
+            ugdn_post.measure(CASES / "ugdn_known.txt", VDD, 2)
+
+    def test_main_prints_and_fails(self):
+        folder = tempfile.mkdtemp()
+        env = {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.32", "SIGNOFF_BAND": "3"}
+        with mock.patch.dict(os.environ, env):
+            self.assertEqual(ugdn_post.main(), 1)  # no ugdn.txt there
+            Path(folder, "ugdn.txt").write_text((CASES / "ugdn_known.txt").read_text())
+            with mock.patch("builtins.print") as printed:
+                self.assertEqual(ugdn_post.main(), 0)
+            lines = [call.args[0] for call in printed.call_args_list]
+            self.assertIn("ugdn_mv = 150.00", lines)
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}, clear=True):
+            self.assertEqual(ugdn_post.main(), 1)  # no $SIGNOFF_VDD
+
+
+class Sweep(unittest.TestCase):
+    def test_lengths(self):
+        self.assertAlmostEqual(keeper_sweep.micrometres("61u"), 61.0)
+        self.assertAlmostEqual(keeper_sweep.micrometres("500n"), 0.5)
+        self.assertAlmostEqual(keeper_sweep.micrometres("2e-6"), 2.0)
+        for bad in ("abc", "-1u", "0", "1meg", ""):
+            with self.assertRaises(MeasureError):
+                keeper_sweep.micrometres(bad)
+
+    def test_weakest_meeting_in_both_orders(self):
+        points = [(10.0, 200.0), (20.0, 160.0), (40.0, 140.0), (80.0, 110.0)]
+        # 150 mV lies halfway from 160 to 140: the geometric mean of 20 and 40
+        for order in (points, list(reversed(points))):
+            self.assertAlmostEqual(keeper_sweep.weakest_meeting(order, 150.0), 28.2843, places=3)
+        self.assertAlmostEqual(keeper_sweep.weakest_meeting(points, 120.0),
+                               keeper_sweep.weakest_meeting(list(reversed(points)), 120.0))
+
+    def test_weakest_meeting_outside_the_sweep_fails(self):
+        with self.assertRaises(MeasureError):
+            keeper_sweep.weakest_meeting([(10.0, 140.0), (20.0, 130.0)], 150.0)
+        with self.assertRaises(MeasureError):
+            keeper_sweep.weakest_meeting([(10.0, 190.0), (20.0, 170.0)], 150.0)
+        with self.assertRaises(MeasureError):
+            keeper_sweep.weakest_meeting([(10.0, 190.0), (10.0, 130.0)], 150.0)
+
+    def test_gather_refuses_missing_and_garbled_points(self):
+        folder = Path(tempfile.mkdtemp())
+        with self.assertRaises(MeasureError):
+            keeper_sweep.gather([folder])  # no run at all
+        (folder / "a").mkdir()
+        (folder / "a" / "run.sp").write_text("* a run\n")
+        with self.assertRaises(MeasureError):
+            keeper_sweep.gather([folder])  # a run without its point
+        (folder / "a" / "point.json").write_text("{not json")
+        with self.assertRaises(MeasureError):
+            keeper_sweep.gather([folder])
+        (folder / "a" / "point.json").write_text(json.dumps({"temp": 5}))
+        with self.assertRaises(MeasureError):
+            keeper_sweep.gather([folder])
+        point = {"corner": "ff_hot", "vdd": 1.32, "temp": 125.0, "w_um": 0.15, "l_um": 250.0, "ugdn_mv": None}
+        (folder / "a" / "point.json").write_text(json.dumps(point))
+        with self.assertRaises(MeasureError):
+            keeper_sweep.gather([folder])  # no UGDN and no reason
+
+    def test_plot_needs_points_and_draws_each_temperature(self):
+        with self.assertRaises(MeasureError):
+            keeper_sweep.mvg_plot([{"temp": 5.0, "w_um": 0.3, "l_um": 8.0, "ugdn_mv": 250.0}])
+        points = [{"temp": t, "w_um": 0.15, "l_um": l, "ugdn_mv": u}
+                  for t, l, u in ((5.0, 8.0, 290.0), (5.0, 61.0, 228.0), (125.0, 8.0, 131.0), (125.0, 61.0, None))]
+        text = keeper_sweep.mvg_plot(points)
+        self.assertEqual(text.count("polyline"), 1)  # 125 C has one measured point only
+        self.assertIn("'5 C'", text)
+        self.assertIn("'125 C'", text)
+
+    def test_failed_point_is_shown_never_as_a_number(self):
+        folder = Path(tempfile.mkdtemp())
+        rows = [(0.15, 8.0, 125.0, 131.2, None), (0.15, 250.0, 125.0, None, "the only rising crossing is trivial")]
+        for index, (w, l, t, u, why) in enumerate(rows):
+            run = folder / str(index)
+            run.mkdir()
+            (run / "run.sp").write_text("* a run\n")
+            point = {"corner": "ff_hot", "vdd": 1.32, "temp": t, "w_um": w, "l_um": l, "ugdn_mv": u}
+            if why:
+                point["failed"] = why
+            (run / "point.json").write_text(json.dumps(point))
+        points = keeper_sweep.gather([folder])
+        text = keeper_sweep.table_text(points)
+        self.assertIn("| 0.15 | 250 | none (see below) |", text)
+        self.assertIn("| 0.15 | 8 | 131.2 |", text)
+        self.assertIn("the only rising crossing is trivial", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
