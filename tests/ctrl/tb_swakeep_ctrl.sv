@@ -1,0 +1,259 @@
+// Icarus self-check of the Swakeep controller (rtl/swakeep_ctrl.sv, or the
+// synthesised netlist build/ctrl/swakeep_ctrl.v with the kit's cell models).
+// A design check, run by `make ctrl-test`; it is not the logic_bench row.
+//
+// The decoder is stood in for by EN_FAR = RWL_EN | WWL_EN delayed by 0.6 ns
+// (rise) and 0.8 ns (fall): the replica wordline at the far end.
+//
+// Checked, with every failure printed as "FAIL time: what":
+//   - reset: no enable fires while the internal reset is held (ME = 1 during
+//     reset), KEN_N = 000 (code 3) until the first agreed code, which comes
+//     at the third falling edge after RST_N's release; no output unknown
+//     after the first low phase; a reset asserted inside a read ends it.
+//   - cycles: back-to-back writes to adjacent rows, then reads of both, then
+//     an idle cycle, with every input changed 1 ns after the rising edge:
+//     the right enables in the high phase, the latched values held through
+//     the high phase and past CLK's fall until EN_FAR falls, the next values
+//     only after.
+//   - always: the latches open only while CLK, EN_FAR and LAT_EN are low;
+//     PRE_N = CLK | EN_FAR | LAT_EN; the enables only in CLK's high phase,
+//     never RWL_EN and WWL_EN together; latched values move only while the
+//     latches are open; KEN_N moves only at CLK's fall (or in reset) and is
+//     always a thermometer code.
+//   - band (DR-4): for every ordered pair of distinct codes, both orders of
+//     the two bits, four skews under one period and eight phases of CLK,
+//     KEN_N is never weaker than both the old and the new code, and the new
+//     code is in force six cycles later. The cases must include sampled
+//     intermediate codes, or the check fails.
+// The last line is "ctrl-test: N failures".
+`timescale 1ns / 1ps
+
+module tb_swakeep_ctrl;
+  localparam real T = 20.0;  // 50 MHz
+
+  logic        CLK = 1'b0;
+  logic        RST_N = 1'bx;  // driven low at 1 ps: an edge for the asynchronous reset
+  logic        ME = 1'b0, WE = 1'b0;
+  logic [3:0]  ADDR = 4'h0;
+  logic [15:0] DIN = 16'h0000;
+  logic [1:0]  BAND = 2'b01;
+  wire         EN_FAR;
+  wire         RWL_EN, WWL_EN, LAT_EN, PRE_N, WEN;
+  wire  [3:0]  A_L;
+  wire  [15:0] D_L;
+  wire  [3:1]  KEN_N;
+
+  swakeep_ctrl dut (
+      .CLK(CLK), .RST_N(RST_N), .ME(ME), .WE(WE), .ADDR(ADDR), .DIN(DIN),
+      .BAND(BAND), .EN_FAR(EN_FAR), .RWL_EN(RWL_EN), .WWL_EN(WWL_EN),
+      .LAT_EN(LAT_EN), .PRE_N(PRE_N), .WEN(WEN), .A_L(A_L), .D_L(D_L),
+      .KEN_N(KEN_N));
+
+  // Decoder stand-in: the replica wordlines' far end.
+  assign #(0.6, 0.8) EN_FAR = RWL_EN | WWL_EN;
+
+  // Clock: rising edges at 10, 30, 50 ... ns.
+  initial forever begin
+    #(T / 2) CLK = 1'b1;
+    #(T / 2) CLK = 1'b0;
+  end
+
+  int errors = 0;
+  task automatic fail(input string what);
+    errors++;
+    $display("FAIL %0.3f ns: %s", $realtime, what);
+  endtask
+
+  function automatic int code_of(input logic [3:1] k);
+    case (k)
+      3'b111:  return 0;
+      3'b110:  return 1;
+      3'b100:  return 2;
+      3'b000:  return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  // ------------------------------------------------------------- monitors
+  real t_fall = -1.0;
+  real t_rst_s_rise = 1.0e9;
+  bit  settled = 0;       // past the first low phase: no output may be unknown
+  int  band_floor = -1;   // the weakest code allowed now (-1: not checked)
+
+  always @(negedge CLK) t_fall = $realtime;
+  always @(posedge dut.rst_s) t_rst_s_rise = $realtime;
+  always @(negedge dut.rst_s) t_rst_s_rise = 1.0e9;
+
+  always @(CLK or EN_FAR or LAT_EN or dut.latch_g) #0.001
+    if (dut.latch_g === 1'b1 && (CLK !== 1'b0 || EN_FAR !== 1'b0 || LAT_EN !== 1'b0))
+      fail("input latches open while CLK, EN_FAR or LAT_EN is high");
+
+  always @(CLK or EN_FAR or LAT_EN or PRE_N) #0.001
+    if (settled && PRE_N !== (CLK | EN_FAR | LAT_EN))
+      fail($sformatf("PRE_N = %b with CLK %b EN_FAR %b LAT_EN %b", PRE_N, CLK, EN_FAR, LAT_EN));
+
+  always @(CLK or RWL_EN or WWL_EN or LAT_EN) #0.001 begin
+    if ((RWL_EN === 1'b1 || WWL_EN === 1'b1 || LAT_EN === 1'b1) && CLK !== 1'b1)
+      fail("an enable is high outside CLK's high phase");
+    if (RWL_EN === 1'b1 && WWL_EN === 1'b1)
+      fail("RWL_EN and WWL_EN high together");
+    if (RWL_EN !== LAT_EN && settled)
+      fail("LAT_EN differs from RWL_EN");
+  end
+
+  always @(posedge RWL_EN or posedge WWL_EN or posedge LAT_EN)
+    if (dut.rst_s !== 1'b1 || $realtime <= t_rst_s_rise)
+      fail("an enable fired in reset or in the cycle of reset's release");
+
+  always @(A_L or D_L or dut.we_l or WEN)
+    if (settled && dut.rst_s === 1'b1 && dut.latch_g !== 1'b1)
+      fail("a latched value moved while the latches were closed");
+
+  always @(KEN_N) begin
+    if (RST_N === 1'b1 && dut.rst_s === 1'b1 && ($realtime - t_fall) > 0.01)
+      fail($sformatf("KEN_N moved to %b away from CLK's fall", KEN_N));
+    if (settled && code_of(KEN_N) < 0)
+      fail($sformatf("KEN_N = %b is not a thermometer code", KEN_N));
+  end
+
+  always @(KEN_N or band_floor)
+    if (band_floor >= 0 && code_of(KEN_N) < band_floor)
+      fail($sformatf("KEN_N code %0d weaker than both old and new codes (floor %0d)",
+                     code_of(KEN_N), band_floor));
+
+  always @(posedge CLK) #1
+    // (reduction XOR: Icarus' $isunknown misreads a concatenation of nets)
+    if (settled && (^{RWL_EN, WWL_EN, LAT_EN, PRE_N, WEN, A_L, D_L, KEN_N}) === 1'bx)
+      fail($sformatf("an output is unknown: RWL_EN %b WWL_EN %b LAT_EN %b PRE_N %b WEN %b A_L %h D_L %h KEN_N %b",
+                     RWL_EN, WWL_EN, LAT_EN, PRE_N, WEN, A_L, D_L, KEN_N));
+
+  // ------------------------------------------------------------ the cycles
+  // Present the next operation 1 ns after a rising edge.
+  task automatic present(input logic me, we, input logic [3:0] a, input logic [15:0] d);
+    ME = me; WE = we; ADDR = a; DIN = d;
+  endtask
+
+  // One operation: inputs already presented before the rising edge; checks
+  // through the high phase and the falling-edge handshake, with the next
+  // operation presented 1 ns after the edge.
+  task automatic cycle(input logic me, we, input logic [3:0] a, input logic [15:0] d,
+                       input logic nme, nwe, input logic [3:0] na, input logic [15:0] nd);
+    @(posedge CLK);
+    #1 present(nme, nwe, na, nd);
+    #4;  // mid high phase
+    if (RWL_EN !== (me & ~we) || LAT_EN !== (me & ~we) || WWL_EN !== (me & we))
+      fail($sformatf("enables RWL %b WWL %b LAT %b for ME %b WE %b", RWL_EN, WWL_EN, LAT_EN, me, we));
+    if (A_L !== a) fail($sformatf("A_L = %h, expected %h", A_L, a));
+    if (WEN !== (me & we)) fail($sformatf("WEN = %b in the high phase", WEN));
+    if (we && D_L !== d) fail($sformatf("D_L = %h, expected %h", D_L, d));
+    @(negedge CLK);
+    #0.5;  // CLK low, EN_FAR still high after an access: latches closed
+    if (me) begin
+      if (EN_FAR !== 1'b1) fail("EN_FAR low 0.5 ns after CLK's fall");
+      if (A_L !== a) fail("A_L moved before EN_FAR fell");
+      if (WEN !== (me & we)) fail("WEN moved before EN_FAR fell");
+      if (PRE_N !== 1'b1) fail("PRE_N fell before EN_FAR fell");
+    end
+    #1.5;  // EN_FAR has fallen: latches open, precharge on
+    if (A_L !== na) fail($sformatf("A_L = %h after the handshake, expected %h", A_L, na));
+    if (D_L !== nd) fail($sformatf("D_L = %h after the handshake, expected %h", D_L, nd));
+    if (WEN !== (nme & nwe)) fail("WEN did not follow after the handshake");
+    if (PRE_N !== 1'b0) fail("PRE_N high after the handshake");
+  endtask
+
+  // ------------------------------------------------------------ band cases
+  int cases = 0, intermediates = 0;
+  logic [1:0] b_old, b_new;
+  bit in_case = 0;
+
+  always @(posedge CLK)
+    if (in_case && BAND !== b_old && BAND !== b_new) intermediates++;
+
+  task automatic band_case(input int old_c, new_c, first, input real skew, phase);
+    in_case = 0;
+    band_floor = -1;
+    BAND = old_c[1:0];
+    repeat (6) @(negedge CLK);
+    #1 if (code_of(KEN_N) != old_c)
+      fail($sformatf("code %0d not in force before the case (KEN_N %b)", old_c, KEN_N));
+    b_old = old_c[1:0];
+    b_new = new_c[1:0];
+    band_floor = (old_c < new_c) ? old_c : new_c;
+    in_case = 1;
+    @(posedge CLK);
+    #(phase);
+    if (first == 0) begin
+      BAND[0] = new_c[0]; #(skew); BAND[1] = new_c[1];
+    end else begin
+      BAND[1] = new_c[1]; #(skew); BAND[0] = new_c[0];
+    end
+    repeat (6) @(negedge CLK);
+    #1 if (code_of(KEN_N) != new_c)
+      fail($sformatf("code %0d -> %0d (bit %0d first, skew %0.3f, phase %0.3f): code %0d in force",
+                     old_c, new_c, first, skew, phase, code_of(KEN_N)));
+    in_case = 0;
+    band_floor = -1;
+    cases++;
+  endtask
+
+  real skews[4]  = '{0.002, 3.0, 10.0, 19.5};
+  real phases[8] = '{0.001, 0.5, 5.0, 9.999, 10.0, 10.001, 15.0, 19.999};
+
+  // ------------------------------------------------------------- sequence
+  int falls_after_release;
+  initial begin
+    // Reset with a read asked for: nothing may fire.
+    present(1, 0, 4'h3, 16'h0000);
+    BAND = 2'b01;
+    #0.001 RST_N = 1'b0;
+    #0.001 if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b in reset, expected 000", KEN_N));
+    #(3 * T - 5.002);          // 55 ns: in the low phase
+    settled = 1;
+    if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b in reset, expected 000", KEN_N));
+    if ({RWL_EN, WWL_EN, LAT_EN, WEN} !== 4'b0000) fail("an enable is high in reset");
+    #10 RST_N = 1'b1;          // 65 ns: released in the low phase
+    falls_after_release = 0;
+    while (code_of(KEN_N) != 1 && falls_after_release < 10) begin
+      @(negedge CLK);
+      falls_after_release++;
+      #0.001;
+      if (code_of(KEN_N) != 1 && KEN_N !== 3'b000)
+        fail($sformatf("KEN_N = %b before the first agreed code", KEN_N));
+    end
+    $display("first agreed code at falling edge %0d after RST_N's release", falls_after_release);
+    if (falls_after_release != 3)
+      fail($sformatf("first agreed code at falling edge %0d, designed for 3", falls_after_release));
+
+    // Back-to-back writes to adjacent rows (DR-1), reads of both, idle.
+    present(1, 1, 4'hF, 16'h5555);
+    cycle(1, 1, 4'hF, 16'h5555, 1, 1, 4'hE, 16'hAAAA);
+    cycle(1, 1, 4'hE, 16'hAAAA, 1, 0, 4'hF, 16'h1234);
+    cycle(1, 0, 4'hF, 16'h1234, 1, 0, 4'hE, 16'hFFFF);
+    cycle(1, 0, 4'hE, 16'hFFFF, 0, 1, 4'h0, 16'h0000);
+    cycle(0, 1, 4'h0, 16'h0000, 1, 1, 4'h1, 16'hC3C3);
+    cycle(1, 1, 4'h1, 16'hC3C3, 0, 0, 4'h0, 16'h0000);
+
+    // Band cases (DR-4).
+    for (int o = 0; o < 4; o++)
+      for (int n = 0; n < 4; n++)
+        if (o != n)
+          for (int f = 0; f < 2; f++)
+            for (int s = 0; s < 4; s++)
+              for (int p = 0; p < 8; p++)
+                band_case(o, n, f, skews[s], phases[p]);
+    $display("band cases: %0d, intermediate codes sampled: %0d", cases, intermediates);
+    if (intermediates == 0) fail("no band case sampled an intermediate code");
+
+    // A reset asserted inside a read ends it and selects code 3 at once.
+    present(1, 0, 4'h5, 16'h0000);
+    @(posedge CLK);
+    #3 RST_N = 1'b0;
+    #0.01;
+    if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b just after reset asserted", KEN_N));
+    if (RWL_EN !== 1'b0 || LAT_EN !== 1'b0) fail("read enable still high after reset asserted");
+    #(2 * T);
+
+    $display("ctrl-test: %0d failures", errors);
+    $finish;
+  end
+endmodule
