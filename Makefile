@@ -13,7 +13,7 @@ PYTHON     ?= python3
 XHOME      := $(abspath $(BUILD)/home)
 
 STIMULI    := march access access_codes
-STIM_FILES := $(STIMULI:%=$(BUILD)/stim/%_stim.spice)
+STIM_FILES := $(STIMULI:%=$(BUILD)/stim/%_stim.spice) $(BUILD)/stim/array_nodeset.spice
 
 .PHONY: all cells stim test march clean
 all: cells ctrl bench-netlists stim
@@ -31,6 +31,9 @@ stim: $(STIM_FILES)
 
 $(BUILD)/stim/%_stim.spice: meas/stimulus.py
 	$(PYTHON) -m meas.stimulus $* $(BUILD)/stim
+
+$(BUILD)/stim/array_nodeset.spice: meas/stimulus.py
+	$(PYTHON) -m meas.stimulus nodeset $(BUILD)/stim
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

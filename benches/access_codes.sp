@@ -35,14 +35,14 @@ vrrwl rrwl 0 {vdd}
 vrlbl rlbl 0 {vdd/2}
 
 .tran 20p 430n 0 1n
-.meas tran ik0_a find i(vkl0) at=5n
-.meas tran ik3_a find i(vkl3) at=5n
-.meas tran ird_a find i(vrlbl) at=5n
 .control
 save v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3) i(vkl0) i(vkl3) i(vrlbl)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 run
+meas tran ik0_a find i(vkl0) at=5n
+meas tran ik3_a find i(vkl3) at=5n
+meas tran ird_a find i(vrlbl) at=5n
 * the keeper sources current into its LBL source (positive), the read stack sinks it (negative)
 let i_keeper0_ua = ik0_a*1e6
 let i_keeper3_ua = ik3_a*1e6

@@ -249,6 +249,7 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 .save v(clk) v(rst_n) v(rwl15) v(wwl15) v(en_far) v(pre_n) v(xctrl.latch_g)
 + v(ken_n1) v(ken_n2) v(ken_n3) v(rwl0) v(wwl0) v(rwl14) v(wwl14)
 + v(rwl_en) v(wwl_en) v(lat_en) v(xdec.rwl_r) v(xdec.wwl_r)
++ v(a0) v(xdec.pa0) v(xdec.pa3) v(xdec.pb0) v(xdec.pb3) v(xdec.wwl_enb)
 .tran 0.1n 125n
 
 * write, rising edge at 110 ns
@@ -264,6 +265,21 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 .meas tran tpf_w  when v(pre_n)={vdd/2} fall=1 td=95n
 .meas tran t_enfar_to_pren_w_ns param='(tpf_w-tef_w)/1n'
 * read, rising edge at 130 ns
+* set-up (decode) time: the address moves at 81 ns from row 0 to row 15 while
+* the input latches are open (CLK low, no access in flight); the decode is
+* done when the new row's predecoder outputs have risen and the old row's
+* have fallen. The set-up time is that decode less the delay from the CLK
+* pin's rise (90 ns, the write to row 15) to WWL_EN at the row drivers, so
+* that no row driver sees its enable before its predecoded address.
+.meas tran ta_d   when v(a0)={vdd/2} rise=1 td=75n
+.meas tran tpa3_d when v(xdec.pa3)={vdd/2} rise=1 td=75n
+.meas tran tpb3_d when v(xdec.pb3)={vdd/2} rise=1 td=75n
+.meas tran tpa0_d when v(xdec.pa0)={vdd/2} fall=1 td=75n
+.meas tran tpb0_d when v(xdec.pb0)={vdd/2} fall=1 td=75n
+.meas tran t_decode_ns param='(max(max(tpa3_d,tpb3_d),max(tpa0_d,tpb0_d))-ta_d)/1n'
+.meas tran twe_d  when v(xdec.wwl_enb)={vdd/2} rise=1 td=85n
+.meas tran t_clk_en_ns param='(twe_d-tc_w)/1n'
+.meas tran t_setup_ns param='t_decode_ns-t_clk_en_ns'
 .meas tran tc_r   when v(clk)={vdd/2} rise=1 td=105n
 .meas tran trw_r  when v(rwl15)={vdd/2} rise=1 td=105n
 .meas tran t_rwl_ns param='(trw_r-tc_r)/1n'

@@ -37,8 +37,8 @@ speed and shorter legs (DR-10); MPI drives
 LBLN and the pull-down fast.} 2160 -120 0 0 0.2 0.2 {}
 T {MNI: 0.15/1 um, weak on purpose
 (sets the trip); LBLN falls in precharge.} 2160 -20 0 0 0.2 0.2 {}
-T {MNPD: 1.5 um: one read's pull-down of
-a 60 fF GBL (DR-9) against the GBL keeper.} 2660 -20 0 0 0.2 0.2 {}
+T {MNPD: 2 um over the footer MNF: one read's pull-down
+of a 60 fF GBL (DR-9) against the GBL keeper.} 2660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MLA l=61u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=VSS}
@@ -114,11 +114,19 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l57 lab=LBLN}
 C {lab_pin.sym} 2080 0 0 0 {name=l58 lab=LBL}
 C {lab_pin.sym} 2120 30 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MNPD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MNPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l61 lab=GBL}
 C {lab_pin.sym} 2580 0 0 0 {name=l62 lab=LBLN}
-C {lab_pin.sym} 2620 30 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 2620 30 0 1 {name=l63 lab=FT}
 C {lab_pin.sym} 2620 0 0 1 {name=l64 lab=VSS}
+T {MNF: 2 um footer gated by PRE_N: off while precharging, so the GBL
+precharge never fights a pull-down whose LBLN (through the weak MNI)
+is still falling; that fight cost about 60 fC a discharged column.} 2660 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=MNF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 70 0 1 {name=l65 lab=FT}
+C {lab_pin.sym} 2580 100 0 0 {name=l66 lab=PRE_N}
+C {lab_pin.sym} 2620 130 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 2620 100 0 1 {name=l68 lab=VSS}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=LBL}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=PRE_N}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=KEN_N1}

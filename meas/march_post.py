@@ -9,6 +9,7 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
   m_enfar_latch_ns     least delay from EN_FAR's fall to the input latches' opening (DR-1)
   m_laten_gbl_ns       least delay from LAT_EN's fall to a discharged GBL's rise (DR-2)
   t_latch_close_ns     largest delay from the CLK pin's rise to the input latches' close
+                       (the data latches' gate at the edges that start writes, the others' at every edge)
   code_start           keeper code in force at the first write; the run fails unless it is {band}
 
 Exits non-zero when any figure cannot be made.
@@ -27,7 +28,8 @@ CLOCK = "v(clk)"
 EN_FAR = "v(xm.en_far)"
 PRE_N = "v(xm.pre_n)"
 LAT_EN = "v(xm.lat_en)"
-LATCH_GATE = "v(xm.xctrl.lat_g)"
+LATCH_GATE = "v(xm.xctrl.latch_g)"
+DATA_LATCH_GATE = "v(xm.xctrl.latch_gd)"  # the data latches' gate: latch_g and the WE pin
 GBLS = {0: "v(xm.xc0.gbl)", 15: "v(xm.xc15.gbl)"}
 SUPPLY = "i(vddm)"
 KEN = ("v(xm.ken_n1)", "v(xm.ken_n2)", "v(xm.ken_n3)")
@@ -57,7 +59,11 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
         discharged.append(readout.least_delay_ns(table, LAT_EN, "fall", gbl, "rise", vdd, windows))
     found["m_laten_gbl_ns"] = min(discharged)
     rising = [(edges[k] - 0.5, edges[k] + period / 2 - 0.5) for k in range(1, len(edges))]
-    found["t_latch_close_ns"] = readout.largest_delay_ns(table, CLOCK, "rise", LATCH_GATE, "fall", vdd, rising)
+    writes = [(edges[k] - 0.5, edges[k] + period / 2 - 0.5) for k in active if plan["ops"][k] == "write"]
+    if not writes:
+        raise MeasureError("the plan has no write, so the data latches' close is not measured")
+    found["t_latch_close_ns"] = max(readout.largest_delay_ns(table, CLOCK, "rise", LATCH_GATE, "fall", vdd, rising),
+                                    readout.largest_delay_ns(table, CLOCK, "rise", DATA_LATCH_GATE, "fall", vdd, writes))
     first = edges[active[0]]
     found["code_start"] = readout.code_in_force(table, first, vdd, KEN)
     if found["code_start"] != band:

@@ -95,8 +95,21 @@ module swakeep_ctrl (
     if (latch_g) begin
       we_l = WE;
       A_L  = ADDR;
-      D_L  = DIN;
     end
+
+  // The data latches open only ahead of a write: their gate is the latch gate
+  // ANDed with the WE pin, which is stable in the low phase (it changes at the
+  // hold time, in the high phase). In reads D_L then holds still, so neither
+  // the 16 latch gates nor the write drivers' inputs switch (read energy).
+  // During reset they open in every low phase too, so that D_L is known from
+  // reset on. A kit cell, kept, so that the gate stays one AND2 after latch_g.
+  logic d_open;
+  assign d_open = WE | ~rst_s;
+  (* keep *) logic latch_gd;
+  (* keep *) sg13g2_and2_1 u_latch_gd (.X(latch_gd), .A(latch_g), .B(d_open));
+
+  always_latch
+    if (latch_gd) D_L = DIN;
 
   // ----------------------------------------------------------- clock gates
   // Static while CLK is high (the latches are closed): the gates below see

@@ -45,11 +45,13 @@ xcw_gbl  GBL  VSS cparasitic c=11f
 * LBLN_U, LBLN_L: inside the periphery, 5 um x 0.2 fF/um
 xcw_lblnu LBLN_U VSS cparasitic c=1f
 xcw_lblnl LBLN_L VSS cparasitic c=1f
-* PRE_N, LAT_EN and KEN_N along the column's height: 55 um x 0.2 fF/um each
-* (PRE_N and KEN_N reach both ends; LAT_EN only the foot: 10 um)
-xcw_pren PRE_N  VSS cparasitic c=11f
-xcw_laten LAT_EN VSS cparasitic c=2f
-xcw_ken1 KEN_N1 VSS cparasitic c=11f
-xcw_ken2 KEN_N2 VSS cparasitic c=11f
-xcw_ken3 KEN_N3 VSS cparasitic c=11f
+* PRE_N and KEN_N1..3 run across the macro in the two periphery rows (at the
+* top, beside LBL_U's periphery, and at the foot, beside LBL_L's periphery and
+* gbl_out), LAT_EN in the foot row only: this column's share is its 4 um pitch
+* of each row line: 2 x 4 um = 8 um x 0.2 fF/um, and 4 um for LAT_EN.
+xcw_pren PRE_N  VSS cparasitic c=1.6f
+xcw_laten LAT_EN VSS cparasitic c=0.8f
+xcw_ken1 KEN_N1 VSS cparasitic c=1.6f
+xcw_ken2 KEN_N2 VSS cparasitic c=1.6f
+xcw_ken3 KEN_N3 VSS cparasitic c=1.6f
 .ends column

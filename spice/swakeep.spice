@@ -29,13 +29,17 @@ xdwen  WEN_C    WEN    VDD VSS en_driver
 xdken1 KEN_C1   KEN_N1 VDD VSS en_driver
 xdken2 KEN_C2   KEN_N2 VDD VSS en_driver
 xdken3 KEN_C3   KEN_N3 VDD VSS en_driver
-* the lines along the columns: 16 columns x 4 um + 6 um from the driver = 70 um x 0.2 fF/um
-xcw_pren  PRE_N  VSS cparasitic c=14f
-xcw_laten LAT_EN VSS cparasitic c=14f
+* from the drivers at the macro's side into the periphery rows (the row lines'
+* share of each column is in spice/column.spice): PRE_N and KEN_N reach the
+* foot row and, by a 45 um link up the side, the top row: 51 um x 0.2 fF/um;
+* LAT_EN the foot row only: 6 um; WEN runs along the 16 write drivers at the
+* foot, which have no wire of their own: 16 x 4 um + 6 um = 70 um
+xcw_pren  PRE_N  VSS cparasitic c=10.2f
+xcw_laten LAT_EN VSS cparasitic c=1.2f
 xcw_wen   WEN    VSS cparasitic c=14f
-xcw_ken1  KEN_N1 VSS cparasitic c=14f
-xcw_ken2  KEN_N2 VSS cparasitic c=14f
-xcw_ken3  KEN_N3 VSS cparasitic c=14f
+xcw_ken1  KEN_N1 VSS cparasitic c=10.2f
+xcw_ken2  KEN_N2 VSS cparasitic c=10.2f
+xcw_ken3  KEN_N3 VSS cparasitic c=10.2f
 * controller to decoder: 4 address lines of 20 um x 0.2 fF/um
 xcw_al0 A_L0 VSS cparasitic c=4f
 xcw_al1 A_L1 VSS cparasitic c=4f

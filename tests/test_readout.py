@@ -189,6 +189,13 @@ class Stimulus(unittest.TestCase):
         self.assertEqual([code for _, code in plan["band_plan"]], [3, 0])
         self.assertEqual(len(plan["reads"]), 4)
 
+    def test_nodeset_covers_every_cell_once(self):
+        text = stimulus.array_nodeset()
+        for column in (0, 15):
+            for row in (0, 15):
+                self.assertEqual(text.count(f"v(xm.xc{column}.xb{row}.q)=0 "), 1)
+        self.assertEqual(text.count(".q)="), 16 * 16 + 16)
+
     def test_unknown_bench_fails(self):
         with self.assertRaises(stimulus.PlanError):
             stimulus.make("nothing")

@@ -156,7 +156,8 @@ module tb_swakeep_ctrl;
     end
     #1.5;  // EN_FAR has fallen: latches open, precharge on
     if (A_L !== na) fail($sformatf("A_L = %h after the handshake, expected %h", A_L, na));
-    if (D_L !== nd) fail($sformatf("D_L = %h after the handshake, expected %h", D_L, nd));
+    // the data latches follow DIN only ahead of a write (their gate is latch_g & WE)
+    if (nwe && D_L !== nd) fail($sformatf("D_L = %h after the handshake, expected %h", D_L, nd));
     if (WEN !== (nme & nwe)) fail("WEN did not follow after the handshake");
     if (PRE_N !== 1'b0) fail("PRE_N high after the handshake");
   endtask
