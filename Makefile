@@ -35,8 +35,11 @@ $(BUILD)/stim/%_stim.spice: meas/stimulus.py
 $(BUILD)/stim/array_nodeset.spice: meas/stimulus.py
 	$(PYTHON) -m meas.stimulus nodeset $(BUILD)/stim
 
+# The project's own tests: the measurement and generator code's unit tests,
+# then the controller's Icarus self-check on its RTL and its netlist.
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(MAKE) ctrl-test
 
 march: all
 	signoff sim signoff/swakeep.toml march --corner tt

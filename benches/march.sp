@@ -19,14 +19,14 @@ vs_band1 s_BAND1 0 {vdd*floor(band/2)}
 .option reltol=1e-3
 .tran 50p 1470n 0 1n
 .control
-save v(clk) v(xm.en_far) v(xm.pre_n) v(xm.lat_en) v(xm.xctrl.latch_g) v(xm.xctrl.latch_gd) v(xm.xc0.gbl) v(xm.xc15.gbl)
+save v(clk) v(a0) v(xm.en_far) v(xm.pre_n) v(xm.lat_en) v(xm.xctrl.latch_g) v(xm.xctrl.latch_gd) v(xm.xc0.gbl) v(xm.xc15.gbl)
 + v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3) i(vddm)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata march.txt v(clk) v(xm.en_far) v(xm.pre_n) v(xm.lat_en) v(xm.xctrl.latch_g) v(xm.xctrl.latch_gd) v(xm.xc0.gbl) v(xm.xc15.gbl)
+wrdata march.txt v(clk) v(a0) v(xm.en_far) v(xm.pre_n) v(xm.lat_en) v(xm.xctrl.latch_g) v(xm.xctrl.latch_gd) v(xm.xc0.gbl) v(xm.xc15.gbl)
 + v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3) i(vddm)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

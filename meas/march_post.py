@@ -10,6 +10,8 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
   m_laten_gbl_ns       least delay from LAT_EN's fall to a discharged GBL's rise (DR-2)
   t_latch_close_ns     largest delay from the CLK pin's rise to the input latches' close
                        (the data latches' gate at the edges that start writes, the others' at every edge)
+  t_in_early_ns        least delay from the CLK pin's rise to the ADDR0 pin's next change (the
+  t_in_late_ns         stimulus moves every input at the stated hold time; these show it at the pins)
   code_start           keeper code in force at the first write; the run fails unless it is {band}
 
 Exits non-zero when any figure cannot be made.
@@ -25,6 +27,7 @@ from meas.wave import MeasureError, read_table
 
 # Probed nodes, as the deck saves them (the macro instance is xm).
 CLOCK = "v(clk)"
+ADDR0 = "v(a0)"
 EN_FAR = "v(xm.en_far)"
 PRE_N = "v(xm.pre_n)"
 LAT_EN = "v(xm.lat_en)"
@@ -64,6 +67,17 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
         raise MeasureError("the plan has no write, so the data latches' close is not measured")
     found["t_latch_close_ns"] = max(readout.largest_delay_ns(table, CLOCK, "rise", LATCH_GATE, "fall", vdd, rising),
                                     readout.largest_delay_ns(table, CLOCK, "rise", DATA_LATCH_GATE, "fall", vdd, writes))
+    toggles = {"rise": [], "fall": []}
+    for k in range(len(edges) - 1):
+        # ADDR0 changes at the hold time after edge k when cycle k+1's row differs from cycle k's in bit 0
+        now, after = plan["rows"][k], plan["rows"][k + 1]
+        if (now ^ after) & 1:
+            toggles["rise" if after & 1 else "fall"].append((edges[k] - 0.5, edges[k] + period / 2 - 0.5))
+    if not toggles["rise"] or not toggles["fall"]:
+        raise MeasureError("ADDR0 neither rises nor falls after an edge in the plan")
+    offsets = [readout.least_delay_ns(table, CLOCK, "rise", ADDR0, edge, vdd, [window])
+               for edge, windows in toggles.items() for window in windows]
+    found["t_in_early_ns"], found["t_in_late_ns"] = min(offsets), max(offsets)
     first = edges[active[0]]
     found["code_start"] = readout.code_in_force(table, first, vdd, KEN)
     if found["code_start"] != band:

@@ -107,10 +107,12 @@ def build(name, plan, band_plan):
     for edge in edges:
         points["CLK"] += [(edge - EDGE_NS / 2, 0), (edge + EDGE_NS / 2, 1),
                           (edge + PERIOD_NS / 2 - EDGE_NS / 2, 1), (edge + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
-    previous = {}
+    previous, rows = {}, []
     for k, cycle in enumerate(plan):
         when = 0.0 if k == 0 else edges[k - 1] + HOLD_NS
-        for pin, level in pin_levels(cycle, previous).items():
+        levels = pin_levels(cycle, previous)
+        rows.append(sum(levels[f"ADDR{bit}"] << bit for bit in range(4)))
+        for pin, level in levels.items():
             step(pin, when, level)
         previous = {key: cycle[key] for key in ("row", "word") if key in cycle} or previous
     band = None
@@ -137,7 +139,7 @@ def build(name, plan, band_plan):
             reads.append({"cycle": k, "edge_ns": edges[k], "end_ns": edges[k] + PERIOD_NS,
                           "row": cycle["row"], "word": cycle["word"]})
     plan_out = {"name": name, "period_ns": PERIOD_NS, "hold_ns": HOLD_NS, "stop_ns": stop,
-                "edges_ns": edges, "ops": [cycle["op"] for cycle in plan], "reads": reads, "band_plan": band}
+                "edges_ns": edges, "ops": [cycle["op"] for cycle in plan], "rows": rows, "reads": reads, "band_plan": band}
     return "\n".join(lines) + "\n", plan_out
 
 

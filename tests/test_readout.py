@@ -8,9 +8,9 @@ from meas.wave import MeasureError
 VDD = 1.2
 
 
-def ramp_table(**signals):
-    """A table on a 10 ps grid over 0..40 ns; each signal is a function of time in ns."""
-    times = [k * 10e-12 for k in range(4001)]
+def ramp_table(span_ns=40, **signals):
+    """A table on a 10 ps grid over 0..span_ns; each signal is a function of time in ns."""
+    times = [k * 10e-12 for k in range(int(span_ns * 100) + 1)]
     table = {"time": times}
     for name, shape in signals.items():
         table[name] = [shape(t * 1e9) for t in times]
@@ -207,3 +207,64 @@ class Stimulus(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MarchFigures(unittest.TestCase):
+    """meas/march_post.figures on a made-up write and read whose every delay is known."""
+
+    PLAN = {"period_ns": 20.0, "edges_ns": [10.0, 30.0, 50.0], "ops": ["write", "read", "idle"], "rows": [0, 1, 0],
+            "reads": [{"cycle": 1, "edge_ns": 30.0, "end_ns": 50.0, "row": 1, "word": 0x8001}]}
+
+    @staticmethod
+    def pulses(*spans):
+        """High between each (rise, fall) pair, 0.1 ns edges."""
+        return lambda t: VDD * max(min(1.0, max(0.0, (t - a + 0.05) / 0.1)) * min(1.0, max(0.0, (b - t + 0.05) / 0.1)) for a, b in spans)
+
+    def table(self, band=1, data_gate_fall=10.2):
+        word = 0x8001
+        signals = {
+            "v(clk)": self.pulses((10, 20), (30, 40), (50, 60)),
+            "v(a0)": self.pulses((10.5, 30.5)),
+            "v(xm.en_far)": self.pulses((10.3, 20.4), (30.3, 40.4)),
+            "v(xm.pre_n)": lambda t: VDD if (10 < t < 20.7 or 30 < t < 40.7 or t > 50) else 0.0,
+            "v(xm.xctrl.latch_g)": self.pulses((0, 10.1), (20.6, 30.1), (40.6, 50.1)),
+            "v(xm.xctrl.latch_gd)": self.pulses((0, data_gate_fall)),
+            "v(xm.lat_en)": self.pulses((30.1, 40.1)),
+            "v(xm.xc0.gbl)": lambda t: 0.0 if 31 < t < 40.9 else VDD,
+            "v(xm.xc15.gbl)": lambda t: 0.0 if 31 < t < 40.9 else VDD,
+            "v(xm.ken_n1)": lambda t: 0.0 if band >= 1 else VDD,
+            "v(xm.ken_n2)": lambda t: 0.0 if band >= 2 else VDD,
+            "v(xm.ken_n3)": lambda t: 0.0 if band >= 3 else VDD,
+            "i(vddm)": lambda t: -1e-3 if 30 < t < 31 else 0.0,
+        }
+        signals |= {f"v(dout{bit})": (lambda high: lambda t: VDD if high and t > 32 else 0.0)(word >> bit & 1) for bit in range(16)}
+        return ramp_table(70, **signals)
+
+    def setUp(self):
+        from meas import march_post
+        self.figures = march_post.figures
+
+    def test_known_figures(self):
+        found = self.figures(self.table(), self.PLAN, VDD, 1)
+        self.assertEqual(found["bits_ok"], 16)
+        self.assertAlmostEqual(found["e_read_pj"], 1.2, delta=0.03)
+        self.assertAlmostEqual(found["m_enfar_pren_ns"], 0.3, delta=0.02)
+        self.assertAlmostEqual(found["m_enfar_latch_ns"], 0.2, delta=0.02)
+        self.assertAlmostEqual(found["m_laten_gbl_ns"], 0.8, delta=0.02)
+        self.assertAlmostEqual(found["t_latch_close_ns"], 0.2, delta=0.02)  # the data latches' gate, the later
+        self.assertAlmostEqual(found["t_in_early_ns"], 0.5, delta=0.02)
+        self.assertEqual(found["code_start"], 1)
+
+    def test_latch_close_takes_the_later_gate_in_both_orders(self):
+        self.assertAlmostEqual(self.figures(self.table(data_gate_fall=10.4), self.PLAN, VDD, 1)["t_latch_close_ns"], 0.4, delta=0.02)
+        self.assertAlmostEqual(self.figures(self.table(data_gate_fall=10.05), self.PLAN, VDD, 1)["t_latch_close_ns"], 0.1, delta=0.02)
+
+    def test_wrong_keeper_code_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(self.table(band=1), self.PLAN, VDD, 2)
+
+    def test_missing_data_latch_gate_fails(self):
+        table = self.table()
+        del table["v(xm.xctrl.latch_gd)"]
+        with self.assertRaises(MeasureError):
+            self.figures(table, self.PLAN, VDD, 1)

@@ -22,6 +22,12 @@ yet, so every figure here is from the schematic with estimated wires.
   against 0.829 ns at 1e-4 (2 %); trapezoidal integration at 1e-3 gave
   165 s and 0.848 ns. Gear was kept (tool notes: it avoids 'timestep too
   small' on this kit).
+- Then: the first whole CI run (`.ci/run` on a clean clone of commit
+  badd664) took 37 min; the marches at ff_hot, fs_hot and sf_cold took 33 to
+  34 min each. ngspice's KLU solver (`.option klu` in the whole-macro
+  fixture) ran the access deck at ss_hot in 155 s against 209 s, with the
+  same 5,202 iterations and t_access within 1 ps (1.403 against 1.403 ns, at
+  reltol 1e-3): the matrix solve is a quarter of the time at this size.
 
 ### S2. The first operating point leaves the array metastable
 - What: the access run's operating point drew 1.05 mA from the macro's VDD;
@@ -111,3 +117,74 @@ yet, so every figure here is from the schematic with estimated wires.
   end: a 17th row_driver, always selected, loaded by 16 bitcells and the
   row's 12.8 fF of wire. decoder bench (schematic): EN_FAR falls 0.12 to
   0.29 ns after row 15's wordline at tt, ss (-40 C and 125 C) and ff_hot.
+
+## Local bitline periphery and keeper
+
+### K1. Keeper structure: the channel length moved out of the LBLN-gated device
+- What: legs of one long keeper PMOS (0.15/63 um) gated by LBLN read slowly:
+  LBLN 50 % came 2.15 ns after RWL (scratch deck outside the configuration:
+  eight read stacks, 5 fF on LBL, ss, 1.08 V, 125 C, code 3).
+- Cause: that channel's charge sits on LBL and LBLN.
+- Fix: each leg is a long always-on limiter at the supply (gate VSS), the
+  enable, and a 0.15/2 um keeper gated by LBLN; LBLN then came at 0.38 ns. A
+  minimum-length keeper under the limiter gave 0.86/0.93 ns (the limiter's
+  channel charge reaches LBL through it), hence the 2 um keeper.
+
+### K2. Iso-UGDN is not reached at codes 1 and 0
+- What: with U* fixed at 150 mV (issue 4, case 3), codes 3 and 2 meet it
+  (151.0 and 150.9 mV, ugdn bench, ff, 1.32 V, 125 and 90 C, schematic
+  column), codes 1 and 0 hold 192.6 and 227.8 mV.
+- Cause: leakage at 5 C is about 40 times less than at 125 C; the weakest
+  keeper meeting 150 mV would need limiters of about 105 um (code 1) and
+  480 um (code 0) (make keeper-sweep, docs/keeper-sweep.md).
+- Decision: legs A, B and C have 61 um limiters, the least channel that puts
+  code 2 at U*; D has 8 um. Codes 1 and 0 keep more margin than U*.
+
+### K3. UGDN ramp too fast, measurement too strict, one time-step stop
+- A 0.5 V ramp in 40 us moved UGDN by 0.7 to 2.1 mV when halved: 400 us now
+  (halved: the four rows move by at most 0.3 mV). The measurement refused
+  good curves whose RWLs carried microvolt dips coupled from LBL at the flip:
+  a 0.1 mV slack in meas/ugdn.py, with a test. One sweep run stopped on
+  'timestep too small' at the flip with steps of 1/4800 of the ramp: 1/9600
+  in the sweep, 1/8000 in the ugdn bench (the four rows unchanged).
+- bank60: netlist `.meas` lines inside a `.control` run were evaluated twice
+  and the second pass printed 'failed': the control block was removed.
+
+### K4. Cold speed-up (stretch: at least 15 % at -40 C, code 0 against code 3)
+- Analysis: the whole access moves by the LBL stage's share of the access
+  times the keeper's share of the read current. At tt, -40 C the code-3
+  keeper draws 1.04 uA against the read stack's 92.8 uA (1.1 %), code 0
+  0.11 uA (make keeper-share, and the access_codes bench's fixture), and the
+  LBL stage is about a quarter of the access: about 0.3 % expected. The
+  measurement below is larger, which this simple estimate does not explain
+  (it takes the keeper's current at LBL = VDD/2 only); both lie an order of
+  magnitude under 15 %.
+- Attempt 1 (this design, U* = 150 mV): access_codes at tt, -40 C
+  (schematic column): t_hot 0.834 ns with code 3, t_cold 0.820 ns with code 0,
+  speed-up 1.7 %. Unmet; two attempts remain before the row can be shown out
+  of reach. Raising U* to make the keeper a larger share would slow the hot
+  read for no margin (issue 4, case 3) and is not an attempt the project
+  takes.
+
+## Read energy
+
+### E1. Read energy missed: 3.81 pJ a word against at most 3 pJ
+- What: the first march at tt (schematic) gave e_read 3.81 pJ. Split by
+  supply on the access bench's reads (a copy of the deck with one source a
+  block, outside the configuration): controller 1.03, decoder 0.31, line
+  drivers 0.52, LBL periphery 0.44, gbl_out 1.25, write drivers 0.02 pJ.
+- Causes: (1) at every precharge the GBL precharge fought the GBL pull-down
+  of every column that had read a 1, until LBLN, pulled down through the
+  weak MNI of the high-trip inverter, fell: about 60 fC a discharged column
+  (one-column deck: 90 fC into gbl_out in the precharge half, 30 fC with the
+  fix); (2) the 16 data latches opened and D_L followed DIN in every cycle,
+  reads too; (3) the column's PRE_N, KEN_N and LAT_EN wires had been
+  estimated as running the height of every column (16 x 55 um) instead of
+  along the two periphery rows that the floorplan has.
+- Fixes: (1) a 2 um footer NMOS gated by PRE_N under the GBL pull-down
+  (MNPD 1.5 -> 2 um to keep its speed) in cells/lbl_periph.sch; (2) the
+  data latches' gate is the latch gate ANDed with the WE pin (open in every
+  low phase during reset, so D_L is known from reset on), in
+  rtl/swakeep_ctrl.sv; (3) the estimates follow the periphery rows
+  (spice/column.spice, spice/swakeep.spice).
+- After: march at tt (schematic): e_read 2.45 pJ, 512 of 512 bits.
