@@ -102,11 +102,13 @@ module swakeep_ctrl (
   // hold time, in the high phase). In reads D_L then holds still, so neither
   // the 16 latch gates nor the write drivers' inputs switch (read energy).
   // During reset they open in every low phase too, so that D_L is known from
-  // reset on. A kit cell, kept, so that the gate stays one AND2 after latch_g.
+  // reset on. A kit cell, kept, so that the gate stays one AND2 after latch_g;
+  // the x2 cell drives the 16 latch gates (with and2_1 they closed 0.37 ns
+  // after the CLK pin at ss_hot, close to the stated 0.5 ns hold).
   logic d_open;
   assign d_open = WE | ~rst_s;
   (* keep *) logic latch_gd;
-  (* keep *) sg13g2_and2_1 u_latch_gd (.X(latch_gd), .A(latch_g), .B(d_open));
+  (* keep *) sg13g2_and2_2 u_latch_gd (.X(latch_gd), .A(latch_g), .B(d_open));
 
   always_latch
     if (latch_gd) D_L = DIN;

@@ -188,3 +188,12 @@ yet, so every figure here is from the schematic with estimated wires.
   rtl/swakeep_ctrl.sv; (3) the estimates follow the periphery rows
   (spice/column.spice, spice/swakeep.spice).
 - After: march at tt (schematic): e_read 2.45 pJ, 512 of 512 bits.
+
+### C8. The data latches closed late (hold margin)
+- What: with the data latches' gate on an `sg13g2_and2_1` (E1, fix 2), the
+  march's latest latch close after the CLK pin was 0.371 ns at ss_hot (CI run
+  of commit 0b98bca), against the stated hold of 0.5 ns, while the march's
+  inputs reach the pins 0.433 ns after the CLK pin there.
+- Cause: one x1 AND gate drives the 16 data latches' gates.
+- Fix: `sg13g2_and2_2`: 0.330 ns at ss_hot (`signoff sim ... march --corner
+  ss_hot`, schematic).

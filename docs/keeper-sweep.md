@@ -182,3 +182,9 @@ after a read of a 0 (DOUT 0.9 uV before, 1.08 V after).
 
 Against the architecture's budgets (LBL stage 0.8 ns, GBL and its inverter
 0.5 ns, latch and DOUT driver 0.6 ns) every stage is inside.
+
+After the GBL pull-down got its PRE_N footer (2 um over a 2 um MNPD; design
+notes, E1), the same `make bank60` at ss_hot gave: LBL 207.0 ps, LBLN
+393.3 ps, GBL 630.1 ps, DOUT 1033.7 ps from RWL 50 % (stages 207.0, 186.3,
+236.8, 403.6 ps): the GBL stage is 45 ps slower through the footer and still
+inside its budget.
