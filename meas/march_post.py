@@ -74,7 +74,7 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
         if (now ^ after) & 1:
             toggles["rise" if after & 1 else "fall"].append((edges[k] - 0.5, edges[k] + period / 2 - 0.5))
     if not toggles["rise"] or not toggles["fall"]:
-        raise MeasureError("ADDR0 neither rises nor falls after an edge in the plan")
+        raise MeasureError("ADDR0 does not both rise and fall after an edge in the plan")
     offsets = [readout.least_delay_ns(table, CLOCK, "rise", ADDR0, edge, vdd, [window])
                for edge, windows in toggles.items() for window in windows]
     found["t_in_early_ns"], found["t_in_late_ns"] = min(offsets), max(offsets)

@@ -8,7 +8,7 @@ code from the chip's temperature sensor.
 Every figure below comes from the schematic (leaf cells from xschem, the
 levels above with estimated wires; no column is drawn yet), through
 `signoff run signoff/swakeep.toml` in CI (`.ci/run` on a clean clone of
-commit CI_COMMIT, 2026-12-24) unless another run is named. None comes from an
+commit 119b45a, 2026-12-24) unless another run is named. None comes from an
 extracted layout or from the model, which is not built yet.
 
 ## Operation
@@ -51,12 +51,13 @@ fall. The keeper sizing and its sweep: docs/keeper-sweep.md.
 | figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | limit |
 |---|---|---|---|---|---|---|
 | march, correct bit reads (of 512) | 512 | 512 | 512 | 512 | 512 | 512 |
-| read energy a word (pJ) | E_TT | E_SS | E_FF | E_SF | E_FS | 3 at tt |
-| read access, CLK pin to last DOUT bit (ns), code 3 | | ACCESS | | | | 4.0 at ss_hot |
-| input latches' close after the CLK pin (ns) | H_TT | H_SS | H_FF | H_SF | H_FS | stated 0.5 |
-| address set-up (ns), decoder bench | 0.248 | 0.388 | 0.171 | 0.260 | 0.242 | stated 0.6 |
+| read energy a word (pJ) | 2.45 | 1.98 | 3.35 | 1.96 | 3.10 | 3 at tt |
+| read access, CLK pin to last DOUT bit (ns), code 3 | | 1.375 | | | | 4.0 at ss_hot |
+| input latches' close after the CLK pin (ns) | 0.213 | 0.330 | 0.161 | 0.277 | 0.188 | stated 0.5 |
+| address set-up (ns), decoder bench | 0.248 | 0.389 | 0.171 | 0.260 | 0.242 | stated 0.6 |
 
-Corners: tt 1.2 V 27 C; ss_hot 1.08 V 125 C; ff_hot 1.32 V 125 C; sf_cold
+The read energy limit binds at tt only. The march's figure is larger at
+ff_hot and fs_hot; which blocks add it was not split out. Corners: tt 1.2 V 27 C; ss_hot 1.08 V 125 C; ff_hot 1.32 V 125 C; sf_cold
 1.08 V -40 C; fs_hot 1.32 V 125 C.
 
 ## Bitcell
@@ -67,7 +68,7 @@ Corners: tt 1.2 V 27 C; ss_hot 1.08 V 125 C; ff_hot 1.32 V 125 C; sf_cold
 | write time, worst | 0.286 ns | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write in CI |
 | value kept after the write closes | 1080 mV in every sample | same run | write in CI |
 | leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage in CI |
-| cold speed-up, code 0 against code 3 | SPEEDUP % (stretch limit 15 %: unmet) | tt, -40 C | access_codes in CI |
+| cold speed-up, code 0 against code 3 | 1.83 % (stretch limit 15 %: unmet) | tt, -40 C | access_codes in CI |
 
 ## Not yet characterised
 

@@ -160,8 +160,9 @@ yet, so every figure here is from the schematic with estimated wires.
   (it takes the keeper's current at LBL = VDD/2 only); both lie an order of
   magnitude under 15 %.
 - Attempt 1 (this design, U* = 150 mV): access_codes at tt, -40 C
-  (schematic column): t_hot 0.834 ns with code 3, t_cold 0.820 ns with code 0,
-  speed-up 1.7 %. Unmet; two attempts remain before the row can be shown out
+  (schematic column, `signoff sim`, before the array start state of S2):
+  t_hot 0.834 ns with code 3, t_cold 0.820 ns with code 0, speed-up 1.7 %;
+  in the CI run of commit 119b45a, 1.83 %. Unmet; two attempts remain before the row can be shown out
   of reach. Raising U* to make the keeper a larger share would slow the hot
   read for no margin (issue 4, case 3) and is not an attempt the project
   takes.
