@@ -55,8 +55,9 @@ that meets it at its band's top temperature plus 5 C (docs/keeper-sweep.md).
 Codes 3 and 2 sit at 151 mV; codes 1 and 0 hold 193 and 228 mV, because the
 weakest keeper that meets 150 mV there would need a limiter channel of
 about 105 um and 480 um; the legs stop at 61 um. The keeper then carries
-0.1 to 1.1 % of the read current, so cold_speedup is missed and carried as
-unmet (signoff/pending), as the case foresaw.
+0.1 to 1.1 % of the read current, so cold_speedup is missed (1.83 % in the
+CI run of commit 119b45a, schematic column) and carried as unmet
+(signoff/pending), as the case foresaw.
 
 Case 4: hold time stated at the fast corner
 --------------------------------------------
@@ -64,11 +65,13 @@ Case 4: hold time stated at the fast corner
 Held for the plan: the CLK-pin-to-latch-close delay is longest at slow and
 low supply, not at fast.
 
-Fixed: the delay is measured at every corner (the march prints
-t_latch_close_ns; the decoder bench gave 0.09 ns at ff_hot, 0.12 ns at tt
-and 0.18 ns at ss, 1.08 V, at -40 C and 125 C), and the stated hold time
-is the largest plus margin: 0.5 ns. The data latches close one AND gate
-later than the others, and only ahead of a write. The march changes every
-input exactly 0.5 ns after each rising edge at every corner, reading and
-writing, and the project's row ``hold_time`` holds the measured close to
-the stated 0.5 ns at every corner.
+Fixed: the delay is measured at every corner. The march prints the latest
+close of the input latches after the CLK pin (the data latches close one AND
+gate after the others): 0.161 ns at ff_hot, 0.213 ns at tt, 0.330 ns at
+ss_hot (CI run of commit 119b45a, schematic); the decoder bench gave the
+other latches' close at ss, 1.08 V as 0.107 ns at 125 C and 0.109 ns at
+-40 C. The stated hold time is the largest plus margin: 0.5 ns. The march
+moves every input 0.5 ns after the clock at its sources, which is 0.433 to
+0.463 ns after the CLK pin at the pins, at every corner, in reads and
+writes, and the project's row ``hold_time`` holds the latest close to the
+stated 0.5 ns at every corner.
