@@ -9,7 +9,8 @@
 //   - The input latches (ME, WE, ADDR, DIN) are transparent only while
 //     G = !CLK & !EN_FAR & !LAT_EN: they close at CLK's rise and reopen only
 //     after the falling-edge handshake (EN_FAR low: the decoder's replica
-//     wordlines have closed). DR-1.
+//     wordlines have closed). DR-1. The DIN latches open only ahead of a
+//     write (their gate is G & WE, or G during reset), so D_L holds in reads.
 //   - RWL_EN = CLK & ME_L & !WE_L, WWL_EN = CLK & ME_L & WE_L, LAT_EN as
 //     RWL_EN on its own gate. The latched ME and WE move only while CLK is
 //     low, so each enable is a glitch-free gated clock, high for the high
@@ -42,7 +43,7 @@
 // timing-critical logic or merge outputs: the four clock-path gates (each a
 // single gate from CLK, so that the gated enables are glitch-free and
 // LAT_EN stays a separate output from RWL_EN) and the input latches' gate
-// driver (its delay is the hold time, and it drives 22 latch gates).
+// drivers (their delays set the hold time).
 `timescale 1ns / 1ps
 
 module swakeep_ctrl (
@@ -80,7 +81,8 @@ module swakeep_ctrl (
   // --------------------------------------------------------- input latches
   // Gate of the input latches: transparent only while CLK, EN_FAR and LAT_EN
   // are all low. nor3_2: one gate from the CLK pin keeps the hold time short;
-  // the x2 cell drives the 22 latch gates.
+  // the x2 cell drives the ME, WE and ADDR latches' gates and the data
+  // latches' AND gate.
   (* keep *) logic latch_g;
   (* keep *) sg13g2_nor3_2 u_latch_g (.Y(latch_g), .A(CLK), .B(EN_FAR), .C(LAT_EN));
 
