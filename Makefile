@@ -1,6 +1,6 @@
-# Swakeep build: leaf-cell netlists from xschem, the controller through Yosys,
-# the measurement tests, and the main job (the typical march).
-# Each block's own targets stand in mk/*.mk.
+# Swakeep build: leaf-cell netlists from xschem, the column's layout from
+# Magic, the controller through Yosys, the tests, and the main job (the
+# typical march). Each block's own targets stand in mk/*.mk.
 
 SHELL      := /bin/bash
 BUILD      := build
@@ -12,11 +12,11 @@ PYTHON     ?= python3
 # empty or read-only HOME does not matter.
 XHOME      := $(abspath $(BUILD)/home)
 
-STIMULI    := march access access_codes
+STIMULI    := march access access_codes read_energy_ones
 STIM_FILES := $(STIMULI:%=$(BUILD)/stim/%_stim.spice) $(BUILD)/stim/array_nodeset.spice
 
 .PHONY: all cells stim test march clean
-all: cells ctrl bench-netlists stim
+all: cells ctrl bench-netlists stim layout column-netlist
 
 cells: $(CELL_NETS)
 
@@ -40,6 +40,7 @@ $(BUILD)/stim/array_nodeset.spice: meas/stimulus.py
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) ctrl-test
+	$(MAKE) rules-test
 
 march: all
 	signoff sim signoff/swakeep.toml march --corner tt

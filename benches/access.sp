@@ -5,8 +5,6 @@
 * every DOUT bit moves in the measured read (worst previous data). The post
 * script meas/access_post.py prints t_access_ns and the keeper code in force at
 * the measured edge, and fails unless it is the corner's {band}.
-* The column is the schematic with estimated wires until it is drawn; the
-* specification sets this row on the extracted column (signoff/pending).
 .include $ROOT/benches/macro_fixture.spice
 .include $ROOT/build/stim/access_stim.spice
 

@@ -10,8 +10,6 @@
 * (DR-8): the keeper with LBLN held low (its held state), the read stack with
 * Q = 1 and RWL high. These fixtures are ideal sources on bench nodes, outside
 * the macro.
-* The column is the schematic with estimated wires until it is drawn; the
-* specification sets this row on the extracted column (signoff/pending).
 .include $ROOT/benches/macro_fixture.spice
 .include $ROOT/build/stim/access_codes_stim.spice
 

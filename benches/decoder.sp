@@ -16,7 +16,7 @@
 *   t_enfar_to_pren_ns            EN_FAR fall to PRE_N fall (read; _w_: write)
 *   t_enfar_to_open_ns            EN_FAR fall to the input latches' gate rise (read)
 *   t_hold_ns                     CLK rise to the input latches' gate fall (read;
-*                                 _w_: write): the inputs' hold time, issue 4 case 4
+*                                 _w_: write): the inputs' hold time (DR-17)
 *   ken_code_reset, ken_code      the code in force on KEN_N in reset (20 ns)
 *                                 and at the read's edge (110 ns): 3, then 1
 *   t_code_cycles                 RST_N pin rise to KEN_N3's rise (code 3 -> 1), in cycles
@@ -28,7 +28,7 @@
 
 vdd vdd 0 {vdd}
 
-* ---------------------------------------------------------------- sources
+* sources
 * CLK: 50 % points at 10 ns + k x 20 ns (rise) and 20 ns + k x 20 ns (fall)
 vclk   s_clk  0 pulse(0 {vdd} 9.95n 0.1n 0.1n 9.9n 20n)
 vrst   s_rst  0 pwl(0 0 24.95n 0 25.05n {vdd})
@@ -62,7 +62,7 @@ xbdod  dodd   s_dodd  vdd 0 sg13g2_buf_4
 xbb0   band0  s_b0    vdd 0 sg13g2_buf_4
 xbb1   band1  s_b1    vdd 0 sg13g2_buf_4
 
-* ------------------------------------------------------ controller, decoder
+* controller, decoder
 xctrl clk rst_n me we a0 a1 a2 a3
 + deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd
 + band0 band1 en_far rwl_en wwl_en lat_en pre_n wen a_l0 a_l1 a_l2 a_l3
@@ -74,7 +74,7 @@ xdec a_l0 a_l1 a_l2 a_l3 rwl_en wwl_en
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + en_far vdd 0 decoder
 
-* --------------------------------------------------- wires between them, as at the top
+* wires between them, as at the top
 * controller to decoder: 20 um x 0.2 fF/um per address line
 xcw_al0 a_l0 0 cparasitic c=4f
 xcw_al1 a_l1 0 cparasitic c=4f
@@ -83,7 +83,7 @@ xcw_al3 a_l3 0 cparasitic c=4f
 * EN_FAR from the replica row's far end back to the controller: 80 um x 0.2 fF/um
 xcw_enfar en_far 0 cparasitic c=16f
 
-* ------------------------------------------------------------- row loads
+* row loads
 * bitcell8t as gate loads: WBL high, WBLB low (Q = 1 when written), LBL low
 * (no read current); rows 0 and 15 carry all 16 cells
 xl0_0  vdd 0 wwl0 rwl0 0 vdd 0 bitcell8t
@@ -167,12 +167,12 @@ xcw_wwl13 wwl13 0 cparasitic c=12.8f
 xcw_wwl14 wwl14 0 cparasitic c=12.8f
 xcw_wwl15 wwl15 0 cparasitic c=12.8f
 
-* ------------------------------------------------ the controller's other outputs
+* the controller's other outputs
 * Each drives an en_driver, as at the macro top; the lines beyond are estimates
 * (wire at 0.2 fF/um plus gate loads, as one cparasitic each, until the
-* columns' cells are fixed): PRE_N 16 x (11 fF column wire + 3 precharge gates,
-* about 5 fF) + 70 um = 270 fF; KEN_N 16 x 11 fF + 32 enable gates (about
-* 1.5 fF) + 70 um = 240 fF; LAT_EN 16 latch gates (about 2 fF) + 16 x 2 fF + 70 um
+* columns' cells are fixed): PRE_N 16 x (7 fF column wire, extracted, + 3
+* precharge gates, about 5 fF) + 146 um = 221 fF; KEN_N 16 x 5 fF + 32 enable
+* gates (about 1.5 fF) + 146 um = 157 fF; LAT_EN 16 latch gates (about 2 fF) + 16 x 2 fF + 70 um
 * = 78 fF; WEN 16 write-driver inputs (about 3 fF) + 70 um = 62 fF.
 xdpre  pre_n  pre_l  vdd 0 en_driver
 xdlat  lat_en lat_l  vdd 0 en_driver
@@ -180,12 +180,12 @@ xdwen  wen    wen_l  vdd 0 en_driver
 xdken1 ken_n1 ken_l1 vdd 0 en_driver
 xdken2 ken_n2 ken_l2 vdd 0 en_driver
 xdken3 ken_n3 ken_l3 vdd 0 en_driver
-xcl_pre  pre_l  0 cparasitic c=270f
+xcl_pre  pre_l  0 cparasitic c=221f
 xcl_lat  lat_l  0 cparasitic c=78f
 xcl_wen  wen_l  0 cparasitic c=62f
-xcl_ken1 ken_l1 0 cparasitic c=240f
-xcl_ken2 ken_l2 0 cparasitic c=240f
-xcl_ken3 ken_l3 0 cparasitic c=240f
+xcl_ken1 ken_l1 0 cparasitic c=157f
+xcl_ken2 ken_l2 0 cparasitic c=157f
+xcl_ken3 ken_l3 0 cparasitic c=157f
 * D_L to the write drivers: 40 um on average x 0.2 fF/um plus a D input (about 2 fF)
 xcl_dl0  d_l0  0 cparasitic c=10f
 xcl_dl1  d_l1  0 cparasitic c=10f
@@ -204,7 +204,7 @@ xcl_dl13 d_l13 0 cparasitic c=10f
 xcl_dl14 d_l14 0 cparasitic c=10f
 xcl_dl15 d_l15 0 cparasitic c=10f
 
-* ----------------------------------------------------- bistable nodes
+* bistable nodes
 * every load and replica cell starts holding Q = 1 (what WBL high writes)
 .nodeset v(xl0_0.q)={vdd} v(xl0_0.qb)=0 v(xl0_1.q)={vdd} v(xl0_1.qb)=0
 .nodeset v(xl0_2.q)={vdd} v(xl0_2.qb)=0 v(xl0_3.q)={vdd} v(xl0_3.qb)=0
@@ -245,7 +245,7 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 .nodeset v(rwl_en)=0 v(wwl_en)=0 v(lat_en)=0 v(pre_n)=0 v(xctrl.latch_g)={vdd}
 .nodeset v(xdec.rwl_enb)=0 v(xdec.wwl_enb)=0 v(xdec.rwl_r)=0 v(xdec.wwl_r)=0 v(en_far)=0
 
-* ----------------------------------------------------------- analysis
+* analysis
 .save v(clk) v(rst_n) v(rwl15) v(wwl15) v(en_far) v(pre_n) v(xctrl.latch_g)
 + v(ken_n1) v(ken_n2) v(ken_n3) v(rwl0) v(wwl0) v(rwl14) v(wwl14)
 + v(rwl_en) v(wwl_en) v(lat_en) v(xdec.rwl_r) v(xdec.wwl_r)

@@ -1,7 +1,8 @@
 * keeper_sweep: UGDN of one local bitline against the strength of one keeper leg
 * The local bitline of the ugdn bench (eight bitcell8t, 25 um of wire) with
 * build/keeper/lbl_periph_swept.spice: lbl_periph's own netlist with leg A's
-* limiter MLA set to W = {wsw}, L = {lsw} (make keeper-sweep writes it from
+* limiter, the 23 segments MLA[0:22], set to W = {wsw} and L = {lsw} in all
+* (make keeper-sweep writes it from
 * build/xschem/lbl_periph.spice, so the precharge, MEA, MKA, the local inverter
 * and the pull-down are the cell's). The enables follow {band} as in the ugdn
 * bench; make keeper-sweep runs band = 0: KEN_N1..3 high, leg A alone.
@@ -12,7 +13,7 @@
 .include $ROOT/build/keeper/lbl_periph_swept.spice
 
 .param wsw=0.15u lsw=61u
-.param tramp=480u vnmax=0.6 nstep=9600
+.param tramp=480u vnmax=0.6 nstep=38400
 .param t0ramp=14n
 
 vdd vdd 0 {vdd}
@@ -72,8 +73,9 @@ xgo gbl pre_n 0 dout vdd 0 gbl_out
 + v(xb7.q)=0 v(xb7.qb)={vdd}
 + v(lbl)={vdd} v(lbln)=0 v(gbl)={vdd} v(xgo.gbln)=0 v(xgo.x)=0
 
-* steps of at most 1/9600 of the ramp (62.5 uV of Vn); at 1/4800 the run of
-* W = 0.3 um, L = 8 um at 50 C stopped at the flip on a time step too small
+* steps of at most 1/38400 of the ramp (16 uV of Vn): with the folded limiter
+* runs stopped at the flip on a time step too small at 1/9600 and at 1/19200
+* (design notes, K5)
 .tran 10p {t0ramp + tramp} 0 {tramp/nstep}
 
 .control

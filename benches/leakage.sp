@@ -25,12 +25,12 @@ vl_b vl_b 0 {vdd}
 vs_lo s_lo 0 0
 xb_lo lo s_lo vdd 0 sg13g2_buf_1
 
-* ---------------------------------------------------------------- column a: all 1
+* column a: all 1
 xwa lo lo wbl_a wblb_a vdd 0 write_driver
-* WBL, WBLB: 16 cells x 2.5 um + 10 um to the write driver = 50 um x 0.2 fF/um
+* WBL, WBLB: wire as estimated before the column was drawn (no effect on a DC figure)
 xcw_wbl_a  wbl_a  0 cparasitic c=10f
 xcw_wblb_a wblb_a 0 cparasitic c=10f
-* LBL_U, LBL_L: 8 cells x 2.5 um + 5 um = 25 um x 0.2 fF/um, held at VDD
+* LBL_U, LBL_L: wire as estimated before the column was drawn, held at VDD
 vpa_u lblua vl_a 0
 vpa_l lblla vl_a 0
 xcw_lblua lblua 0 cparasitic c=5f
@@ -52,7 +52,7 @@ xa13 wbl_a wblb_a lo lo lblla vc_a 0 bitcell8t
 xa14 wbl_a wblb_a lo lo lblla vc_a 0 bitcell8t
 xa15 wbl_a wblb_a lo lo lblla vc_a 0 bitcell8t
 
-* ---------------------------------------------------------------- column b: all 0
+* column b: all 0
 xwb lo lo wbl_b wblb_b vdd 0 write_driver
 xcw_wbl_b wbl_b 0 cparasitic c=10f
 xcw_wblb_b wblb_b 0 cparasitic c=10f
@@ -77,7 +77,7 @@ xb13 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 xb14 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 xb15 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 
-* ---------------------------------------------------------------- stored values
+* stored values
 .ic v(xa0.q)={vdd} v(xa0.qb)=0 v(xa1.q)={vdd} v(xa1.qb)=0 v(xa2.q)={vdd} v(xa2.qb)=0
 .ic v(xa3.q)={vdd} v(xa3.qb)=0 v(xa4.q)={vdd} v(xa4.qb)=0 v(xa5.q)={vdd} v(xa5.qb)=0
 .ic v(xa6.q)={vdd} v(xa6.qb)=0 v(xa7.q)={vdd} v(xa7.qb)=0 v(xa8.q)={vdd} v(xa8.qb)=0
@@ -94,7 +94,7 @@ xb15 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 .save i(vc_a) i(vc_b) i(vl_a) i(vl_b) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb) v(xb0.rn)
 .tran 50p {t_end}
 
-* ---------------------------------------------------------------- figures
+* figures
 .meas tran ic_a avg i(vc_a) from={t_avg0} to={t_end}
 .meas tran il_a avg i(vl_a) from={t_avg0} to={t_end}
 .meas tran ic_b avg i(vc_b) from={t_avg0} to={t_end}

@@ -11,13 +11,13 @@
 * writes must flip them), precharge (PRE_N low, then high), RWL0 high, then Vn
 * ramped slowly from 0 so that the bistable keeper starts in its held state.
 * The ramp takes {tramp} for 0.5 V; halving its rate (--at tramp=800u) moved
-* UGDN by 0.07 to 0.31 mV at the four ugdn rows (docs/keeper-sweep.md).
+* UGDN by 0.07 to 0.31 mV at the four ugdn rows (doc/keeper-sweep.md).
 * The keeper code follows the corner's {band}: KEN_N1 low for band >= 1,
 * KEN_N2 for band >= 2, KEN_N3 for band = 3.
 * Every pin is fed through a kit buffer. The seven noisy RWLs are held low by
 * kit buffers whose VSS pin is the ramp Vn: a wordline driver whose ground
 * carries the noise, so each RWL sits at Vn through an on NMOS.
-.include $ROOT/spice/column.spice
+* column: the drawn column, extracted, which signoff supplies
 
 .param tramp=400u vnmax=0.5
 .param t0ramp=14n
@@ -81,10 +81,11 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 + v(xcol.lbl_u)={vdd} v(lbln_u)=0 v(xcol.lbl_l)={vdd} v(lbln_l)=0
 + v(xcol.gbl)={vdd} v(xcol.xgo.gbln)=0 v(xcol.xgo.x)=0
 
-* the writes and precharge want fine steps; the ramp, steps of at most 1/8000
-* of it (62.5 uV of Vn): with 1/4800 of a like ramp, one keeper_sweep run
-* stopped at the flip on a time step too small, and ran at 1/9600
-.tran 10p {t0ramp + tramp} 0 {tramp/8000}
+* the writes and precharge want fine steps; the ramp, steps of at most
+* 1/32000 of it (16 uV of Vn): at 1/8000 a mismatch sample, and in the keeper
+* sweep runs at 1/9600 and 1/19200, stopped on a time step too small at the
+* flip (design notes, K5)
+.tran 10p {t0ramp + tramp} 0 {tramp/32000}
 
 .control
 save v(rwl1) v(rwl7) v(lbln_u) v(xcol.lbl_u) v(ken_n1) v(ken_n2) v(ken_n3) v(pre_n) v(rwl0) v(xcol.xb0.q) v(xcol.xb1.q) v(xcol.xb2.q) v(xcol.xb3.q) v(xcol.xb4.q) v(xcol.xb5.q) v(xcol.xb6.q) v(xcol.xb7.q)

@@ -20,7 +20,7 @@
 *   t_close_ns    least delay from WWL's fall past 10 % of VDD at the far cell to WEN's 50 % fall
 *                 at the write drivers (the design's order puts it at t_close or later)
 
-* ---------------------------------------------------------------- timing
+* timing
 * t_close: WEN and D change this long after WWL is low at the far end; the
 * design's order (controller latches open only after EN_FAR falls) is 0.3 ns.
 .param t_close=0.3n
@@ -44,7 +44,7 @@
 .param t_m2={t_off2+t_hold}
 .param t_end={t_m2+0.2n}
 
-* ---------------------------------------------------------------- supplies and pins
+* supplies and pins
 vdd vdd 0 {vdd}
 * WWL_EN pulses at t_on1 and t_on2, t_wl wide
 vs_wle s_wle 0 pwl(0 0 {t_on1} 0 {t_on1+t_edge} {vdd} {t_on1+t_wl} {vdd} {t_on1+t_wl+t_edge} 0
@@ -63,7 +63,7 @@ xb_d d s_d vdd 0 sg13g2_buf_1
 xb_hi hi s_hi vdd 0 sg13g2_buf_1
 xb_lo lo s_lo vdd 0 sg13g2_buf_1
 
-* ---------------------------------------------------------------- wordline
+* wordline
 xrd hi hi lo wle rwl wwl vdd 0 row_driver
 * WWL and RWL across the 16 columns: 64 um x 0.2 fF/um each
 xcw_wwl wwl 0 cparasitic c=12.8f
@@ -85,7 +85,7 @@ xr13 vdd 0 wwl rwl vdd vdd 0 bitcell8t
 xr14 vdd 0 wwl rwl vdd vdd 0 bitcell8t
 xr15 vdd 0 wwl rwl vdd vdd 0 bitcell8t
 
-* ---------------------------------------------------------------- column
+* column
 * the cell under test, at the far end of its row
 xdut wbl wblb wwl rwl vdd vdd 0 bitcell8t
 * the column's 15 other cells: wordlines low, LBLs precharged, alternate data
@@ -104,11 +104,12 @@ xc12 wbl wblb lo lo vdd vdd 0 bitcell8t
 xc13 wbl wblb lo lo vdd vdd 0 bitcell8t
 xc14 wbl wblb lo lo vdd vdd 0 bitcell8t
 xc15 wbl wblb lo lo vdd vdd 0 bitcell8t
-* WBL, WBLB: 16 cells x 2.5 um + 10 um to the write driver = 50 um x 0.2 fF/um
-xcw_wbl  wbl  0 cparasitic c=10f
-xcw_wblb wblb 0 cparasitic c=10f
+* WBL, WBLB: the extracted column's wiring (12.0 and 14.3 fF, signoff extract
+* signoff/column.toml column) and 10 um to the write driver
+xcw_wbl  wbl  0 cparasitic c=14f
+xcw_wblb wblb 0 cparasitic c=16.3f
 
-* ---------------------------------------------------------------- write drivers
+* write drivers
 * D from the controller's latch over 40 um x 0.2 fF/um
 xcw_d d 0 cparasitic c=8f
 xwd d wen wbl wblb vdd 0 write_driver
@@ -116,7 +117,7 @@ xwd d wen wbl wblb vdd 0 write_driver
 xen wen_in wen vdd 0 en_driver
 xcw_wen wen 0 cparasitic c=14f
 
-* ---------------------------------------------------------------- initial state
+* initial state
 * bistable nodes: the cell under test holds 1; the column's cells alternate; the
 * row's cells hold 1
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
@@ -134,7 +135,7 @@ xcw_wen wen 0 cparasitic c=14f
 .save v(wwl) v(wen) v(wbl) v(wblb) v(xdut.q) v(xdut.qb)
 .tran 5p {t_end}
 
-* ---------------------------------------------------------------- figures
+* figures
 * write 0 over 1 (first WWL pulse)
 .meas tran tw_on1 when v(wwl)={vdd/2} rise=1
 .meas tran tq_fall0 when v(xdut.q)={0.1*vdd} fall=1 td={t_on1}

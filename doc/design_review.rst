@@ -1,77 +1,139 @@
-Swakeep: cases from the second review of the plan
-===================================================
+Swakeep: review table
+=====================
 
-The second review of the plan (issue 4) found four cases by reading the plan
-and the specification. Each case that held for the plan is entered here in
-short, with the run that showed it and where it stands. The first review's
-findings (DR-1 to DR-13) and their tests are in the README's review table.
+Both reviews of the plan in one table. DR-1 to DR-13 come from the design
+review of the architecture (serious findings DR-1 to DR-9, minor DR-10 to
+DR-13); DR-14 to DR-17 from the second review, which read the plan and the
+specification against the first circuit. Each row gives the failing case,
+its severity, the fix (or why none), the test or run that covers it, and
+where it stands. A figure names its run and whether it comes from the
+schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
 
-Case 1: write drivers pulled both write bitlines low under an open WWL
------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 25 15
 
-Held for the plan. The plan let WEN fall with CLK while the written row's
-WWL stays high for the enable driver's and row driver's delays; with both
-write bitlines low, both storage nodes are pulled down and mismatch picks
-the stored value. EN_FAR sensed the enable line, not a loaded wordline.
-
-Shown by: the write bench run outside the configuration with WEN falling
-0.55 ns before WWL closed (WWL fully open, both bitlines low): a written 1
-was lost at tt and at fs_hot (storage-node margin -1.2 V and -1.32 V,
-schematic). With WEN falling together with WWL the value held at every
-corner, so the race is timing-dependent, as the case says.
-
-Fixed: WEN is the latched ME and WE, not gated by CLK, so it and D_L change
-only when the input latches open after EN_FAR is low; EN_FAR is now the OR
-of a replica row's RWL and WWL at their far end (a 17th row driver loaded as
-a real row), so the handshake waits for a loaded wordline to close. Kept as
-a row of the project's configuration: ``write_kept`` (the stored value's
-margin a few ns after the write has closed in the macro's order, 50 mismatch
-samples at ss, 1.08 V, -40 C, at least 600 mV). The write bench uses the
-real closing order (WEN falls 0.3 ns after WWL is low at the far cell).
-
-Case 2: no configuration gates the column's DRC and LVS
--------------------------------------------------------
-
-Held for the plan: only a kind models configuration was planned, and the
-access rows could pass on schematic columns with estimated wires.
-
-Not built yet: the column is not drawn. The rule is written into the
-pending item ``column-layout``: once drawn, the column gets a kind analog
-configuration of its own (DRC, LVS, extraction) and its ``layout`` key in
-``signoff/swakeep.toml``, and the access and access_codes benches use its
-extracted netlist for every column and fail when it is missing. Until then
-read_access_hot, ugdn_hot and cold_speedup run on the schematic column and
-every figure of theirs says so.
-
-Case 3: raising U* oversized the keepers
-----------------------------------------
-
-Held for the plan: raising U* until the hot keeper carries a real share of
-the read current makes code 3 stronger than its margin needs and slows the
-hot read, the reference of cold_speedup.
-
-Fixed: U* is fixed at 150 mV and each code's keeper is the weakest leg set
-that meets it at its band's top temperature plus 5 C (docs/keeper-sweep.md).
-Codes 3 and 2 sit at 151 mV; codes 1 and 0 hold 193 and 228 mV, because the
-weakest keeper that meets 150 mV there would need a limiter channel of
-about 105 um and 480 um; the legs stop at 61 um. The keeper then carries
-0.1 to 1.1 % of the read current, so cold_speedup is missed (1.83 % in the
-CI run of commit 119b45a, schematic column) and carried as unmet
-(signoff/pending), as the case foresaw.
-
-Case 4: hold time stated at the fast corner
---------------------------------------------
-
-Held for the plan: the CLK-pin-to-latch-close delay is longest at slow and
-low supply, not at fast.
-
-Fixed: the delay is measured at every corner. The march prints the latest
-close of the input latches after the CLK pin (the data latches close one AND
-gate after the others): 0.161 ns at ff_hot, 0.213 ns at tt, 0.330 ns at
-ss_hot (CI run of commit 119b45a, schematic); the decoder bench gave the
-other latches' close at ss, 1.08 V as 0.107 ns at 125 C and 0.109 ns at
--40 C. The stated hold time is the largest plus margin: 0.5 ns. The march
-moves every input 0.5 ns after the clock at its sources, which is 0.433 to
-0.463 ns after the CLK pin at the pins, at every corner, in reads and
-writes, and the project's row ``hold_time`` holds the latest close to the
-stated 0.5 ns at every corner.
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - DR-1
+     - Input latches reopen at CLK's fall while the wordline is still open;
+       the next data reach the written row.
+     - serious
+     - Falling-edge handshake: latches open and precharge starts only once
+       EN_FAR (the replica row's far end) is low.
+     - The march changes every input at the stated hold time, opposite data
+       in adjacent rows, every corner; own rows ``order_enfar_pren``,
+       ``order_enfar_latch``.
+     - met at all five corners (least 0.232 and 0.100 ns at ff_hot, CI run
+       of commit 119b45a, schematic)
+   * - DR-2
+     - Output latch closes on the edge that starts the GBL precharge.
+     - serious
+     - PRE_N falls only when LAT_EN and EN_FAR are low.
+     - March, both patterns; own row ``order_laten_gbl``.
+     - met (least 0.598 ns, ff_hot, CI run of commit 119b45a, schematic)
+   * - DR-3
+     - Read stack gated by QB gave DOUT = not Q.
+     - serious
+     - Read stack gated by Q, non-inverting latch.
+     - The march scores DOUT against the word written; tests/test_readout.py
+       fails an inverted word.
+     - met: 512 of 512 bits at every corner
+   * - DR-4
+     - Band code synchronised bit by bit passes through a weaker code.
+     - serious
+     - Agreement register; the hotter code holds meanwhile.
+     - ``make ctrl-test``: 768 skewed cases in both orders and at several CLK
+       phases, RTL and synthesised netlist. The logic bench around the model
+       is not built yet.
+     - self-check passes; logic bench pending
+   * - DR-5
+     - Planted keeper fault changed nothing at code 3.
+     - serious
+     - Leg D's enable tied to VDD instead.
+     - ``[[fault]]`` tests/faults/legd_enable_vdd.patch fails ``ugdn_hot``.
+     - caught in CI; the model's UGDN(3) waits for the model
+   * - DR-6
+     - Hold time assumed zero.
+     - serious
+     - Hold measured at every corner and stated (0.5 ns).
+     - Own row ``hold_time`` on the march.
+     - met (latest close 0.330 ns, ss_hot, CI run of commit 119b45a)
+   * - DR-7
+     - Short benches read before the agreed code is in force.
+     - serious
+     - Measured reads after the code is agreed and after a read of the
+       inverse word.
+     - access, access_codes and the march print the code in force at the
+       measured edge and fail unless it is the one asked for.
+     - met
+   * - DR-8
+     - Cold speed-up of 15 % out of reach as planned.
+     - serious
+     - Iso-UGDN sizing with U* = 150 mV; the row stays a stretch row with
+       three recorded attempts.
+     - ``make keeper-sweep``; access_codes prints keeper and read currents;
+       attempts 1 to 3 in doc/design-notes.md, K4.
+     - stretch row unmet (signoff/pending)
+   * - DR-9
+     - The 64-row bank does not fit the GBL and enable budgets.
+     - serious
+     - GBL and pull-down sized for 60 fF; hand-sized en_driver.
+     - ``make bank60`` at ss_hot.
+     - RWL to DOUT 1.03 ns (bank60, ss_hot, schematic)
+   * - DR-10
+     - LBL inverter's trip point had the sign backwards.
+     - minor
+     - High-trip inverter chosen with the legs.
+     - doc/keeper-sweep.md
+     - closed
+   * - DR-11
+     - UGDN met trivially near Vn = 0.
+     - minor
+     - Rising crossing only.
+     - tests/test_ugdn.py (known answers)
+     - passes
+   * - DR-12
+     - UGDN at low supply had no run.
+     - minor
+     - Run in the crossings.
+     - ugdn at ff and fs, 125 C, 1.08 V; doc/crossings.md
+     - 145.6 mV (ff) and 184.1 mV (fs), code 3, schematic
+   * - DR-13
+     - Energy budget counted 32 LBLs.
+     - minor
+     - Read energy measured from the macro's supply over whole read cycles.
+     - Row ``read_energy`` on the march; own row ``read_energy_ones``.
+     - 2.45 pJ at tt (CI run of commit 119b45a, schematic)
+   * - DR-14
+     - Write drivers pull both write bitlines low under a still-open WWL.
+     - serious
+     - WEN is the latched ME and WE; EN_FAR from a loaded replica row.
+     - Write bench in the macro's closing order; own row ``write_kept``.
+     - met: 1080 mV in all 50 samples (ss, 1.08 V, -40 C, schematic)
+   * - DR-15
+     - No configuration gates the column's DRC and LVS; access could pass
+       on a schematic column with estimated wires.
+     - serious
+     - signoff/column.toml (kind analog): DRC, LVS, extraction, ugdn_column;
+       in signoff/swakeep.toml the column has its layout key, so the
+       macro's benches simulate its extracted netlist and fail without it.
+     - ``signoff run signoff/column.toml``; read_access_hot, the ugdn rows
+       and function_corners in ``signoff run signoff/swakeep.toml``.
+     - see the README's results table
+   * - DR-16
+     - Raising U* oversizes the keepers and slows the hot read.
+     - serious
+     - U* fixed at 150 mV; each code the weakest legs that meet it.
+     - ``make keeper-sweep``; the four ugdn rows.
+     - fixed; cold_speedup carried as unmet
+   * - DR-17
+     - Hold time stated at the fast corner, where the latch closes soonest.
+     - serious
+     - Measured at every corner; the largest plus margin stated.
+     - Own row ``hold_time``; the decoder bench's t_hold_ns.
+     - met (0.330 ns, ss_hot, CI run of commit 119b45a)

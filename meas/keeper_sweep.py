@@ -8,7 +8,7 @@
     python3 -m meas.keeper_sweep table DOC MVG FOLDER...
         gathers every point.json under the folders and writes the sweep's table
         between the markers of DOC and its plot as ImageMagick draw commands to
-        MVG (the make target renders it to docs/keeper-sweep.png).
+        MVG (the make target renders it to doc/keeper-sweep.png).
 
 Sizes come from the run's own $SIGNOFF_WSW and $SIGNOFF_LSW (set by
 `signoff sim ... --at wsw=...,lsw=...`); a run without them fails.

@@ -15,6 +15,15 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
   code_start           keeper code in force at the first write; the run fails unless it is {band}
 
 Exits non-zero when any figure cannot be made.
+
+With --ones it is the post script of the read_energy_ones bench: reads
+$SIGNOFF_DIR/read_energy_ones.txt and build/stim/read_energy_ones_plan.json
+(16 ones written into two rows, then both read) and prints
+
+  e_read_ones_pj       energy from the macro's VDD over the last read cycle, as e_read_pj
+  bits_ok              correct bit reads of the two reads (32); any miss fails the run
+  dout_pulsed          DOUT bits that crossed 50 % downwards in the last read (16: every DOUT pulsed)
+  code_at_read         keeper code in force at the last read's edge; the run fails unless it is {band}
 """
 
 import json
@@ -23,7 +32,7 @@ import sys
 from pathlib import Path
 
 from meas import readout
-from meas.wave import MeasureError, read_table
+from meas.wave import MeasureError, crossings, read_table, vector
 
 # Probed nodes, as the deck saves them (the macro instance is xm).
 CLOCK = "v(clk)"
@@ -50,7 +59,7 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
     found["bits_ok"], misses = readout.score_reads(table, reads, vdd)
     for cycle, bit, expected, volts in misses:
         print(f"miss: cycle {cycle} bit {bit} expected {expected} read {volts:.3f} V")
-    found["e_read_pj"] = readout.charge_energy_pj(table, SUPPLY, [(r["edge_ns"], r["end_ns"]) for r in reads], vdd)
+    found["e_read_pj"] = read_energy_pj(table, reads, vdd)
     falling = [(edges[k] + period / 2 - 0.5, edges[k] + period - 0.5) for k in active]
     found["m_enfar_pren_ns"] = readout.least_delay_ns(table, EN_FAR, "fall", PRE_N, "fall", vdd, falling)
     found["m_enfar_latch_ns"] = readout.least_delay_ns(table, EN_FAR, "fall", LATCH_GATE, "rise", vdd, falling)
@@ -85,6 +94,30 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
     return dict(found)
 
 
+def read_energy_pj(table, reads, vdd):
+    """Mean energy from the macro's VDD over the given read cycles (clock edge to the next edge), in pJ a word."""
+    return readout.charge_energy_pj(table, SUPPLY, [(read["edge_ns"], read["end_ns"]) for read in reads], vdd)
+
+
+def ones_figures(table, plan, vdd, band):
+    """The read_energy_ones bench's figures: its last read, a word of 16 ones after a word of 16 ones."""
+    reads = plan["reads"]
+    if len(reads) < 2 or any(read["word"] != 0xFFFF for read in reads[-2:]):
+        raise MeasureError("the plan's last two reads are not both of 16 ones")
+    ok, misses = readout.score_reads(table, reads, vdd)
+    if misses:
+        cycle, bit, _, volts = misses[0]
+        raise MeasureError(f"{len(misses)} bit reads are wrong, the first DOUT{bit} at {volts:.3f} V in cycle {cycle}")
+    last = reads[-1]
+    code = readout.code_in_force(table, last["edge_ns"], vdd, KEN)
+    if code != band:
+        raise MeasureError(f"keeper code {code} is in force at the last read, not the corner's {band}")
+    start, end = last["edge_ns"] * 1e-9, last["end_ns"] * 1e-9
+    pulsed = sum(any(start < t < end for t in crossings(table["time"], vector(table, f"v(dout{bit})"), vdd / 2, "fall"))
+                 for bit in range(readout.WORD_BITS))
+    return {"e_read_ones_pj": read_energy_pj(table, [last], vdd), "bits_ok": ok, "dout_pulsed": pulsed, "code_at_read": code}
+
+
 class _Found(dict):
     def __init__(self, emit):
         super().__init__()
@@ -95,14 +128,19 @@ class _Found(dict):
         self.emit(name, value)
 
 
-def main():
+def main(argv):
+    name = "read_energy_ones" if "--ones" in argv[1:] else "march"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         band = int(float(os.environ["SIGNOFF_BAND"]))
-        plan = json.loads(Path("build/stim/march_plan.json").read_text())
-        table = read_table(folder / "march.txt")
-        figures(table, plan, vdd, band, lambda name, value: print(f"{name} = {value:.6g}", flush=True))
+        plan = json.loads(Path(f"build/stim/{name}_plan.json").read_text())
+        table = read_table(folder / f"{name}.txt")
+        if name == "march":
+            figures(table, plan, vdd, band, lambda key, value: print(f"{key} = {value:.6g}", flush=True))
+        else:
+            for key, value in ones_figures(table, plan, vdd, band).items():
+                print(f"{key} = {value:.6g}")
     except (MeasureError, KeyError, ValueError, OSError) as error:
         print(f"march_post: error: {error}", file=sys.stderr)
         return 1
@@ -110,4 +148,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -37,17 +37,24 @@ def at(table, name, index, share):
 
 
 # Vector names of the ugdn bench (the column): the noise on two of the seven
-# RWLs, LBLN and LBL of the upper local bitline, the eight cells' Q, the pins
-# that must be high at the crossing and the three leg enables.
+# RWLs, LBLN and LBL of the upper local bitline, the eight cells' Q (by their
+# extracted names; a schematic run writes xb0.q for xb0_q), the pins that must
+# be high at the crossing and the three leg enables.
 COLUMN_NAMES = {
     "vn": "v(rwl1)",
     "vn_other": "v(rwl7)",
     "lbln": "v(lbln_u)",
     "lbl": "v(xcol.lbl_u)",
-    "q": [f"v(xcol.xb{row}.q)" for row in range(8)],
+    "q": [f"v(xcol.xb{row}_q)" for row in range(8)],
     "high": ["v(pre_n)", "v(rwl0)"],
     "ken": ["v(ken_n1)", "v(ken_n2)", "v(ken_n3)"],
 }
+
+
+def cell_q(table, name):
+    """A cell's Q as extracted (xb0_q), or as the schematic names it (xb0.q)."""
+    schematic = name.replace("_q)", ".q)")
+    return schematic if name.lower() not in table and schematic.lower() in table else name
 
 
 def measure(path, vdd, band=None, names=COLUMN_NAMES):
@@ -63,7 +70,7 @@ def measure(path, vdd, band=None, names=COLUMN_NAMES):
     if abs(other - crossing) > NOISE_SPREAD_V:
         raise MeasureError(f"{names['vn_other']} ({other * 1e3:.3f} mV) and {names['vn']} "
                            f"({crossing * 1e3:.3f} mV) differ at the crossing")
-    selected, *others = names["q"]
+    selected, *others = [cell_q(table, name) for name in names["q"]]
     if at(table, selected, index, share) > 0.1 * vdd:
         raise MeasureError("the selected cell (row 0) does not hold 0 at the crossing: its write failed")
     for row, name in enumerate(others, start=1):

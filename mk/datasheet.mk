@@ -1,6 +1,6 @@
 # Datasheet plots: a read cycle of the typical march (run `make march` first,
 # or point MARCH_RUN at another run folder of the march bench).
-#   make datasheet-plots -> docs/read-cycle-tt.png (meas/waveplot.py, ImageMagick)
+#   make datasheet-plots -> doc/read-cycle-tt.png (meas/waveplot.py, ImageMagick)
 MARCH_RUN ?= $(BUILD)/signoff/swakeep.sim.march/spec/march/tt
 
 .PHONY: datasheet-plots
@@ -10,4 +10,4 @@ datasheet-plots:
 	  "First read of the typical march (row 0, 0xAAAA), tt, schematic" \
 	  "CLK=v(clk)" "LAT_EN=v(xm.lat_en)" "GBL 15=v(xm.xc15.gbl)" "DOUT 15=v(dout15)" \
 	  "DOUT 0=v(dout0)" "EN_FAR=v(xm.en_far)" "PRE_N=v(xm.pre_n)"
-	convert mvg:$(BUILD)/read-cycle-tt.mvg -strip docs/read-cycle-tt.png
+	convert mvg:$(BUILD)/read-cycle-tt.mvg -strip doc/read-cycle-tt.png

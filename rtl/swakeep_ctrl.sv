@@ -1,49 +1,9 @@
-// swakeep_ctrl: the controller of the Swakeep 16 x 16 8T SRAM macro.
-//
-// Makes the read-wordline, write-wordline, output-latch and precharge enables
-// from the bench clock, latches the inputs, and synchronises the keeper band
-// code. Plan: architecture.md, "Interface and cycle" and the band
-// synchroniser paragraph; design-review findings DR-1, DR-2, DR-4, DR-6, DR-7.
-//
-// Cycle (one operation per CLK period, started by the rising edge):
-//   - The input latches (ME, WE, ADDR, DIN) are transparent only while
-//     G = !CLK & !EN_FAR & !LAT_EN: they close at CLK's rise and reopen only
-//     after the falling-edge handshake (EN_FAR low: the decoder's replica
-//     wordlines have closed). DR-1. The DIN latches open only ahead of a
-//     write (their gate is G & WE, or G during reset), so D_L holds in reads.
-//   - RWL_EN = CLK & ME_L & !WE_L, WWL_EN = CLK & ME_L & WE_L, LAT_EN as
-//     RWL_EN on its own gate. The latched ME and WE move only while CLK is
-//     low, so each enable is a glitch-free gated clock, high for the high
-//     phase. The input latches are the clock gates' latches.
-//   - PRE_N = CLK | EN_FAR | LAT_EN: precharge starts only after the output
-//     latch has closed and the wordlines are closed at the far end (DR-2).
-//   - WEN = ME_L & WE_L, not gated by CLK: it and D_L change only when the
-//     latches open, after EN_FAR is low.
-//   - The hold time of the inputs is the delay from the CLK pin to G's fall
-//     (DR-6): it is measured by benches/decoder.sp, not assumed zero.
-//
-// Band code (asynchronous, slow): a two-flip-flop synchroniser (s1n, s2n), a
-// third register (s3n) holding the previous synchronised sample, and the code
-// in force held directly as KEN_N in a falling-edge register, so that KEN_N
-// changes only at CLK's fall, never inside the high (read) phase. A new
-// sample is taken when two successive synchronised samples agree; while they
-// disagree, the hotter of the code in force and the new sample holds (DR-4).
-// The samples are stored inverted (s = !BAND) so that their reset value 00
-// reads as code 3, and the active-low thermometer code comes straight from
-// them: KEN_N1 = !(code >= 1), KEN_N2 = !(code >= 2), KEN_N3 = !(code >= 3).
-// The hotter of two active-low thermometer codes is their bitwise AND.
-//
-// Reset: RST_N is asynchronous; a two-flip-flop synchroniser releases the
-// internal reset rst_s at a rising edge. rst_s holds the latched ME at 0 (no
-// wordline fires) and KEN_N at 000 (code 3) until the first agreed code.
-// From RST_N's rise, the first agreed code is in force at the third falling
-// edge of CLK (DR-7: benches read only after that).
-//
-// Kit cells are instantiated directly where synthesis must not restructure
-// timing-critical logic or merge outputs: the four clock-path gates (each a
-// single gate from CLK, so that the gated enables are glitch-free and
-// LAT_EN stays a separate output from RWL_EN) and the input latches' gate
-// drivers (their delays set the hold time).
+// swakeep_ctrl: controller of the Swakeep macro. Wordline, latch and
+// precharge enables from CLK; input latches open only after the replica
+// wordlines have closed (EN_FAR low); band code synchronised, in force at
+// CLK's fall. Reset gives code 3 and no wordline.
+// Hazard: the kit cells instantiated below keep each gated enable one gate
+// from CLK; synthesis must not restructure them.
 `timescale 1ns / 1ps
 
 module swakeep_ctrl (
@@ -65,7 +25,7 @@ module swakeep_ctrl (
     output logic [3:1]  KEN_N
 );
 
-  // ---------------------------------------------------------------- reset
+  // reset
   // Two-flip-flop reset synchroniser: asserted asynchronously, released at
   // the second rising edge after RST_N rises.
   logic rst_r1, rst_s;
@@ -78,7 +38,7 @@ module swakeep_ctrl (
       rst_s  <= rst_r1;
     end
 
-  // --------------------------------------------------------- input latches
+  // input latches
   // Gate of the input latches: transparent only while CLK, EN_FAR and LAT_EN
   // are all low. nor3_2: one gate from the CLK pin keeps the hold time short;
   // the x2 cell drives the ME, WE and ADDR latches' gates and the data
@@ -115,7 +75,7 @@ module swakeep_ctrl (
   always_latch
     if (latch_gd) D_L = DIN;
 
-  // ----------------------------------------------------------- clock gates
+  // clock gates
   // Static while CLK is high (the latches are closed): the gates below see
   // only CLK move during the high phase.
   logic me_rd;
@@ -131,7 +91,7 @@ module swakeep_ctrl (
   // Precharge (active low) falls only once CLK, EN_FAR and LAT_EN are all low.
   (* keep *) sg13g2_or3_1  u_pre_n  (.X(PRE_N), .A(CLK), .B(EN_FAR), .C(LAT_EN));
 
-  // -------------------------------------------------------- band synchroniser
+  // band synchroniser
   // Inverted samples: s = !BAND; the reset value 00 reads as code 3. These
   // registers take RST_N directly: at its release, s2n's and s3n's inputs
   // equal their reset value, and s1n is the synchroniser's first stage.

@@ -6,17 +6,15 @@
 * RWL and WWL carry the load of a real row (16 bitcell8t as gate loads plus
 * 12.8 fF of wire each). EN_FAR = RWL_R | WWL_R, taken past the replica's 16th
 * cell: the controller's falling-edge handshake waits until a real, loaded
-* wordline has closed at its far end, not for the enable line (person-filed
-* issue 4, case 1: write drivers could otherwise pull both bitlines low while
-* WWL is still open).
+* wordline has closed at its far end, not for the enable line (DR-14: write
+* drivers could otherwise pull both bitlines low while WWL is still open).
 * The real rows' 64 um wordline wires, the columns' gate loads and EN_FAR's
 * return wire to the controller are not here: the macro top adds them
 * (benches/decoder.sp adds its own).
 * Wires are the kit's cparasitic at 0.2 fF/um (Metal1-2 with neighbours), on a
-* 2.5 um row pitch and a 4 um column pitch. The wires carry no resistance
+* 2.90 um row pitch and a 4 um column pitch (the drawn bitcell). The wires carry no resistance
 * (about 40 ohm for 64 um of Metal1, a few ps on 25 fF): the far end of a line
 * is its loaded node.
-* Ports: A_L0..3 RWL_EN WWL_EN RWL0..15 WWL0..15 EN_FAR VDD VSS
 .subckt decoder A_L0 A_L1 A_L2 A_L3 RWL_EN WWL_EN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -25,22 +23,22 @@
 * predecoders
 xpa A_L0 A_L1 PA0 PA1 PA2 PA3 VDD VSS predec2to4
 xpb A_L2 A_L3 PB0 PB1 PB2 PB3 VDD VSS predec2to4
-* PA0..3, PB0..3: each runs past its 4 row drivers, 40 um x 0.2 fF/um
-xcw_pa0 PA0 VSS cparasitic c=8f
-xcw_pa1 PA1 VSS cparasitic c=8f
-xcw_pa2 PA2 VSS cparasitic c=8f
-xcw_pa3 PA3 VSS cparasitic c=8f
-xcw_pb0 PB0 VSS cparasitic c=8f
-xcw_pb1 PB1 VSS cparasitic c=8f
-xcw_pb2 PB2 VSS cparasitic c=8f
-xcw_pb3 PB3 VSS cparasitic c=8f
+* PA0..3, PB0..3: each runs past its 4 row drivers, 46 um x 0.2 fF/um
+xcw_pa0 PA0 VSS cparasitic c=9.2f
+xcw_pa1 PA1 VSS cparasitic c=9.2f
+xcw_pa2 PA2 VSS cparasitic c=9.2f
+xcw_pa3 PA3 VSS cparasitic c=9.2f
+xcw_pb0 PB0 VSS cparasitic c=9.2f
+xcw_pb1 PB1 VSS cparasitic c=9.2f
+xcw_pb2 PB2 VSS cparasitic c=9.2f
+xcw_pb3 PB3 VSS cparasitic c=9.2f
 
 * enable line drivers (en_driver: the synthesised cells are too weak, DR-9)
 xen_r RWL_EN RWL_ENB VDD VSS en_driver
 xen_w WWL_EN WWL_ENB VDD VSS en_driver
-* RWL_ENB, WWL_ENB: past 16 row drivers and the replica, 18 x 2.5 um = 45 um x 0.2 fF/um
-xcw_rwlen RWL_ENB VSS cparasitic c=9f
-xcw_wwlen WWL_ENB VSS cparasitic c=9f
+* RWL_ENB, WWL_ENB: past 16 row drivers and the replica, 18 x 2.90 um = 52 um x 0.2 fF/um
+xcw_rwlen RWL_ENB VSS cparasitic c=10.4f
+xcw_wwlen WWL_ENB VSS cparasitic c=10.4f
 
 * row drivers, row r = PA(r mod 4) and PB(r div 4)
 xrow0  PA0 PB0 RWL_ENB WWL_ENB RWL0  WWL0  VDD VSS row_driver

@@ -1,9 +1,8 @@
 * swakeep: the macro top. Controller (synthesised to the kit's standard cells),
 * decoder, 16 columns and 16 write drivers, and the enable drivers of the
 * lines that run along all 16 columns. Wires are estimated at 0.2 fF/um
-* (Metal1-2 with neighbours) on a 4 um x 2.5 um cell pitch, as the kit's
-* cparasitic wire load.
-* Ports: CLK RST_N ME WE ADDR0..3 DIN0..15 BAND0 BAND1 DOUT0..15 VDD VSS
+* (Metal1-2 with neighbours) on the drawn 4 um x 2.90 um cell pitch, as the
+* kit's cparasitic wire load; the columns are their extracted netlist.
 .subckt swakeep CLK RST_N ME WE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + BAND0 BAND1
@@ -29,17 +28,18 @@ xdwen  WEN_C    WEN    VDD VSS en_driver
 xdken1 KEN_C1   KEN_N1 VDD VSS en_driver
 xdken2 KEN_C2   KEN_N2 VDD VSS en_driver
 xdken3 KEN_C3   KEN_N3 VDD VSS en_driver
-* from the drivers at the macro's side into the periphery rows (the row lines'
-* share of each column is in spice/column.spice): PRE_N and KEN_N reach the
-* foot row and, by a 45 um link up the side, the top row: 51 um x 0.2 fF/um;
+* from the drivers at the macro's side into the periphery rows (each column's
+* share of the row lines is in its extracted netlist): PRE_N and KEN_N join
+* their pieces in gbl_out's row, the lower and the upper periphery's rows by
+* one link up the macro's side, 6 um + 140 um = 146 um x 0.2 fF/um;
 * LAT_EN the foot row only: 6 um; WEN runs along the 16 write drivers at the
 * foot, which have no wire of their own: 16 x 4 um + 6 um = 70 um
-xcw_pren  PRE_N  VSS cparasitic c=10.2f
+xcw_pren  PRE_N  VSS cparasitic c=29.2f
 xcw_laten LAT_EN VSS cparasitic c=1.2f
 xcw_wen   WEN    VSS cparasitic c=14f
-xcw_ken1  KEN_N1 VSS cparasitic c=10.2f
-xcw_ken2  KEN_N2 VSS cparasitic c=10.2f
-xcw_ken3  KEN_N3 VSS cparasitic c=10.2f
+xcw_ken1  KEN_N1 VSS cparasitic c=29.2f
+xcw_ken2  KEN_N2 VSS cparasitic c=29.2f
+xcw_ken3  KEN_N3 VSS cparasitic c=29.2f
 * controller to decoder: 4 address lines of 20 um x 0.2 fF/um
 xcw_al0 A_L0 VSS cparasitic c=4f
 xcw_al1 A_L1 VSS cparasitic c=4f

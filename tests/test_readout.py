@@ -193,8 +193,18 @@ class Stimulus(unittest.TestCase):
         text = stimulus.array_nodeset()
         for column in (0, 15):
             for row in (0, 15):
-                self.assertEqual(text.count(f"v(xm.xc{column}.xb{row}.q)=0 "), 1)
-        self.assertEqual(text.count(".q)="), 16 * 16 + 16)
+                self.assertEqual(text.count(f"v(xm.xc{column}.xb{row}_q)=0 "), 1)
+        self.assertEqual(text.count("_q)="), 16 * 16)
+        self.assertEqual(text.count(".q)="), 16)
+
+    def test_ones_reads_ones_after_ones(self):
+        _, plan = stimulus.make("read_energy_ones")
+        first, second = plan["reads"]
+        self.assertEqual((first["word"], second["word"]), (0xFFFF, 0xFFFF))
+        self.assertNotEqual(first["row"], second["row"])
+        written = [row for row, op in zip(plan["rows"], plan["ops"]) if op == "write"]
+        self.assertEqual(sorted(written), sorted([first["row"], second["row"]]))
+        self.assertEqual(second["edge_ns"], first["end_ns"])
 
     def test_unknown_bench_fails(self):
         with self.assertRaises(stimulus.PlanError):
@@ -268,3 +278,55 @@ class MarchFigures(unittest.TestCase):
         del table["v(xm.xctrl.latch_gd)"]
         with self.assertRaises(MeasureError):
             self.figures(table, self.PLAN, VDD, 1)
+
+
+class OnesFigures(unittest.TestCase):
+    """meas/march_post.ones_figures on a made-up pair of reads of 16 ones."""
+
+    PLAN = {"period_ns": 20.0, "edges_ns": [10.0, 30.0, 50.0, 70.0],
+            "reads": [{"cycle": 1, "edge_ns": 30.0, "end_ns": 50.0, "row": 14, "word": 0xFFFF},
+                      {"cycle": 2, "edge_ns": 50.0, "end_ns": 70.0, "row": 15, "word": 0xFFFF}]}
+
+    @staticmethod
+    def table(band=1, low_bit=None, supply="i(vddm)"):
+        # -1 mA for 1 ns in the first read and -2 mA in the second: 1.2 and 2.4 pJ at 1.2 V;
+        # every DOUT pulses low from 31 to 32 ns and from 51 to 52 ns
+        signals = {
+            supply: lambda t: -1e-3 if 30 < t < 31 else -2e-3 if 50 < t < 51 else 0.0,
+            "v(xm.ken_n1)": lambda t: 0.0 if band >= 1 else VDD,
+            "v(xm.ken_n2)": lambda t: 0.0 if band >= 2 else VDD,
+            "v(xm.ken_n3)": lambda t: 0.0 if band >= 3 else VDD,
+        }
+        pulsing = lambda t: 0.0 if 31 < t < 32 or 51 < t < 52 else VDD
+        signals |= {f"v(dout{bit})": (lambda t: 0.0) if bit == low_bit else pulsing for bit in range(16)}
+        return ramp_table(80, **signals)
+
+    def setUp(self):
+        from meas import march_post
+        self.figures = march_post.ones_figures
+
+    def test_known_figures_take_the_last_read_alone(self):
+        found = self.figures(self.table(), self.PLAN, VDD, 1)
+        self.assertAlmostEqual(found["e_read_ones_pj"], 2.4, delta=0.05)
+        self.assertEqual((found["bits_ok"], found["dout_pulsed"], found["code_at_read"]), (32, 16, 1))
+
+    def test_march_energy_is_the_mean_of_its_reads(self):
+        from meas import march_post
+        self.assertAlmostEqual(march_post.read_energy_pj(self.table(), self.PLAN["reads"], VDD), 1.8, delta=0.05)
+
+    def test_misread_bit_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(self.table(low_bit=9), self.PLAN, VDD, 1)
+
+    def test_wrong_keeper_code_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(self.table(band=3), self.PLAN, VDD, 1)
+
+    def test_missing_supply_current_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(self.table(supply="i(vddb)"), self.PLAN, VDD, 1)
+
+    def test_checkerboard_plan_fails(self):
+        plan = {**self.PLAN, "reads": [{**read, "word": 0x5555} for read in self.PLAN["reads"]]}
+        with self.assertRaises(MeasureError):
+            self.figures(self.table(), plan, VDD, 1)

@@ -158,18 +158,32 @@ class PostScript(unittest.TestCase):
         with self.assertRaises(MeasureError):
             ugdn_post.measure(self.table(drop_lbln), VDD, 3)
 
+    @staticmethod
+    def row3_low(lines, name="v(xcol.xb3.q)"):
+        column = lines[0].split().index(name)
+        out = [lines[0]]
+        for line in lines[1:]:
+            words = line.split()
+            words[column] = "0.0"
+            out.append(" ".join(words))
+        return out
+
     def test_failed_write_fails(self):
-        def row3_low(lines):
-            head = lines[0].split()
-            column = head.index("v(xcol.xb3.q)")
-            out = [lines[0]]
-            for line in lines[1:]:
-                words = line.split()
-                words[column] = "0.0"
-                out.append(" ".join(words))
-            return out
         with self.assertRaises(MeasureError):
-            ugdn_post.measure(self.table(row3_low), VDD, 3)
+            ugdn_post.measure(self.table(self.row3_low), VDD, 3)
+
+    def test_extracted_names_read_alike(self):
+        def extracted(lines):
+            return [lines[0].replace(".q)", "_q)")] + lines[1:]
+        self.assertEqual(ugdn_post.measure(self.table(extracted), VDD, 3),
+                         ugdn_post.measure(CASES / "ugdn_known.txt", VDD, 3))
+
+    def test_failed_write_fails_on_extracted_names(self):
+        def extracted_row3_low(lines):
+            lines = [lines[0].replace(".q)", "_q)")] + lines[1:]
+            return self.row3_low(lines, "v(xcol.xb3_q)")
+        with self.assertRaises(MeasureError):
+            ugdn_post.measure(self.table(extracted_row3_low), VDD, 3)
 
     def test_code_unlike_band_fails(self):
         with self.assertRaises(MeasureError):

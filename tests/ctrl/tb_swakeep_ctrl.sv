@@ -74,7 +74,7 @@ module tb_swakeep_ctrl;
     endcase
   endfunction
 
-  // ------------------------------------------------------------- monitors
+  // monitors
   real t_fall = -1.0;
   real t_rst_s_rise = 1.0e9;
   bit  settled = 0;       // past the first low phase: no output may be unknown
@@ -127,7 +127,7 @@ module tb_swakeep_ctrl;
       fail($sformatf("an output is unknown: RWL_EN %b WWL_EN %b LAT_EN %b PRE_N %b WEN %b A_L %h D_L %h KEN_N %b",
                      RWL_EN, WWL_EN, LAT_EN, PRE_N, WEN, A_L, D_L, KEN_N));
 
-  // ------------------------------------------------------------ the cycles
+  // the cycles
   // Present the next operation 1 ns after a rising edge.
   task automatic present(input logic me, we, input logic [3:0] a, input logic [15:0] d);
     ME = me; WE = we; ADDR = a; DIN = d;
@@ -162,7 +162,7 @@ module tb_swakeep_ctrl;
     if (PRE_N !== 1'b0) fail("PRE_N high after the handshake");
   endtask
 
-  // ------------------------------------------------------------ band cases
+  // band cases
   int cases = 0, intermediates = 0;
   logic [1:0] b_old, b_new;
   bit in_case = 0;
@@ -200,7 +200,7 @@ module tb_swakeep_ctrl;
   real skews[4]  = '{0.002, 3.0, 10.0, 19.5};
   real phases[8] = '{0.001, 0.5, 5.0, 9.999, 10.0, 10.001, 15.0, 19.999};
 
-  // ------------------------------------------------------------- sequence
+  // sequence
   int falls_after_release;
   initial begin
     // Reset with a read asked for: nothing may fire.

@@ -7,9 +7,15 @@ band instead of for the hottest case: a 2-bit band code on pins, from the
 chip's own sensor, enables one to four keeper legs, each code the weakest
 keeper that holds the noise margin (UGDN) in its band. Every block is
 transistors: xschem leaf cells, hand-written SPICE levels above them, and a
-SystemVerilog controller synthesised onto the kit's standard cells. This is
-the first cut: the macro reads and writes at every corner; nothing is drawn
-yet (see "Open items").
+SystemVerilog controller synthesised onto the kit's standard cells. The
+column (16 bitcells, both local-bitline peripheries and the GBL end) is
+drawn in Magic and simulated from its extracted netlist in every
+whole-macro bench; the timed model, the logic bench, the reset test and the
+controller's flow are not built yet (see "Open items").
+
+Swakeep has no feedback amplifier and no self-biased block (no bias
+generator, reference or regulator): the specification's stability and
+start-up checks have nothing to judge here.
 
 ## Block diagram
 
@@ -30,7 +36,7 @@ yet (see "Open items").
  | en_driver x2, row_driver x16|  +--+--------+--+ |
  | replica row (17th driver,   |     | WBL    | WBLB
  | 16 cells of load) -> EN_FAR |  +--v--------v----v------------------+
- +--+--------------------------+  | column x16 (spice/column.spice)    |
+ +--+--------------------------+  | column x16 (drawn, extracted)      |
     | RWL[15:0] WWL[15:0]         |  8 bitcell8t - LBL_U - lbl_periph -+-> GBL
     +---------------------------> |  8 bitcell8t - LBL_L - lbl_periph -+    |
                                   |  gbl_out: precharge, keeper, latch -> DOUT
@@ -44,10 +50,28 @@ yet (see "Open items").
 | gbl_out | xschem leaf | cells/gbl_out.sch | GBL precharge and keeper, high-skew inverter, non-inverting output latch (transparent while LAT_EN), DOUT driver; sized for the later bank's 60 fF GBL |
 | write_driver | xschem leaf | cells/write_driver.sch | WBL = D & WEN, WBLB = !D & WEN; both low in reads |
 | predec2to4, row_driver, en_driver | xschem leaves | cells/ | static predecoder; NAND3 and driver for RWL and WWL; hand-sized line driver |
-| column | SPICE | spice/column.spice | 16 bitcells on two 8-cell LBLs, two lbl_periph, gbl_out, estimated wires |
+| column | SPICE and layout | spice/column.spice, layout/column.tcl | 16 bitcells on two 8-cell LBLs, two lbl_periph, gbl_out; drawn in Magic (layout/*.tcl), 4.0 x 209.4 um |
 | decoder | SPICE | spice/decoder.spice | predecoders, RWL_EN and WWL_EN drivers, 16 row drivers, the replica row whose far end gives EN_FAR |
 | swakeep | SPICE | spice/swakeep.spice | the macro top: controller, decoder, 16 columns, 16 write drivers, line drivers, wires |
 | swakeep_ctrl | SystemVerilog | rtl/swakeep_ctrl.sv | synthesised by syn/swakeep_ctrl.tcl; build/ctrl/swakeep_ctrl.spice is simulated with the kit's cell netlists |
+
+## The drawn column
+
+![The column's layout, turned on its side, foot at the left](doc/column-layout.png)
+
+One Magic Tcl script a cell in `layout/` (bitcell8t, lbl_periph, gbl_out,
+and the column's assembly), devices from the kit's generator, written to
+`build/gds/` by `make layout`. The column is 4.0 x 209.36 um (837.4 um2;
+signoff's `column.area_um2`, 868.97 um2, is the bounding box with the wells'
+and implants' overhang): the bitcell is 4.0 x 2.90 um, each lbl_periph
+4.0 x 76.6 um, gbl_out 4.0 x 9.76 um. The two peripheries take 73.2 % of the
+column, the 16 bitcells 22.2 %, gbl_out 4.7 %: the keeper legs' limiters,
+61 um of channel each as 23 series segments, set the periphery's height.
+The upper periphery is the lower one mirrored about the array; the four
+keeper legs are drawn alike; every cell has its substrate and well ties.
+`signoff run signoff/column.toml` checks it alone: DRC (the kit's deck),
+LVS, extraction, the ugdn bench on the extracted netlist, and the planted
+layout fault.
 
 ## Results
 
@@ -83,20 +107,23 @@ the same run; the verdict is SIGNOFF OPEN: everything that fails stands in
 
 ## Set-up and use
 
-The project needs, on the machine: ngspice, xschem, Yosys, Icarus Verilog,
-GNU make, Python 3, the IHP SG13G2 kit at `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool (`signoff help`). Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-everything that fails stands in `signoff/pending`.
+The project needs, on the machine: ngspice, xschem, Magic, Yosys, Icarus
+Verilog, GNU make, Python 3, KLayout's Python module (`$PYTHON_EXE`), the
+IHP SG13G2 kit at `$PDK_ROOT`, and `signoff`, the project's sign-off tool
+(`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off; `SIGNOFF OPEN` means that everything that fails stands in
+`signoff/pending`.
 
-    make march      # builds everything from source, then the main job: the typical march
-    make test       # the project's tests (measurement code, generators, controller self-check)
+    make march      # builds everything from source (cells, layout, controller), then the main job: the typical march
+    make test       # the project's tests (measurement code, generators, rule script, controller self-check)
 
 `.ci/run` does what CI does: installs what it uses, builds from source, runs
-`make test`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. Longer runs outside CI: `make keeper-sweep`,
-`make keeper-share`, `make bank60`, and `signoff sim signoff/swakeep.toml
-decoder --corner CORNER` (controller and decoder timing).
+`make test`, then `signoff run` on each configuration in `signoff/`
+(`column.toml`, then `swakeep.toml`), and prints `signoff/pending`. Longer
+runs outside CI: `make crossings` (doc/crossings.md), `make keeper-sweep`,
+`make keeper-share`, `make bank60`, `make layout-png`, and `signoff sim
+signoff/swakeep.toml decoder --corner CORNER` (controller and decoder
+timing).
 
 ## Pins and timing
 
@@ -127,45 +154,26 @@ the CLK pin, a little inside the stated hold time.
 
 ## Review
 
-The plan's design review (DR-1 to DR-13) and the second review's cases
-(issue 4, doc/design_review.rst), with the test or run that answers each:
-
-| finding | what answers it | where it stands |
-|---|---|---|
-| DR-1 falling edge: latches reopen under an open wordline | handshake on EN_FAR (now from a loaded replica row); the march changes every input at the stated hold time with opposite data in adjacent rows, at every corner, and prints EN_FAR's fall to PRE_N's fall and to the latches' opening; own rows `order_enfar_pren`, `order_enfar_latch` | met at all five corners: least margins 0.232 ns and 0.100 ns (ff_hot) |
-| DR-2 output latch closes on the precharge edge | PRE_N falls only when LAT_EN and EN_FAR are low; the march prints LAT_EN's fall to a discharged GBL's rise; own row `order_laten_gbl` | met: least 0.598 ns (ff_hot); 512 of 512 bits at every corner |
-| DR-3 polarity gave DOUT = not Q | read stack gated by Q, non-inverting latch; the march scores DOUT against the word written at each read cycle's end; tests/test_readout.py fails an inverted word | met: 512 of 512 at every corner |
-| DR-4 band code synchronised bit by bit | agreement register, the hotter code holds meanwhile; tests/ctrl self-check (`make ctrl-test`): 768 skewed cases in both orders and at several CLK phases, on the RTL and the synthesised netlist | passes in the self-check; the logic bench row around the model is not built yet (pending) |
-| DR-5 planted keeper fault changed nothing at code 3 | `[[fault]]` tests/faults/legd_enable_vdd.patch (leg D's enable tied to VDD) fails `ugdn_hot` | caught in CI (UGDN 91 mV with the fault, 151 mV without, ugdn bench at ff_hot); the model's UGDN(3) waits for the model |
-| DR-6 hold time assumed zero | hold measured at every corner; stated 0.5 ns; the march moves inputs exactly then; own row `hold_time` | met: latest close 0.330 ns (ss_hot) |
-| DR-7 reset latency: short benches read the wrong code | access, access_codes and the march print the code in force at the measured edge and fail unless it is the one asked for; reads follow a read of the inverse word | met: code 3 at ss_hot, codes 3 and 0 in access_codes, the corner's code in every march |
-| DR-8 cold speed-up out of reach | `make keeper-sweep` (UGDN against keeper length at 5 to 125 C), access_codes prints keeper and read currents | stretch row unmet: 1.83 % with the keeper at 1.1 % of the read current; attempt 1 recorded, listed in signoff/pending |
-| DR-9 64-row bank does not fit | GBL and pull-down sized for 60 fF, hand-sized en_driver; `make bank60` | bank60 at ss_hot: RWL to DOUT 1.03 ns, every stage inside its budget (docs/keeper-sweep.md) |
-| DR-10 trip-point sign | high-trip local inverter chosen with the legs | docs/keeper-sweep.md |
-| DR-11 trivial UGDN crossing | rising crossing only, known-answer tests in tests/test_ugdn.py | passes |
-| DR-12 UGDN at low supply | ugdn bench once at ff and fs, 125 C, 1.08 V (outside CI) | 145.6 mV (ff) and 184.1 mV (fs), code 3, schematic column |
-| DR-13 energy counted 32 LBLs | read energy is measured from the macro's supply over whole read cycles | 2.45 pJ at tt |
-| issue 4, case 1: both write bitlines low under an open WWL | WEN latched, EN_FAR from the replica row; write bench in the macro's closing order; own row `write_kept` | fixed; 1080 mV in all 50 samples |
-| issue 4, case 2: no DRC/LVS gate, access not on the extracted column | rule written into the pending item `column-layout` | not built yet (listed) |
-| issue 4, case 3: raised U* oversizes keepers | U* fixed at 150 mV, weakest legs | fixed; cold_speedup carried as unmet |
-| issue 4, case 4: hold stated at the fast corner | hold measured at every corner, largest plus margin stated, march at that time | fixed |
+Both design reviews of the plan (DR-1 to DR-17), each case with its
+severity, fix, the test or run that covers it and where it stands, are in
+one table: `doc/design_review.rst`.
 
 ## Open items
 
 `signoff/pending` lists every row not met and every part not built yet; CI
 prints it. In short: the timed model and its agreement row, the logic bench,
-the reset test, the controller's flow, the column's layout with its own
-configuration (DRC, LVS, extraction) and rule script, three of the four
-planted faults, and the two stretch rows, which are unmet (cold speed-up
-1.83 %, leakage 7.81 nA a bit).
+the reset test, the controller's flow, the read-stack and logic faults, and
+the stretch rows, which are unmet: cold speed-up (out of reach, three
+attempts) and leakage (about 7 nA a bit by analysis, three attempts)@@OPEN_EXTRA@@.
 
 ## Files
 
-- `cells/` leaf cells (xschem), `spice/` the levels above, `rtl/` and `syn/`
-  the controller and its synthesis, `benches/` the ngspice decks, `meas/` the
-  measurement code that turns waveforms into figures, `tests/` its tests,
-  the controller's self-check and the planted faults, `signoff/` the
-  configuration, the locked limits file (a copy, unchanged) and the pending
-  list, `docs/design-notes.md` every design failure with its cause and fix,
-  `docs/keeper-sweep.md` the keeper sizing, `doc/design_review.rst` the
-  second review's cases, `docs/datasheet.md` the datasheet.
+- `cells/` leaf cells (xschem), `spice/` the levels above, `layout/` the
+  Magic scripts, `rtl/` and `syn/` the controller and its synthesis,
+  `benches/` the ngspice decks, `meas/` the measurement code that turns
+  waveforms and layouts into figures (and the plot generators), `tests/` its
+  tests, the controller's self-check and the planted faults, `signoff/` the
+  configurations, the locked limits files (copies, unchanged) and the
+  pending list, `doc/` the datasheet, the design notes (every design failure
+  with its cause and fix), the keeper sizing, the crossings and the review
+  table.

@@ -111,7 +111,7 @@ yet, so every figure here is from the schematic with estimated wires.
 
 ### C7. EN_FAR senses the replica row, not the enable lines (design change)
 - The plan made EN_FAR a NOR of the enable lines' far ends. The second review
-  of the plan (issue 4, case 1) showed that the write drivers could then pull
+  of the plan (DR-14) showed that the write drivers could then pull
   both write bitlines low while a loaded WWL was still open. EN_FAR is now
   the OR (a kit `sg13g2_or2_2`) of a replica row's RWL and WWL at their far
   end: a 17th row_driver, always selected, loaded by 16 bitcells and the
@@ -131,12 +131,12 @@ yet, so every figure here is from the schematic with estimated wires.
   channel charge reaches LBL through it), hence the 2 um keeper.
 
 ### K2. Iso-UGDN is not reached at codes 1 and 0
-- What: with U* fixed at 150 mV (issue 4, case 3), codes 3 and 2 meet it
+- What: with U* fixed at 150 mV (DR-16), codes 3 and 2 meet it
   (151.0 and 150.9 mV, ugdn bench, ff, 1.32 V, 125 and 90 C, schematic
   column), codes 1 and 0 hold 192.6 and 227.8 mV.
 - Cause: leakage at 5 C is about 40 times less than at 125 C; the weakest
   keeper meeting 150 mV would need limiters of about 105 um (code 1) and
-  480 um (code 0) (make keeper-sweep, docs/keeper-sweep.md).
+  480 um (code 0) (make keeper-sweep, doc/keeper-sweep.md).
 - Decision: legs A, B and C have 61 um limiters, the least channel that puts
   code 2 at U*; D has 8 um. Codes 1 and 0 keep more margin than U*.
 
@@ -162,10 +162,81 @@ yet, so every figure here is from the schematic with estimated wires.
 - Attempt 1 (this design, U* = 150 mV): access_codes at tt, -40 C
   (schematic column, `signoff sim`, before the array start state of S2):
   t_hot 0.834 ns with code 3, t_cold 0.820 ns with code 0, speed-up 1.7 %;
-  in the CI run of commit 119b45a, 1.83 %. Unmet; two attempts remain before the row can be shown out
-  of reach. Raising U* to make the keeper a larger share would slow the hot
-  read for no margin (issue 4, case 3) and is not an attempt the project
-  takes.
+  in the CI run of commit 119b45a, 1.83 %. Raising U* to make the keeper a
+  larger share would slow the hot read for no margin (DR-16) and is not an
+  attempt the project takes.
+- Attempt 2 (the drawn column): the row on the extracted column, access_codes
+  at tt, -40 C in signoff/swakeep.toml; its figure stands in signoff/pending
+  and the README's results table, with its run.
+- Attempt 3 (the bound): a scratch copy of the tree (commit f8aaf8f with the
+  folded limiters, schematic column with estimated wires) in which leg A's
+  keeper MKA is deleted from lbl_periph's netlist, so that code 0 has no
+  keeper at all, while B, C and D stay for the hot codes; access_codes at
+  tt, -40 C (`signoff sim signoff/swakeep.toml access_codes --corner tt --at
+  temp=-40`, outside the configuration). The unchanged copy gave t_hot
+  0.8298 ns (code 3) and t_cold 0.8176 ns (code 0: 1.46 %); without leg A,
+  t_cold is 0.7926 ns: 4.48 % under the unchanged code-3 read. No code-0
+  keeper can do better than no keeper, so 4.5 % bounds the row in this
+  architecture, against 15 %. Most of it is the removed keeper's own
+  capacitance: without leg A the code-3 read too was 3.1 % faster (0.8040 ns),
+  although leg A carries about 0.1 % of the read current; each MK gate
+  (0.15/2 um) loads LBLN. Out of reach by analysis and three attempts.
+
+### K5. The 61 um limiters do not fit the column's pitch (layout)
+- What: legs A to C's limiters, one PMOS each of 0.15/61 um, are longer than
+  the whole column is wide, and a single device that long can't be folded
+  by the kit's generator.
+- Fix: each limiter is a chain of series segments of 0.15/2.65 um, in the
+  schematic (MLA[0:22], MLB[0:22], MLC[0:22]: 23 segments, 60.95 um in all;
+  MLD[0:2]: 3 segments, 7.95 um), drawn the same in layout/lbl_periph.tcl.
+- After: the four ugdn rows on the folded schematic (`signoff sim
+  signoff/swakeep.toml ugdn --corner ff_hot --at band=B --at temp=T`,
+  schematic column with estimated wires): 151.6, 151.7, 193.1 and 228.1 mV
+  for codes 3, 2, 1 and 0 at 125, 90, 50 and 5 C, against 151.0, 150.9,
+  192.6 and 227.8 mV with single devices. `make keeper-sweep` sweeps leg A's
+  chain as 23 equal segments (doc/keeper-sweep.md).
+- Then: with the chains, runs stopped on 'timestep too small' at the flip
+  of the keeper loop: one of 20 mismatch samples of the ugdn bench (ff_hot,
+  code 3, steps of 1/8000 of the ramp; the same sample ran at 1/16000), and
+  in the keeper sweep two of 48 runs at 1/9600 and another at 1/19200 (leg
+  A of 61 um at 50 C; it ran at 1/38400, 164.65 mV). Stopping the run once
+  LBLN passes 0.6 V did not help: the stop comes at the flip's start. Fix:
+  steps of 1/32000 of the ramp in the ugdn bench and 1/38400 in the sweep.
+
+## Layout
+
+### L1. The bitcell is 2.90 um tall, not 2.5 um
+- What: the drawn bitcell8t (layout/bitcell8t.tcl) is 4.0 x 2.90 um; the
+  wire estimates had assumed 4.0 x 2.5 um.
+- Cause: the two cross-coupling contacts sit one above the other, the well
+  tie keeps 0.33 um from the PMOS gates (pSD.i), and the read stack's gate
+  wire must clear the access gate's poly.
+- Fix: none needed in the column, whose wires are now extracted; the
+  decoder's and the macro top's estimates along the rows follow the drawn
+  2.90 um pitch.
+
+### L2. Leaf cells clean alone failed DRC when abutted
+- What: two peripheries side by side under three flipped bitcell rows
+  (scratch array, kit DRC deck through `signoff run --only drc`) showed tap
+  implants too close across shared edges, tie contacts 0.14 um apart across
+  mirrored edges, and the periphery's right-hand pads too close to the
+  neighbour's tie strap; each cell alone had passed.
+- Fix: implants run to the side edges so that neighbours' merge, tie
+  contacts sit 0.18 um from the flipped neighbour's or shared on the edge,
+  and the pads moved. Two whole columns side by side then passed the kit's
+  DRC deck.
+
+### L3. PRE_N and KEN_N straps in every column
+- What: the first column joined its two peripheries' PRE_N and KEN_N1..3
+  row lines with Metal4 straps the column's height: PRE_N carried 50.3 fF of
+  wiring a column in the extracted netlist (`signoff run
+  signoff/column.toml`, pex), 16 x 50 fF switched every cycle, about 1.1 pJ
+  of the 3 pJ read-energy limit.
+- Cause: each column repeated a join that the macro needs once.
+- Fix: the row lines stay in their rows, labelled in each piece, and the
+  column lists them as joined ports; the macro joins them once, at its side
+  (spice/swakeep.spice). PRE_N then carries 7.1 fF a column (signoff extract
+  signoff/column.toml column).
 
 ## Read energy
 
@@ -189,6 +260,23 @@ yet, so every figure here is from the schematic with estimated wires.
   rtl/swakeep_ctrl.sv; (3) the estimates follow the periphery rows
   (spice/column.spice, spice/swakeep.spice).
 - After: march at tt (schematic): e_read 2.45 pJ, 512 of 512 bits.
+
+### E2. Read energy with the worst data missed: 16 ones read after 16 ones
+- What: benches/read_energy_ones.sp (0xFFFF in rows 14 and 15, row 15 read
+  after row 14, tt) gave 3.41 pJ on the schematic column with estimated
+  wires (`signoff sim` in a scratch configuration, commit f8aaf8f with the
+  folded limiters) and 3.78 pJ on the extracted column (`signoff sim
+  signoff/swakeep.toml read_energy_ones --corner tt`), against at most
+  3 pJ; the march's checkerboard word, 2.45 pJ on the schematic.
+- Cause: every bit of the word discharges its LBL and its GBL, and every
+  DOUT pulses to 0 and back, because the output latch is transparent from
+  the edge while the GBL is still precharged. By hand, the DOUT pins alone
+  (20 fF of wire and a flip-flop input, about 23 fF each) take about 0.5 pJ
+  of the 16 pulses; the latch's own nodes toggle twice too.
+- Not mended yet: a DOUT that holds until new data arrive needs the latch
+  to open only once the GBL has evaluated (a timing reference from the
+  replica path), a change to the controller's LAT_EN and to its ordering
+  rows (DR-2). Listed in signoff/pending with its figure.
 
 ### C8. The data latches closed late (hold margin)
 - What: with the data latches' gate on an `sg13g2_and2_1` (E1, fix 2), the
