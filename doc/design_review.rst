@@ -28,14 +28,15 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - The march changes every input at the stated hold time, opposite data
        in adjacent rows, every corner; own rows ``order_enfar_pren``,
        ``order_enfar_latch``.
-     - met at all five corners (least 0.232 and 0.100 ns at ff_hot, CI run
-       of commit 119b45a, schematic)
+     - met at all five corners (least 0.252 and 0.100 ns at ff_hot, CI run
+       of commit bd243f9, extracted column)
    * - DR-2
      - Output latch closes on the edge that starts the GBL precharge.
      - serious
      - PRE_N falls only when LAT_EN and EN_FAR are low.
      - March, both patterns; own row ``order_laten_gbl``.
-     - met (least 0.598 ns, ff_hot, CI run of commit 119b45a, schematic)
+     - met (least 0.634 ns, ff_hot, CI run of commit bd243f9, extracted
+       column)
    * - DR-3
      - Read stack gated by QB gave DOUT = not Q.
      - serious
@@ -55,14 +56,16 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - Planted keeper fault changed nothing at code 3.
      - serious
      - Leg D's enable tied to VDD instead.
-     - ``[[fault]]`` tests/faults/legd_enable_vdd.patch fails ``ugdn_hot``.
-     - caught in CI; the model's UGDN(3) waits for the model
+     - ``[[fault]]`` tests/faults/legd_enable_vdd.patch (schematic and
+       drawing) fails ``ugdn_hot``.
+     - caught: 92.4 mV at ff_hot (CI run of commit bd243f9, extracted
+       column); the model's UGDN(3) waits for the model
    * - DR-6
      - Hold time assumed zero.
      - serious
      - Hold measured at every corner and stated (0.5 ns).
      - Own row ``hold_time`` on the march.
-     - met (latest close 0.330 ns, ss_hot, CI run of commit 119b45a)
+     - met (latest close 0.330 ns, ss_hot, CI run of commit bd243f9)
    * - DR-7
      - Short benches read before the agreed code is in force.
      - serious
@@ -78,7 +81,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        three recorded attempts.
      - ``make keeper-sweep``; access_codes prints keeper and read currents;
        attempts 1 to 3 in doc/design-notes.md, K4.
-     - stretch row unmet (signoff/pending)
+     - stretch row unmet, out of reach: 1.24 % (extracted column, CI run of
+       commit bd243f9), bound 4.48 % (signoff/pending)
    * - DR-9
      - The 64-row bank does not fit the GBL and enable budgets.
      - serious
@@ -101,20 +105,23 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - UGDN at low supply had no run.
      - minor
      - Run in the crossings.
-     - ugdn at ff and fs, 125 C, 1.08 V; doc/crossings.md
-     - 145.6 mV (ff) and 184.1 mV (fs), code 3, schematic
+     - ugdn at ff and fs, 125 C, 1.08 V; the crossings (doc/crossings.md)
+     - 145.6 mV (ff) and 184.1 mV (fs), code 3, schematic; 146.1 mV at ff,
+       1.08 V, 125 C in the crossings (schematic column)
    * - DR-13
      - Energy budget counted 32 LBLs.
      - minor
      - Read energy measured from the macro's supply over whole read cycles.
      - Row ``read_energy`` on the march; own row ``read_energy_ones``.
-     - 2.45 pJ at tt (CI run of commit 119b45a, schematic)
+     - 2.73 pJ at tt (CI run of commit bd243f9, extracted column); the
+       worst word, 3.78 pJ, is a listed miss
    * - DR-14
      - Write drivers pull both write bitlines low under a still-open WWL.
      - serious
      - WEN is the latched ME and WE; EN_FAR from a loaded replica row.
      - Write bench in the macro's closing order; own row ``write_kept``.
-     - met: 1080 mV in all 50 samples (ss, 1.08 V, -40 C, schematic)
+     - met: 1080 mV in all 50 samples (ss, 1.08 V, -40 C, schematic
+       bitcell, CI run of commit bd243f9)
    * - DR-15
      - No configuration gates the column's DRC and LVS; access could pass
        on a schematic column with estimated wires.
@@ -124,7 +131,9 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        macro's benches simulate its extracted netlist and fail without it.
      - ``signoff run signoff/column.toml``; read_access_hot, the ugdn rows
        and function_corners in ``signoff run signoff/swakeep.toml``.
-     - see the README's results table
+     - column: DRC 0, LVS match, ugdn_column met at tt, ss_hot, ff_hot;
+       read_access_hot 1.519 ns on the extracted column (CI run of commit
+       bd243f9)
    * - DR-16
      - Raising U* oversizes the keepers and slows the hot read.
      - serious
@@ -136,4 +145,4 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - serious
      - Measured at every corner; the largest plus margin stated.
      - Own row ``hold_time``; the decoder bench's t_hold_ns.
-     - met (0.330 ns, ss_hot, CI run of commit 119b45a)
+     - met (0.330 ns, ss_hot, CI run of commit bd243f9)

@@ -75,35 +75,46 @@ layout fault.
 
 ## Results
 
-Figures from `signoff run signoff/swakeep.toml` in CI (`.ci/run` on a clean
-clone of commit 119b45a, 2026-12-24, 25 min on 8 cores). Every figure is
-from the schematic: leaf cells netlisted by xschem, the levels above with
-estimated wires. No column is drawn yet, so the rows that the specification
-sets on the extracted column (read access, UGDN at 125 C, cold speed-up) ran
-on the schematic column; none comes from the model, which is not built yet.
+Figures from CI: `.ci/run` on a clean clone of commit bd243f9 (2026-12-24,
+46 min on 8 cores; verdicts SIGNOFF PASS for `signoff/column.toml` and
+SIGNOFF OPEN for `signoff/swakeep.toml`, everything that fails being in
+`signoff/pending`). "Extracted column" means that the bench simulated all
+16 columns (or the one column) from the drawn column's netlist as Magic
+extracted it with capacitance; the rest of the macro (decoder, controller,
+write drivers, line drivers) is schematic, with estimated wires. Signoff's
+own table (spec/values.csv) labels every row of the kind-models
+configuration "schematic"; the runs' netlists show the extracted column.
+Nothing comes from the model, which is not built yet.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.375 ns | ss, 1.08 V, 125 C | met on the schematic (extracted column pending) |
-| ugdn_hot: UGDN, code 3 | at least 120 mV | 151.0 mV | ff, 1.32 V, 125 C | met on the schematic (extracted column pending) |
-| ugdn_band2, band1, band0 | at least 120 mV | 150.9, 192.6, 227.8 mV | ff, 1.32 V, at 90, 50, 5 C | met |
-| hold_snm: mean minus 3 sigma | at least 120 mV | 368.8 mV (mean 397.4, sigma 9.5) | tt, 1.08 V, 125 C, 50 mismatch samples | met |
-| write_time: worst sample | at most 1.5 ns | 0.286 ns | ss, 1.08 V, -40 C, 50 mismatch samples | met |
-| function_tt: correct bit reads | 512 of 512 | 512 | tt | met |
-| function_corners | 512 of 512 | 512 at each of the five corners | tt, ss_hot, ff_hot, sf_cold, fs_hot | met |
-| read_energy: a 16-bit word | at most 3 pJ | 2.45 pJ | tt, 1.2 V, 27 C | met |
-| model_access | at most 10 % | none | | the model is not built yet (pending) |
-| logic_bench, logic_reset, flow (5 rows), rule_latchup, rule_wide_space | | none | | not built yet (pending) |
-| cold_speedup (stretch) | at least 15 % | 1.83 % | tt, -40 C | unmet (pending, attempt 1 of 3) |
-| leakage (stretch) | at most 2 nA a bit | 7.81 nA | ff, 1.32 V, 125 C | unmet (pending, three attempts) |
-| own: write_kept, value held after the write closes | at least 600 mV | 1080 mV in every sample | ss, 1.08 V, -40 C, 50 samples | met |
-| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.232, 0.100, 0.598 ns (least, at ff_hot) | every corner | met |
-| own: hold_time, latest input-latch close | at most 0.5 ns | 0.330 ns | ss_hot, the latest of five corners | met |
-| own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.389 ns | ss_hot, the latest of five corners | met |
+| row | limit | figure | where | source | status |
+|---|---|---|---|---|---|
+| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.519 ns | ss, 1.08 V, 125 C | extracted column | met |
+| ugdn_hot: UGDN, code 3 | at least 120 mV | 151.6 mV | ff, 1.32 V, 125 C | extracted column | met |
+| ugdn_band2, band1, band0 | at least 120 mV | 151.7, 193.1, 228.1 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column | met |
+| ugdn_column (signoff/column.toml) | at least 120 mV | 291.2, 298.4, 151.6 mV | tt, ss_hot, ff_hot with their codes | extracted column | met |
+| column DRC, LVS | zero errors, a match | 0 errors (kit deck), match (314 devices) | | layout | met |
+| hold_snm: mean minus 3 sigma | at least 120 mV | 368.8 mV | tt, 1.08 V, 125 C, 50 mismatch samples | schematic bitcell | met |
+| write_time: worst sample | at most 1.5 ns | 0.285 ns | ss, 1.08 V, -40 C, 50 mismatch samples | schematic bitcell | met |
+| function_tt: correct bit reads | 512 of 512 | 512 | tt | extracted column | met |
+| function_corners | 512 of 512 | 512 at each of the five corners | tt, ss_hot, ff_hot, sf_cold, fs_hot | extracted column | met |
+| read_energy: a checkerboard word | at most 3 pJ | 2.73 pJ | tt, 1.2 V, 27 C | extracted column | met |
+| model_access | at most 10 % | none | | | the model is not built yet (pending) |
+| logic_bench, logic_reset, flow (5 rows) | | none | | | not built yet (pending) |
+| rule_latchup: farthest N+ from a substrate tie | at most 20 um | 3.53 um | column GDS | layout, own rule script | met |
+| rule_wide_space: least space beside a wide line less its rule | at least 0 um | 1.0 um (the script's cap: no wide line has a neighbour within its space plus 1 um) | column GDS | layout, own rule script | met |
+| cold_speedup (stretch) | at least 15 % | 1.24 % | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
+| leakage (stretch) | at most 2 nA a bit | 7.81 nA | ff, 1.32 V, 125 C | schematic bitcells | unmet, floor about 7 nA by analysis, three attempts (pending) |
+| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 3.78 pJ | tt, 1.2 V, 27 C | extracted column | missed (pending; design notes, E2) |
+| own: ugdn_hot_mismatch, worst of 20 samples | at least 120 mV | 136.1 mV | ff, 1.32 V, 125 C, code 3 | extracted column | met |
+| own: write_kept, value held after the write closes | at least 600 mV | 1080 mV in every sample | ss, 1.08 V, -40 C, 50 samples | schematic bitcell | met |
+| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.252, 0.100, 0.634 ns (least, at ff_hot) | every corner | extracted column | met |
+| own: hold_time, latest input-latch close | at most 0.5 ns | 0.330 ns | ss_hot, the latest of five corners | extracted column | met |
+| own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.399 ns | ss_hot, the latest of five corners | decoder bench, schematic | met |
 
-The planted fault of this cut (leg D's enable tied to VDD) fails ugdn_hot in
-the same run; the verdict is SIGNOFF OPEN: everything that fails stands in
-`signoff/pending`.
+Planted faults, both caught in that run: leg D's enable tied to VDD in the
+schematic and the drawing (tests/faults/legd_enable_vdd.patch) fails
+ugdn_hot (92.4 mV at ff_hot); the LBL strap drawn onto the GBL track
+(tests/faults/lbl_strap_on_gbl.patch) fails the column's LVS.
 
 ## Set-up and use
 
@@ -134,17 +145,17 @@ timing).
 | ME, WE | in | macro enable; write (1) or read (0) |
 | ADDR[3:0] | in | row address |
 | DIN[15:0] | in | write data |
-| DOUT[15:0] | out | read data, DOUT = Q; held until the next read |
+| DOUT[15:0] | out | read data, DOUT = Q; held until the next read's edge, then may pulse to 0 inside the access window |
 | BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous, slow; in force about three cycles after it settles |
 | VDD, VSS | | one supply, 1.08 to 1.32 V |
 
 | parameter | stated | measured, worst of the five corners | run |
 |---|---|---|---|
 | clock | 50 MHz, high phase 10 ns | the march passes at every corner | march, CI |
-| set-up of ADDR before CLK's rise | 0.6 ns | 0.389 ns (ss_hot): address decode less the CLK pin's delay to the enables | decoder bench, CI (row setup_time) |
+| set-up of ADDR before CLK's rise | 0.6 ns | 0.399 ns (ss_hot): address decode less the CLK pin's delay to the enables | decoder bench, CI run of bd243f9 (row setup_time) |
 | set-up of ME, WE, DIN | 0.6 ns | not measured apart; their latches feed one gate (ME, WE) or the write drivers, whose bitlines have the whole low phase | |
-| hold of every input after CLK's rise | 0.5 ns | 0.330 ns (ss_hot): latest close of the input latches | march, CI (row hold_time) |
-| read access, CLK pin to DOUT | 4.0 ns (specification) | 1.375 ns (ss_hot, code 3) | access, CI |
+| hold of every input after CLK's rise | 0.5 ns | 0.330 ns (ss_hot): latest close of the input latches | march, CI run of bd243f9 (row hold_time) |
+| read access, CLK pin to DOUT | 4.0 ns (specification) | 1.519 ns (ss_hot, code 3, extracted column) | access, CI run of bd243f9 |
 | DOUT valid | from the access time after the read's edge to the next read's edge | | |
 | band code in force | | at the third falling edge after reset; about three cycles after a change | decoder bench, access_codes |
 
@@ -164,7 +175,8 @@ one table: `doc/design_review.rst`.
 prints it. In short: the timed model and its agreement row, the logic bench,
 the reset test, the controller's flow, the read-stack and logic faults, and
 the stretch rows, which are unmet: cold speed-up (out of reach, three
-attempts) and leakage (about 7 nA a bit by analysis, three attempts)@@OPEN_EXTRA@@.
+attempts) and leakage (about 7 nA a bit by analysis, three attempts); and one
+missed own row, the worst-data read energy (3.78 pJ against 3 pJ).
 
 ## Files
 
