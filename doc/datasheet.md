@@ -45,8 +45,8 @@ only then PRE_N falls and GBL is precharged.
 | 3 | 85 to 125 C | A, B, C, D | 151.6 mV at 125 C; worst of 20 mismatch samples 136.1 mV |
 
 Limit: 120 mV in each band. A code colder than the die's temperature is the
-chip's error: leg A alone holds only about 21 mV at 125 C (make
-keeper-sweep). Reset selects code 3; a new code is in force at the third
+chip's error: leg A alone holds only about 24 mV at 125 C (make
+keeper-sweep, schematic). Reset selects code 3; a new code is in force at the third
 falling edge after reset and about three cycles after a change settles on the pins (the access_codes bench waits six), and KEN_N changes only at CLK's
 fall. The keeper sizing and its sweep: doc/keeper-sweep.md.
 

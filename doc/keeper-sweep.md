@@ -6,8 +6,9 @@ The local-bitline keeper of lbl_periph is sized by the iso-UGDN method
 band's top temperature plus 5 C (code 0 at 5 C, 1 at 50 C, 2 at 90 C, 3 at
 125 C), each code's keeper the weakest that meets it. Every figure here is
 from the schematic netlists (cells/lbl_periph.sch, cells/gbl_out.sch,
-cells/bitcell8t.sch, spice/column.spice with its estimated wires) with the
-kit's models through `signoff sim`; none is from an extracted layout.
+cells/bitcell8t.sch, the column with its estimated wires) with the kit's
+models through `signoff sim`, except the UGDN rows' table, which names its
+source.
 
 ## Leg structure
 
@@ -34,53 +35,56 @@ shorter for U*) and speeds the read; UGDN itself measures what it costs.
 ## The sweep
 
 `make keeper-sweep` (mk/keeper.mk): benches/keeper_sweep.sp, one local bitline
-as in the ugdn bench, with lbl_periph's own netlist in which leg A's limiter
-MLA is given each W/L (build/keeper/lbl_periph_swept.spice), code 0 (leg A
-alone), corner ff_hot (ff, 1.32 V) at 5, 50, 90 and 125 C, the ugdn bench's
-stimulus and ramp rate (0.6 V in 480 us, steps of at most 1/9600 of it), UGDN
-by meas/ugdn.py: 48 runs, about 6 minutes with two ngspice runs at a time. At
-steps of 1/4800 one run (W = 0.3 um, L = 8 um, 50 C) stopped at the flip on a
-time step too small; it ran at 1/9600, and so does the whole sweep.
+as in the ugdn bench, with lbl_periph's own netlist in which leg A's limiter,
+the chain of 23 segments MLA[0:22], is given each W and each total L
+(build/keeper/lbl_periph_swept.spice), code 0 (leg A alone), corner ff_hot
+(ff, 1.32 V) at 5, 50, 90 and 125 C, the ugdn bench's stimulus and ramp rate
+(0.6 V in 480 us, steps of at most 1/38400 of it), UGDN by meas/ugdn.py: 44
+runs, about 45 minutes with two ngspice runs at a time. With the chain, runs
+stopped at the flip on a time step too small at 1/9600 and 1/19200 (design
+notes, K5). The table below is of the folded chain (run of 2026-12-24 on the
+tree of commit bd243f9); the shortest chain swept is 3 um, 0.13 um a
+segment.
 
 <!-- keeper-sweep table: begin (written by make keeper-sweep) -->
 UGDN (mV) of leg A alone (code 0) against its limiter MLA's W/L, corner ff_hot at 1.32 V; MEA 0.15/0.13 um and MKA 0.15/2 um in series as in lbl_periph.
 
 | MLA W (um) | MLA L (um) | 5 C | 50 C | 90 C | 125 C |
 |---:|---:|---:|---:|---:|---:|
-| 0.15 | 0.5 | 337.2 | 288.6 | 241.2 | 195.9 |
-| 1.2 | 8 | 327.4 | 278.6 | 230.8 | 184.8 |
-| 0.6 | 8 | 317.6 | 268.0 | 219.5 | 172.2 |
-| 0.15 | 2 | 321.1 | 271.2 | 222.4 | 175.0 |
-| 0.3 | 8 | 305.2 | 254.4 | 204.4 | 155.0 |
-| 0.15 | 8 | 290.5 | 237.2 | 184.1 | 131.2 |
-| 0.15 | 16 | 270.9 | 214.7 | 158.1 | 101.1 |
-| 0.15 | 32 | 249.3 | 189.4 | 128.9 | 66.3 |
-| 0.15 | 61 | 227.8 | 164.1 | 99.4 | 21.1 |
-| 0.15 | 125 | 202.8 | 134.4 | 62.8 | none (see below) |
-| 0.15 | 250 | 177.7 | 102.2 | none (see below) | none (see below) |
-| 0.15 | 500 | 148.1 | 30.2 | none (see below) | none (see below) |
+| 1.2 | 8 | 326.7 | 278.2 | 230.7 | 185.0 |
+| 0.6 | 8 | 316.3 | 267.2 | 219.1 | 172.2 |
+| 0.15 | 3 | 318.9 | 269.6 | 221.4 | 174.6 |
+| 0.3 | 8 | 303.4 | 253.2 | 203.7 | 154.9 |
+| 0.15 | 8 | 290.1 | 237.5 | 185.1 | 132.9 |
+| 0.15 | 16 | 270.4 | 214.5 | 158.4 | 101.8 |
+| 0.15 | 32 | 249.1 | 189.5 | 129.3 | 67.0 |
+| 0.15 | 61 | 228.0 | 164.7 | 100.2 | 24.2 |
+| 0.15 | 125 | 203.6 | 135.6 | 64.5 | none (see below) |
+| 0.15 | 250 | 179.5 | 104.9 | none (see below) | none (see below) |
+| 0.15 | 500 | 152.3 | 54.1 | none (see below) | none (see below) |
 
 Points marked none have no UGDN: LBLN stood above Vn from Vn near 0 until it flipped, so the keeper held no margin worth the name (under 10 mV). The measurement said:
 
+- the only rising crossing is at Vn = 0.005 mV, the trivial meeting near 0
 - the only rising crossing is at Vn = 0.017 mV, the trivial meeting near 0
-- the only rising crossing is at Vn = 3.064 mV, the trivial meeting near 0
-- the only rising crossing is at Vn = 3.231 mV, the trivial meeting near 0
+- the only rising crossing is at Vn = 2.982 mV, the trivial meeting near 0
 
 Longest MLA L at W = 0.15 um that meets U* = 150 mV (log-L interpolation):
 
-- 5 C: L = 477.9 um
-- 50 C: L = 85.8 um
-- 90 C: L = 19.4 um
-- 125 C: L = 4.4 um
+- 5 C: the weakest leg in the sweep still meets 150.0 mV
+- 50 C: L = 87.6 um
+- 90 C: L = 19.5 um
+- 125 C: L = 5.3 um
 <!-- keeper-sweep table: end -->
 
 ![UGDN against leg A's limiter length](keeper-sweep.png)
 
 ## Sizing
 
-Weakest single leg meeting U* (from the table): code 0 needs a leg of about
-480 um at 5 C, code 1 a leg of about 86 um at 50 C, code 2 about 19 um at
-90 C, code 3 about 4.4 um at 125 C. Leakage of the seven cells at
+Weakest single leg meeting U* (from the table): code 0 needs a leg longer
+than the 500 um swept at 5 C (500 um still gives 152.3 mV), code 1 a leg of
+about 88 um at 50 C, code 2 about 19.5 um at 90 C, code 3 about 5.3 um at
+125 C. Leakage of the seven cells at
 Vn = 150 mV grows about 40 times from 5 C to 125 C (a scratch DC run: 1.3 nA
 to 48 nA a cell with LBL at 0.7 V), and the cold codes want
 keepers that much weaker.
@@ -108,14 +112,25 @@ read current and slow the hot read for no margin that any row asks for.
 
 The limiters add up to 3 x 61 + 8 = 191 um of 0.15 um-wide PMOS channel a
 local bitline (about 29 um2 of gate), longer than the 8-cell bitline itself
-(about 20 um). A drawing that folds them into series pieces must change the
-schematic to the same pieces.
+(about 23 um drawn). They are drawn as series segments of 2.65 um, and the
+schematic has the same segments (design notes, K5).
 
 ## UGDN rows
 
-`signoff sim signoff/swakeep.toml ugdn --corner ff_hot` (benches/ugdn.sp,
-spice/column.spice, Vn ramp 0 to 0.5 V in 400 us, steps of at most 1/8000 of
-it; at 1/4000 the four rows gave the same figures):
+On the extracted column, CI run of commit bd243f9 (benches/ugdn.sp, Vn ramp
+0 to 0.5 V in 400 us, steps of at most 1/32000 of it):
+
+| row | code | temperature | UGDN (mV) |
+|---|---:|---:|---:|
+| ugdn_hot | 3 | 125 C | 151.63 |
+| ugdn_band2 | 2 | 90 C | 151.69 |
+| ugdn_band1 | 1 | 50 C | 193.09 |
+| ugdn_band0 | 0 | 5 C | 228.06 |
+| ugdn_hot_mismatch, worst of 20 samples | 3 | 125 C | 136.12 |
+
+Before the column was drawn, with single-device limiters on the schematic
+column with estimated wires, steps of 1/8000 (at 1/4000 the four rows gave
+the same figures):
 
 | row | code | temperature | UGDN (mV) | LBL at the crossing (mV) |
 |---|---:|---:|---:|---:|
@@ -124,7 +139,7 @@ it; at 1/4000 the four rows gave the same figures):
 | ugdn_band1 | 1 | 50 C | 192.55 | 946.0 |
 | ugdn_band0 | 0 | 5 C | 227.75 | 897.6 |
 
-Ramp rate: the same runs with `--at tramp=800u` (half the rate) gave 150.96,
+Ramp rate (single-device limiters, schematic): the same runs with `--at tramp=800u` (half the rate) gave 150.96,
 150.74, 192.35 and 227.44 mV: 0.07 to 0.31 mV apart. The first ramp, 0.5 V in
 40 us, was too fast: halving it moved UGDN by 0.7 to 2.1 mV (152.28 against
 151.60 mV at code 3, 231.81 against 229.76 mV at code 0).
@@ -142,7 +157,9 @@ Crossings (DR-12), same bench, code 3 at 125 C unless said:
 
 Planted fault (tests/faults/legd_enable_vdd.patch, leg D's enable gate tied to
 VDD), applied to a scratch copy, `make cells`, then the ugdn bench at ff_hot,
-code 3, 125 C: 91.22 mV (the clean design: 151.03 mV).
+code 3, 125 C: 91.22 mV (the clean design: 151.03 mV), on the schematic
+column. The patch now changes the drawing too, and signoff's fault run on
+the extracted column gave 92.37 mV (CI run of commit bd243f9).
 
 ## Keeper share of the read current
 
