@@ -84,9 +84,4 @@ lab WWL metal2 3.3 0.52 3.5 0.68
 lab RWL metal2 0.2 1.35 0.4 1.51
 lab VSS metal1 2.0 0.03 2.2 0.2
 lab VDD metal1 2.9 2.70 3.1 2.85
-select top cell
-drc check; drc catchup
-puts "DRC [drc listall count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why :: [lrange $boxes 0 2]" }
-gds write build/gds/bitcell8t.gds
-quit -noprompt
+finish bitcell8t

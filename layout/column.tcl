@@ -88,10 +88,5 @@ r metal2 3.71 [expr {$ytop-71.2}] 3.91 [expr {$ytop-71.0}]
 lab LBLN_U metal2 3.71 [expr {$ytop-71.2}] 3.91 [expr {$ytop-71.0}]
 lab VDD metal4 [expr {$xdd-0.1}] 40.0 [expr {$xdd+0.1}] 40.2
 lab VSS metal4 [expr {$xss-0.1}] 40.0 [expr {$xss+0.1}] 40.2
-select top cell
 puts "SIZE $W x $ytop"
-drc check; drc catchup
-puts "DRC [drc listall count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why :: [lrange $boxes 0 2]" }
-gds write build/gds/column.gds
-quit -noprompt
+finish column

@@ -150,9 +150,4 @@ lab LAT_EN metal3 3.6 2.92 3.8 3.08
 lab DOUT metal2 3.305 0.05 3.505 0.25
 lab VDD metal1 2.6 9.52 2.8 9.70
 lab VSS metal1 2.0 0.05 2.2 0.25
-select top cell
-drc check; drc catchup
-puts "DRC [drc listall count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why :: [lrange $boxes 0 2]" }
-gds write build/gds/gbl_out.gds
-quit -noprompt
+finish gbl_out

@@ -148,9 +148,4 @@ lab LBLN metal2 3.71 71.0 3.91 71.2
 lab GBL metal4 0.545 75.0 0.745 75.2
 lab VDD metal1 2.0 0.05 2.2 0.25
 lab VSS metal1 2.6 76.4 2.8 76.55
-select top cell
-drc check; drc catchup
-puts "DRC [drc listall count total]"
-foreach {why boxes} [drc listall why] { puts "DRC: $why :: [lrange $boxes 0 2]" }
-gds write build/gds/lbl_periph.gds
-quit -noprompt
+finish lbl_periph
