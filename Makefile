@@ -41,6 +41,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) ctrl-test
 	$(MAKE) rules-test
+	$(MAKE) logic-test
 
 march: all
 	signoff sim signoff/swakeep.toml march --corner tt

@@ -311,4 +311,15 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 .meas tran vr14 max v(rwl14) from=85n to=125n
 .meas tran vw14 max v(wwl14) from=85n to=125n
 .meas tran v_other_wl_max param='max(max(vr0,vw0),max(vr14,vw14))'
+* the model's terms (meas/model_bench.py), read of row 15: CLK pin to RWL_EN at
+* the row drivers, RWL_EN there to RWL15, the controller's RWL_EN to EN_FAR
+.save v(xdec.rwl_enb)
+.meas tran tre_r  when v(xdec.rwl_enb)={vdd/2} rise=1 td=105n
+.meas tran m_ctrl_ns param='(tre_r-tc_r)/1n'
+.meas tran m_dec_ns param='(trw_r-tre_r)/1n'
+.meas tran tce_r  when v(rwl_en)={vdd/2} rise=1 td=105n
+.meas tran ter_r  when v(en_far)={vdd/2} rise=1 td=105n
+.meas tran m_far_rise_ns param='(ter_r-tce_r)/1n'
+.meas tran tcef_r when v(rwl_en)={vdd/2} fall=1 td=115n
+.meas tran m_far_fall_ns param='(tef_r-tcef_r)/1n'
 .end

@@ -5,7 +5,7 @@
         (sweep.txt) with the checks of meas/ugdn_post.py, printed as
         sweep_ugdn_mv, and the run's point (temperature, W, L, UGDN) written to
         point.json beside it.
-    python3 -m meas.keeper_sweep table DOC MVG FOLDER...
+    python3 -m meas.keeper_sweep table DOC DAT FOLDER...
         gathers every point.json under the folders and writes the sweep's table
         between the markers of DOC and its plot as ImageMagick draw commands to
         MVG (the make target renders it to doc/keeper-sweep.png).
@@ -172,68 +172,18 @@ def table_text(points, target_mv=150.0):
     return "\n".join(lines) + "\n"
 
 
-def quoted(text):
-    return "'" + text.replace("'", "") + "'"
-
-
-def mvg_plot(points):
-    """UGDN against MLA L at W = 0.15 um, one line a temperature, as ImageMagick
-    draw commands (MVG); `convert mvg:FILE PNG` renders it."""
+def plot_data(points):
+    """UGDN against MLA L at W = 0.15 um for plot/keeper_sweep.gp: a block a temperature
+    (a "T C" title line, then "L_um UGDN_mV" lines; blocks two blank lines apart); a point with no
+    UGDN is left out."""
     temps = sorted({p["temp"] for p in points})
     series = {t: sorted((p["l_um"], p["ugdn_mv"]) for p in points
                         if p["temp"] == t and p["w_um"] == 0.15 and p["ugdn_mv"] is not None)
               for t in temps}
-    lengths = [l for s in series.values() for l, _ in s]
-    if not lengths:
+    if not any(series.values()):
         raise MeasureError("no point at W = 0.15 um to plot")
-    left, top, width, height = 70, 30, 520, 300
-    full_width, full_height = left + width + 150, top + height + 60
-    lmin, lmax = math.log10(min(lengths)), math.log10(max(lengths))
-    umax = 50 * math.ceil(max(u for s in series.values() for _, u in s) / 50)
-
-    def x(l):
-        return left + width * (math.log10(l) - lmin) / ((lmax - lmin) or 1)
-
-    def y(u):
-        return top + height * (1 - u / umax)
-
-    def text(px, py, words, size=12, anchor="start", colour="black"):
-        return [f"fill {colour}", "stroke none", f"font-size {size}", f"text-anchor {anchor}",
-                f"text {px:.1f},{py:.1f} {quoted(words)}"]
-
-    colours = ["royalblue", "forestgreen", "darkorange", "firebrick", "purple"]
-    out = [f"viewbox 0 0 {full_width} {full_height}", "font DejaVu-Sans",
-           "fill white", "stroke none", f"rectangle 0,0 {full_width},{full_height}",
-           "fill none", "stroke-width 1", "stroke lightgray"]
-    for u in range(0, umax + 1, 50):
-        out.append(f"line {left},{y(u):.1f} {left + width},{y(u):.1f}")
-    decades = [10 ** d for d in range(math.floor(lmin), math.ceil(lmax) + 1) if min(lengths) <= 10 ** d <= max(lengths)]
-    for l in decades:
-        out.append(f"line {x(l):.1f},{top} {x(l):.1f},{top + height}")
-    out += ["stroke black", f"rectangle {left},{top} {left + width},{top + height}"]
-    for limit, shade, label in ((150, "gray", "U* 150 mV"), (120, "black", "limit 120 mV")):
-        out += ["fill none", f"stroke {shade}", "stroke-width 1.5",
-                f"line {left},{y(limit):.1f} {left + width},{y(limit):.1f}"]
-        out += text(left + width + 6, y(limit) + 4, label, 11)
-    for u in range(0, umax + 1, 50):
-        out += text(left - 8, y(u) + 4, str(u), 12, "end")
-    for l in decades:
-        out += text(x(l), top + height + 18, f"{l:g}", 12, "middle")
-    for index, t in enumerate(temps):
-        colour = colours[index % len(colours)]
-        if len(series[t]) > 1:
-            out += ["fill none", f"stroke {colour}", "stroke-width 2",
-                    "polyline " + " ".join(f"{x(l):.1f},{y(u):.1f}" for l, u in series[t])]
-        out += [f"fill {colour}", "stroke none"]
-        out += [f"circle {x(l):.1f},{y(u):.1f} {x(l) + 3:.1f},{y(u):.1f}" for l, u in series[t]]
-        out += text(left + width + 6, top + 60 + 16 * index, f"{t:g} C", 12, "start", colour)
-    out += text(left + width / 2, top + height + 40,
-                "leg A limiter MLA channel length L (um), W = 0.15 um, log scale", 13, "middle")
-    out += ["push graphic-context", f"translate 18,{top + height / 2:.1f}", "rotate -90"]
-    out += text(0, 0, "UGDN (mV)", 13, "middle")
-    out += ["pop graphic-context"]
-    out += text(left, 18, "UGDN against keeper leg length, ff, 1.32 V, code 0 (make keeper-sweep)", 13)
-    return "\n".join(out) + "\n"
+    blocks = [f"\"{t:g} C\"\n" + "".join(f"{l:g} {u:.2f}\n" for l, u in series[t]) for t in temps if series[t]]
+    return "\n\n".join(blocks)
 
 
 def write_table(doc, plot, folders):
@@ -244,7 +194,7 @@ def write_table(doc, plot, folders):
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     Path(doc).write_text(head + BEGIN + "\n" + table_text(points) + END + tail)
-    Path(plot).write_text(mvg_plot(points))
+    Path(plot).write_text(plot_data(points))
 
 
 def main(argv):

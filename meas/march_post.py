@@ -12,6 +12,8 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
                        (the data latches' gate at the edges that start writes, the others' at every edge)
   t_in_early_ns        least delay from the CLK pin's rise to the ADDR0 pin's next change (the
   t_in_late_ns         stimulus moves every input at the stated hold time; these show it at the pins)
+  t_dout_hold_ns       output hold: least delay from the CLK pin's rise to any DOUT bit's first
+                       50 % crossing in a read cycle
   code_start           keeper code in force at the first write; the run fails unless it is {band}
 
 Exits non-zero when any figure cannot be made.
@@ -61,6 +63,7 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
         print(f"miss: cycle {cycle} bit {bit} expected {expected} read {volts:.3f} V")
     found["e_read_pj"] = read_energy_pj(table, reads, vdd)
     falling = [(edges[k] + period / 2 - 0.5, edges[k] + period - 0.5) for k in active]
+    found["t_dout_hold_ns"] = readout.output_hold_ns(table, reads, vdd)
     found["m_enfar_pren_ns"] = readout.least_delay_ns(table, EN_FAR, "fall", PRE_N, "fall", vdd, falling)
     found["m_enfar_latch_ns"] = readout.least_delay_ns(table, EN_FAR, "fall", LATCH_GATE, "rise", vdd, falling)
     discharged = []

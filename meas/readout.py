@@ -65,6 +65,27 @@ def access_time(table, read, vdd, clock="v(clk)", outputs="v(dout{bit})"):
     return (latest - edge) * 1e9, moved
 
 
+def output_hold_ns(table, reads, vdd, clock="v(clk)", outputs="v(dout{bit})"):
+    """Output hold: the least delay, over reads, from the clock pin's 50 % rise to the first
+    50 % crossing of any DOUT bit in either direction before the read's end, in ns."""
+    if not reads:
+        raise MeasureError("no reads to measure the output hold in")
+    times = table["time"]
+    least = None
+    for read in reads:
+        start, end = read["edge_ns"] * 1e-9, read["end_ns"] * 1e-9
+        edge = first_crossing(times, vector(table, clock), vdd / 2, "rise", after=start - 1e-9, before=start + 2e-9)
+        for bit in range(WORD_BITS):
+            values = vector(table, outputs.format(bit=bit))
+            moves = [t for way in ("rise", "fall") for t in crossings(times, values, vdd / 2, way) if edge < t < end]
+            if moves:
+                delay = (min(moves) - edge) * 1e9
+                least = delay if least is None else min(least, delay)
+    if least is None:
+        raise MeasureError("no DOUT bit moved in any read")
+    return least
+
+
 def code_in_force(table, when_ns, vdd, names=("v(ken_n1)", "v(ken_n2)", "v(ken_n3)")):
     """The keeper code that KEN_N[3:1] give at one time: the number of enabled (low) legs B, C, D.
 

@@ -1,13 +1,45 @@
-# Datasheet plots: a read cycle of the typical march (run `make march` first,
-# or point MARCH_RUN at another run folder of the march bench).
-#   make datasheet-plots -> doc/read-cycle-tt.png (meas/waveplot.py, ImageMagick)
-MARCH_RUN ?= $(BUILD)/signoff/swakeep.sim.march/spec/march/tt
+# Datasheet plots (gnuplot, Debian's gnuplot-nox, installed here when missing)
+# and the runs outside CI that only the datasheet uses.
+#   make ugdn-temp        UGDN of every code from -40 to 130 C at ff, 1.32 V (ugdn bench)
+#   make model-corners    the model bench at the five corners
+#   make datasheet-plots  doc/read-cycle-tt.png from CI's typical march (CI_RUN),
+#                         doc/ugdn-temp.png, doc/access-corners.png, doc/column-layout.png
+CI_RUN        ?= $(BUILD)/signoff/swakeep
+UGDN_TEMP_OUT := $(BUILD)/signoff/ugdn_temp
+MODEL_OUT     := $(BUILD)/signoff/model_corners
+UGDN_TEMPS    := -40,5,27,50,90,125,130
+CORNERS       := tt,ss_hot,ff_hot,sf_cold,fs_hot
 
-.PHONY: datasheet-plots
-datasheet-plots:
-	@test -s $(MARCH_RUN)/march.txt || { echo "no march run in $(MARCH_RUN): run make march first"; exit 1; }
-	$(PYTHON) -m meas.waveplot $(MARCH_RUN)/march.txt 489 511 $(BUILD)/read-cycle-tt.mvg \
-	  "First read of the typical march (row 0, 0xAAAA), tt, schematic" \
-	  "CLK=v(clk)" "LAT_EN=v(xm.lat_en)" "GBL 15=v(xm.xc15.gbl)" "DOUT 15=v(dout15)" \
-	  "DOUT 0=v(dout0)" "EN_FAR=v(xm.en_far)" "PRE_N=v(xm.pre_n)"
-	convert mvg:$(BUILD)/read-cycle-tt.mvg -strip doc/read-cycle-tt.png
+.PHONY: gnuplot-installed ugdn-temp model-corners datasheet-plots
+
+gnuplot-installed:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+
+# A run with no UGDN (a keeper too weak to hold LBL, or a stopped run) fails
+# signoff sim, and the table shows it as NaN with the reason beside it.
+ugdn-temp: all
+	signoff sim signoff/swakeep.toml ugdn --corner ff_hot --at temp=$(UGDN_TEMPS) --at band=0,1,2,3 \
+	  --samples 0 -j 2 --out $(UGDN_TEMP_OUT) || echo "ugdn-temp: some runs have no UGDN; the table lists them"
+	$(MAKE) $(UGDN_TEMP_OUT)/ugdn-temp.dat
+
+# code temp_C ugdn_mV, from each run's post log
+$(UGDN_TEMP_OUT)/ugdn-temp.dat: $(wildcard $(UGDN_TEMP_OUT)/spec/ugdn/*/run.sp)
+	@test "$$(ls -d $(UGDN_TEMP_OUT)/spec/ugdn/ff_hot_band_*_temp_*/ 2>/dev/null | wc -l)" = 28 \
+	  || { echo "$(UGDN_TEMP_OUT) does not hold the 28 runs of make ugdn-temp"; exit 1; }
+	for run in $(UGDN_TEMP_OUT)/spec/ugdn/ff_hot_band_*_temp_*/; do \
+	  name=$$(basename $$run); code=$${name#ff_hot_band_}; code=$${code%%.*}; temp=$${name##*_temp_}; \
+	  value=$$(sed -n 's/^ugdn_mv = //p' $$run/post.log 2>/dev/null); \
+	  why=$$( { grep -h 'ugdn_post:' $$run/post.log; grep -h 'Timestep too small' $$run/run.log; } 2>/dev/null | head -1); \
+	  if [ -n "$$value" ]; then echo "$$code $$temp $$value"; else echo "$$code $$temp NaN  # $$why"; fi; \
+	done | sort -n -k1 -k2 >$@.tmp
+	mv $@.tmp $@
+
+model-corners: all
+	signoff sim signoff/swakeep.toml model --corner $(CORNERS) -j 2 --out $(MODEL_OUT)
+
+datasheet-plots: gnuplot-installed layout-png
+	@test -s $(CI_RUN)/spec/march/tt/march.txt || { echo "no typical march in $(CI_RUN): run .ci/run or point CI_RUN at a run folder"; exit 1; }
+	gnuplot -e "data='$(CI_RUN)/spec/march/tt/march.txt'; t0=489; t1=511; out='doc/read-cycle-tt.png'; \
+	  heading='First read of the typical march (row 0, 0xAAAA), tt, extracted column'" plot/read_cycle.gp
+	gnuplot -e "data='$(UGDN_TEMP_OUT)/ugdn-temp.dat'; out='doc/ugdn-temp.png'; \
+	  heading='UGDN of each band code, ff, 1.32 V, extracted column (make ugdn-temp)'" plot/ugdn_temp.gp

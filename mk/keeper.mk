@@ -60,9 +60,10 @@ keeper-sweep: cells $(KEEPER_CFG) $(KEEPER_SWEPT)
 	signoff sim $(KEEPER_CFG) keeper_sweep --corner ff_hot --at band=0 --at temp=$(SWEEP_TEMPS) \
 	  --at wsw=$(SWEEP_W) --at lsw=8u -j $(KEEPER_JOBS) --out $(KEEPER_OUT)/sweep_w \
 	  || echo "keeper-sweep: some runs have no UGDN; the table lists them"
-	$(PYTHON) -m meas.keeper_sweep table doc/keeper-sweep.md $(KEEPER_OUT)/keeper-sweep.mvg \
+	$(PYTHON) -m meas.keeper_sweep table doc/keeper-sweep.md $(KEEPER_OUT)/keeper-sweep.dat \
 	  $(KEEPER_OUT)/sweep_l $(KEEPER_OUT)/sweep_w
-	convert mvg:$(KEEPER_OUT)/keeper-sweep.mvg -strip doc/keeper-sweep.png
+	$(MAKE) gnuplot-installed
+	gnuplot -e "data='$(KEEPER_OUT)/keeper-sweep.dat'; out='doc/keeper-sweep.png'" plot/keeper_sweep.gp
 
 keeper-share: cells $(KEEPER_CFG)
 	signoff sim $(KEEPER_CFG) keeper_share --corner ff_hot --at temp=$(SWEEP_TEMPS) \

@@ -1,7 +1,7 @@
 // swakeep_ctrl: controller of the Swakeep macro. Wordline, latch and
 // precharge enables from CLK; input latches open only after the replica
 // wordlines have closed (EN_FAR low); band code synchronised, in force at
-// CLK's fall. Reset gives code 3 and no wordline.
+// CLK's fall. Reset gives code 3, no wordline, and clears A_L and D_L.
 // Hazard: the kit cells instantiated below keep each gated enable one gate
 // from CLK; synthesis must not restructure them.
 `timescale 1ns / 1ps
@@ -41,8 +41,8 @@ module swakeep_ctrl (
   // input latches
   // Gate of the input latches: transparent only while CLK, EN_FAR and LAT_EN
   // are all low. nor3_2: one gate from the CLK pin keeps the hold time short;
-  // the x2 cell drives the ME, WE and ADDR latches' gates and the data
-  // latches' AND gate.
+  // the x2 cell drives the ME, WE, ADDR and rst_l latches' gates and the
+  // data latches' AND gate.
   (* keep *) logic latch_g;
   (* keep *) sg13g2_nor3_2 u_latch_g (.Y(latch_g), .A(CLK), .B(EN_FAR), .C(LAT_EN));
 
@@ -54,26 +54,34 @@ module swakeep_ctrl (
   (* keep *) sg13g2_dlhrq_1 u_me_l (.Q(me_l), .D(ME), .GATE(latch_g), .RESET_B(rst_s));
 
   always_latch
-    if (latch_g) begin
-      we_l = WE;
-      A_L  = ADDR;
-    end
+    if (latch_g) we_l = WE;
+
+  // The address and data latches clear in reset, from rst_s passed through a
+  // latch on latch_g: it moves only while every wordline is closed, so that a
+  // reset inside a write moves neither A_L nor D_L under the open wordline.
+  logic rst_l;
+  always_latch
+    if (latch_g) rst_l = rst_s;
+
+  for (genvar i = 0; i < 4; i++) begin : g_a_l
+    (* keep *) sg13g2_dlhrq_1 u_a_l (.Q(A_L[i]), .D(ADDR[i]), .GATE(latch_g), .RESET_B(rst_l));
+  end
 
   // The data latches open only ahead of a write: their gate is the latch gate
-  // ANDed with the WE pin, which is stable in the low phase (it changes at the
-  // hold time, in the high phase). In reads D_L then holds still, so neither
-  // the 16 latch gates nor the write drivers' inputs switch (read energy).
-  // During reset they open in every low phase too, so that D_L is known from
-  // reset on. A kit cell, kept, so that the gate stays one AND2 after latch_g;
+  // ANDed with the WE pin. WE may change in the low phase up to its set-up
+  // time before the edge; the data latches then open late ahead of a write, or
+  // close early ahead of a read, where D_L is not used. In reads D_L holds
+  // still, so neither the 16 latch gates nor the write drivers' inputs switch
+  // (read energy).
+  // A kit cell, kept, so that the gate stays one AND2 after latch_g;
   // the x2 cell drives the 16 latch gates (with and2_1 they closed 0.37 ns
   // after the CLK pin at ss_hot, close to the stated 0.5 ns hold).
-  logic d_open;
-  assign d_open = WE | ~rst_s;
   (* keep *) logic latch_gd;
-  (* keep *) sg13g2_and2_2 u_latch_gd (.X(latch_gd), .A(latch_g), .B(d_open));
+  (* keep *) sg13g2_and2_2 u_latch_gd (.X(latch_gd), .A(latch_g), .B(WE));
 
-  always_latch
-    if (latch_gd) D_L = DIN;
+  for (genvar i = 0; i < 16; i++) begin : g_d_l
+    (* keep *) sg13g2_dlhrq_1 u_d_l (.Q(D_L[i]), .D(DIN[i]), .GATE(latch_gd), .RESET_B(rst_l));
+  end
 
   // clock gates
   // Static while CLK is high (the latches are closed): the gates below see

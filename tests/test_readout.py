@@ -96,6 +96,35 @@ class AccessTime(unittest.TestCase):
             readout.access_time(table, READ, VDD)
 
 
+class OutputHold(unittest.TestCase):
+    READS = [{"cycle": 0, "edge_ns": 10.0, "end_ns": 30.0, "word": 0},
+             {"cycle": 1, "edge_ns": 30.0, "end_ns": 50.0, "word": 0}]
+
+    def table(self, first_ns, second_ns):
+        # DOUT3 pulses down after the first edge, DOUT9 rises after the second
+        return ramp_table(60, **{"v(clk)": MarchFigures.pulses((10, 20), (30, 40)),
+                                 **{f"v(dout{bit})": (lambda level: lambda t: level)(VDD if bit == 3 else 0.0) for bit in range(16)},
+                                 "v(dout3)": lambda t: 0.0 if 10 + first_ns < t < 14 else VDD,
+                                 "v(dout9)": step(30 + second_ns)})
+
+    def test_least_in_both_orders(self):
+        self.assertAlmostEqual(readout.output_hold_ns(self.table(0.7, 1.5), self.READS, VDD), 0.7, delta=0.02)
+        self.assertAlmostEqual(readout.output_hold_ns(self.table(1.5, 0.7), self.READS, VDD), 0.7, delta=0.02)
+
+    def test_no_output_moves_fails(self):
+        table = self.table(0.7, 1.5)
+        table["v(dout3)"] = [VDD] * len(table["time"])
+        table["v(dout9)"] = [0.0] * len(table["time"])
+        with self.assertRaises(MeasureError):
+            readout.output_hold_ns(table, self.READS, VDD)
+
+    def test_missing_output_fails(self):
+        table = self.table(0.7, 1.5)
+        del table["v(dout9)"]
+        with self.assertRaises(MeasureError):
+            readout.output_hold_ns(table, self.READS, VDD)
+
+
 class CodeInForce(unittest.TestCase):
     def test_codes(self):
         for code in range(4):
@@ -264,6 +293,7 @@ class MarchFigures(unittest.TestCase):
         self.assertAlmostEqual(found["t_latch_close_ns"], 0.2, delta=0.02)  # the data latches' gate, the later
         self.assertAlmostEqual(found["t_in_early_ns"], 0.5, delta=0.02)
         self.assertEqual(found["code_start"], 1)
+        self.assertAlmostEqual(found["t_dout_hold_ns"], 2.0, delta=0.02)
 
     def test_latch_close_takes_the_later_gate_in_both_orders(self):
         self.assertAlmostEqual(self.figures(self.table(data_gate_fall=10.4), self.PLAN, VDD, 1)["t_latch_close_ns"], 0.4, delta=0.02)

@@ -247,15 +247,13 @@ class Sweep(unittest.TestCase):
         with self.assertRaises(MeasureError):
             keeper_sweep.gather([folder])  # no UGDN and no reason
 
-    def test_plot_needs_points_and_draws_each_temperature(self):
+    def test_plot_data_needs_points_and_has_a_block_a_temperature(self):
         with self.assertRaises(MeasureError):
-            keeper_sweep.mvg_plot([{"temp": 5.0, "w_um": 0.3, "l_um": 8.0, "ugdn_mv": 250.0}])
+            keeper_sweep.plot_data([{"temp": 5.0, "w_um": 0.3, "l_um": 8.0, "ugdn_mv": 250.0}])
         points = [{"temp": t, "w_um": 0.15, "l_um": l, "ugdn_mv": u}
-                  for t, l, u in ((5.0, 8.0, 290.0), (5.0, 61.0, 228.0), (125.0, 8.0, 131.0), (125.0, 61.0, None))]
-        text = keeper_sweep.mvg_plot(points)
-        self.assertEqual(text.count("polyline"), 1)  # 125 C has one measured point only
-        self.assertIn("'5 C'", text)
-        self.assertIn("'125 C'", text)
+                  for t, l, u in ((125.0, 61.0, None), (5.0, 61.0, 228.0), (125.0, 8.0, 131.0), (5.0, 8.0, 290.0))]
+        blocks = keeper_sweep.plot_data(points).split("\n\n\n")
+        self.assertEqual(blocks, ['"5 C"\n8 290.00\n61 228.00', '"125 C"\n8 131.00\n'])
 
     def test_failed_point_is_shown_never_as_a_number(self):
         folder = Path(tempfile.mkdtemp())

@@ -1,0 +1,136 @@
+* model_column: the column's read stage alone, for the timed model's t_lbl(code) and t_out
+* The drawn column (extracted), with the keeper code {band} that meas/model_bench.py
+* sets for each run. Its row 15 holds 1 and row 14 holds 0 (bit 15 of the access
+* bench's words, 0xAAAA over 0x5555); row 14 is read at 10 ns, then row 15 at 30 ns,
+* the access bench's worst previous data. RWL14 and RWL15 come from row_drivers on
+* an RWL_EN line from an en_driver; PRE_N, LAT_EN and KEN_N1..3 each from an
+* en_driver; the sources have 100 ps edges and step together at each edge, as
+* the controller's RWL_EN, LAT_EN and PRE_N gates do. The row, the lines and
+* DOUT carry the macro's loads. RWL15 stays high for 30 ns, past the 10 ns
+* high phase, so that a slow read is still timed. meas/model_bench.py reads
+* model_column.txt: t_lbl = RWL15 rise to LBLN_L rise, t_out = LBLN_L rise to
+* DOUT rise (50 % each).
+
+vdd vdd 0 {vdd}
+
+* sources: row 14 selected until 21 ns, row 15 after; edges at 10 and 30 ns
+vs_rwlen s_rwlen 0 pwl(0 0 9.95n 0 10.05n {vdd} 19.95n {vdd} 20.05n 0 29.95n 0 30.05n {vdd})
+vs_laten s_laten 0 pwl(0 0 9.95n 0 10.05n {vdd} 20.45n {vdd} 20.55n 0 29.95n 0 30.05n {vdd})
+vs_pren  s_pren  0 pwl(0 0 9.95n 0 10.05n {vdd} 20.95n {vdd} 21.05n 0 29.95n 0 30.05n {vdd})
+vs_pa14  pa14    0 pwl(0 {vdd} 20.95n {vdd} 21.05n 0)
+vs_pa15  pa15    0 pwl(0 0 20.95n 0 21.05n {vdd})
+vs_ken1  s_ken1  0 {band >= 1 ? 0 : vdd}
+vs_ken2  s_ken2  0 {band >= 2 ? 0 : vdd}
+vs_ken3  s_ken3  0 {band >= 3 ? 0 : vdd}
+
+* RWL_EN line: its en_driver, 52 um of wire and the 17 row drivers of the decoder
+xenr s_rwlen rwl_enb vdd 0 en_driver
+xcw_rwlen rwl_enb 0 cparasitic c=10.4f
+xrow14 pa14 vdd rwl_enb 0 rwl14 wwl14 vdd 0 row_driver
+xrow15 pa15 vdd rwl_enb 0 rwl15 wwl15 vdd 0 row_driver
+xrl0  0 0 rwl_enb 0 rl_r0  rl_w0  vdd 0 row_driver
+xrl1  0 0 rwl_enb 0 rl_r1  rl_w1  vdd 0 row_driver
+xrl2  0 0 rwl_enb 0 rl_r2  rl_w2  vdd 0 row_driver
+xrl3  0 0 rwl_enb 0 rl_r3  rl_w3  vdd 0 row_driver
+xrl4  0 0 rwl_enb 0 rl_r4  rl_w4  vdd 0 row_driver
+xrl5  0 0 rwl_enb 0 rl_r5  rl_w5  vdd 0 row_driver
+xrl6  0 0 rwl_enb 0 rl_r6  rl_w6  vdd 0 row_driver
+xrl7  0 0 rwl_enb 0 rl_r7  rl_w7  vdd 0 row_driver
+xrl8  0 0 rwl_enb 0 rl_r8  rl_w8  vdd 0 row_driver
+xrl9  0 0 rwl_enb 0 rl_r9  rl_w9  vdd 0 row_driver
+xrl10 0 0 rwl_enb 0 rl_r10 rl_w10 vdd 0 row_driver
+xrl11 0 0 rwl_enb 0 rl_r11 rl_w11 vdd 0 row_driver
+xrl12 0 0 rwl_enb 0 rl_r12 rl_w12 vdd 0 row_driver
+xrl13 0 0 rwl_enb 0 rl_r13 rl_w13 vdd 0 row_driver
+xrl14 0 0 rwl_enb 0 rl_r14 rl_w14 vdd 0 row_driver
+
+* rows 14 and 15 across the macro: 64 um of wire and the 15 other columns' cells
+* as gate loads (WWL low, Q = 1, LBL low: no read current)
+xcw_rwl14 rwl14 0 cparasitic c=12.8f
+xcw_rwl15 rwl15 0 cparasitic c=12.8f
+xcw_wwl14 wwl14 0 cparasitic c=12.8f
+xcw_wwl15 wwl15 0 cparasitic c=12.8f
+xl14_1   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_2   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_3   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_4   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_5   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_6   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_7   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_8   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_9   vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_10  vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_11  vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_12  vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_13  vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_14  vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl14_15  vdd 0 0 rwl14 0 vdd 0 bitcell8t
+xl15_1   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_2   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_3   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_4   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_5   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_6   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_7   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_8   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_9   vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_10  vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_11  vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_12  vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_13  vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_14  vdd 0 0 rwl15 0 vdd 0 bitcell8t
+xl15_15  vdd 0 0 rwl15 0 vdd 0 bitcell8t
+
+* the lines along the columns, each from its en_driver: the macro top's wire
+* (29.2 fF, 1.2 fF for LAT_EN) and the 15 other columns, estimated as in the
+* decoder bench: 12 fF a column on PRE_N, 8 fF on KEN_N, 4 fF on LAT_EN
+xdpre  s_pren  pre_n  vdd 0 en_driver
+xdlat  s_laten lat_en vdd 0 en_driver
+xdken1 s_ken1  ken_n1 vdd 0 en_driver
+xdken2 s_ken2  ken_n2 vdd 0 en_driver
+xdken3 s_ken3  ken_n3 vdd 0 en_driver
+xcl_pre  pre_n  0 cparasitic c=209f
+xcl_lat  lat_en 0 cparasitic c=61f
+xcl_ken1 ken_n1 0 cparasitic c=149f
+xcl_ken2 ken_n2 0 cparasitic c=149f
+xcl_ken3 ken_n3 0 cparasitic c=149f
+
+* the column: rows 0-13 idle, write bitlines low as in a read
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl14 wwl15
++ 0 0 pre_n lat_en ken_n1 ken_n2 ken_n3 dout lbln_u lbln_l vdd 0 column
+
+* DOUT load: 20 fF of wire and a kit flip-flop's D input (clock held low, own supply)
+vff vff 0 {vdd}
+xcld dout 0 cparasitic c=20f
+xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
+
+* start state: row 15 holds 1, the others 0; bitlines precharged, DOUT latched 0
+.nodeset v(xcol.xb15_q)={vdd} v(xcol.xb15_qb)=0 v(xcol.xb14_q)=0 v(xcol.xb14_qb)={vdd}
++ v(xcol.xb13_q)=0 v(xcol.xb13_qb)={vdd} v(xcol.xb12_q)=0 v(xcol.xb12_qb)={vdd}
++ v(xcol.xb11_q)=0 v(xcol.xb11_qb)={vdd} v(xcol.xb10_q)=0 v(xcol.xb10_qb)={vdd}
++ v(xcol.xb9_q)=0 v(xcol.xb9_qb)={vdd} v(xcol.xb8_q)=0 v(xcol.xb8_qb)={vdd}
++ v(xcol.xb7_q)=0 v(xcol.xb7_qb)={vdd} v(xcol.xb6_q)=0 v(xcol.xb6_qb)={vdd}
++ v(xcol.xb5_q)=0 v(xcol.xb5_qb)={vdd} v(xcol.xb4_q)=0 v(xcol.xb4_qb)={vdd}
++ v(xcol.xb3_q)=0 v(xcol.xb3_qb)={vdd} v(xcol.xb2_q)=0 v(xcol.xb2_qb)={vdd}
++ v(xcol.xb1_q)=0 v(xcol.xb1_qb)={vdd} v(xcol.xb0_q)=0 v(xcol.xb0_qb)={vdd}
++ v(xcol.lbl_u)={vdd} v(lbln_u)=0 v(xcol.lbl_l)={vdd} v(lbln_l)=0
++ v(xcol.gbl)={vdd} v(xcol.xgo_gbln)=0 v(xcol.xgo_x)=0
+.nodeset v(xl14_1.q)={vdd} v(xl14_1.qb)=0 v(xl14_2.q)={vdd} v(xl14_2.qb)=0 v(xl14_3.q)={vdd} v(xl14_3.qb)=0 v(xl14_4.q)={vdd} v(xl14_4.qb)=0
+.nodeset v(xl14_5.q)={vdd} v(xl14_5.qb)=0 v(xl14_6.q)={vdd} v(xl14_6.qb)=0 v(xl14_7.q)={vdd} v(xl14_7.qb)=0 v(xl14_8.q)={vdd} v(xl14_8.qb)=0
+.nodeset v(xl14_9.q)={vdd} v(xl14_9.qb)=0 v(xl14_10.q)={vdd} v(xl14_10.qb)=0 v(xl14_11.q)={vdd} v(xl14_11.qb)=0 v(xl14_12.q)={vdd} v(xl14_12.qb)=0
+.nodeset v(xl14_13.q)={vdd} v(xl14_13.qb)=0 v(xl14_14.q)={vdd} v(xl14_14.qb)=0 v(xl14_15.q)={vdd} v(xl14_15.qb)=0
+.nodeset v(xl15_1.q)={vdd} v(xl15_1.qb)=0 v(xl15_2.q)={vdd} v(xl15_2.qb)=0 v(xl15_3.q)={vdd} v(xl15_3.qb)=0 v(xl15_4.q)={vdd} v(xl15_4.qb)=0
+.nodeset v(xl15_5.q)={vdd} v(xl15_5.qb)=0 v(xl15_6.q)={vdd} v(xl15_6.qb)=0 v(xl15_7.q)={vdd} v(xl15_7.qb)=0 v(xl15_8.q)={vdd} v(xl15_8.qb)=0
+.nodeset v(xl15_9.q)={vdd} v(xl15_9.qb)=0 v(xl15_10.q)={vdd} v(xl15_10.qb)=0 v(xl15_11.q)={vdd} v(xl15_11.qb)=0 v(xl15_12.q)={vdd} v(xl15_12.qb)=0
+.nodeset v(xl15_13.q)={vdd} v(xl15_13.qb)=0 v(xl15_14.q)={vdd} v(xl15_14.qb)=0 v(xl15_15.q)={vdd} v(xl15_15.qb)=0
+
+.tran 10p 60n 0 0.1n
+.control
+save v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(dout)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata model_column.txt v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(dout)
+.endc
+.end

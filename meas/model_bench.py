@@ -1,0 +1,351 @@
+"""The model bench: the timed model's terms from block runs at a corner, the model's
+own read access in Icarus, and the whole-path transistor access it is held to.
+
+signoff runs it as the command bench "model" (signoff/swakeep.toml), once a
+corner, from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST (the extracted column and the leaf cells' schematics),
+SIGNOFF_VDD, SIGNOFF_BAND and SPICE_USERINIT_DIR set. Block runs, two at a
+time, each in its own folder of SIGNOFF_DIR:
+
+  decoder    benches/decoder.sp: t_ctrl, t_dec, t_far_rise, t_far_fall
+             (controller and decoder, schematic)
+  column_cC  benches/model_column.sp with code C: t_lbl(C) and t_out (extracted column)
+  ugdn_cC    benches/ugdn.sp with code C: UGDN(C) (extracted column)
+  access     benches/access.sp: CLK pin to the last DOUT bit, the corner's code
+             (whole macro, extracted columns): the transistors' figure
+
+The terms go into model.args as plusargs, and rtl/swakeep_model.sv runs under
+benches/model_tb.sv, which reads the access bench's word after its inverse.
+The model has one t_out: the largest of the four column runs'.
+
+Printed, as figures model.NAME: t_access_ns (the model's own DOUT time for the
+corner's code), t_access_transistors_ns (the access run's), access_error_pct
+(100 |model - transistors| / transistors), ugdn0_mv .. ugdn3_mv (the model's
+UGDN terms), and the model's other terms t_ctrl_ns, t_dec_ns, t_lbl0_ns ..
+t_lbl3_ns, t_out_ns, t_far_rise_ns, t_far_fall_ns. Every figure but
+t_access_transistors_ns is the model's. A failed run, a failed or missing
+measure, an unreadable table or a model read that is not the word written
+exits non-zero.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from meas import readout
+from meas.access_post import access_figures
+from meas.ugdn_post import measure as ugdn_measure
+from meas.wave import MeasureError, crossings, first_crossing, read_table, value_at, vector
+
+CODES = (0, 1, 2, 3)
+PARALLEL = 2  # ngspice runs at once, one thread each
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+MODEL_SOURCES = ("rtl/swakeep_model.sv", "rtl/swakeep_ctrl.sv", "benches/model_tb.sv")
+
+# decoder.sp's measures for the model's terms, each with the times it is made of
+DECODER_TERMS = {
+    "t_ctrl_ns": ("m_ctrl_ns", ("tc_r", "tre_r")),
+    "t_dec_ns": ("m_dec_ns", ("tre_r", "trw_r")),
+    "t_far_rise_ns": ("m_far_rise_ns", ("tce_r", "ter_r")),
+    "t_far_fall_ns": ("m_far_fall_ns", ("tcef_r", "tef_r")),
+}
+
+# model_column.sp: row 14 (holding 0) read at 10 ns, row 15 (holding 1) at 30 ns, to 60 ns
+COLUMN_READ0_NS = (10.0, 30.0)
+COLUMN_READ1_NS = (30.0, 60.0)
+COLUMN_KEN = ("v(ken_n1)", "v(ken_n2)", "v(ken_n3)")
+
+# model_tb.sv's word: row 15 holds 0xAAAA, written after 0x5555 in row 14
+MODEL_WORD = "aaaa"
+# the model's delays are rounded to its 1 ps time step, each of its three waits
+MODEL_ROUNDING_NS = 0.003
+
+# ngspice log lines that void a run (a failed measure is judged by the figure that uses it)
+RUN_FAILED = re.compile(r"^\s*(error\b(?!: measure)|fatal\b)|simulation interrupted|timestep too small|"
+                        r"no simulations run|unable to find definition|aborted", re.I | re.M)
+MEASURE_FAILED = re.compile(r"^\s*error: measure\s+(\w+)|^\s*\.meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I | re.M)
+MEASURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+# decks
+
+def header_with_band(header, code):
+    """The corner's header with its band parameter set to code."""
+    lines = header.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*\.param\s+band\s*=", line, re.I)]
+    if len(found) != 1:
+        raise MeasureError(f"the header has {len(found)} '.param band=' lines, not one")
+    lines[found[0]] = f".param band={code}"
+    return "\n".join(lines) + "\n"
+
+
+def expand(text, root, depth=0):
+    """A deck's text with $ROOT as the project's root; files included from $ROOT are inlined."""
+    if depth > 8:
+        raise MeasureError("includes nest deeper than 8")
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            path = Path(root) / words[1][len("$ROOT/"):]
+            if not path.is_file():
+                raise MeasureError(f"{path}: included file is missing")
+            out.append(expand(path.read_text(), root, depth + 1).rstrip("\n"))
+        else:
+            out.append(line.replace("$ROOT", str(root)))
+    return "\n".join(out) + "\n"
+
+
+def extracted_names(text, instance="xcol"):
+    """The extracted column's inner nets as Magic names them: xcol.xb0.q is xcol.xb0_q."""
+    return re.sub(rf"\b({instance})\.(\w+)\.(\w+)", r"\1.\2_\3", text, flags=re.I)
+
+
+def deck(header, netlist, kit_cells, body):
+    return f"{header}.include {netlist}\n.include {kit_cells}\n{body}"
+
+
+# figures
+
+def meas_values(log):
+    """{name: text} of the measures that a log prints, and the set of names that failed."""
+    failed = {a or b for a, b in MEASURE_FAILED.findall(log)}
+    values = {}
+    for line in log.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match:
+            name = match[1].lower()
+            if name in values:
+                raise MeasureError(f"measure {name} is printed twice")
+            values[name] = match[2]
+    return values, failed
+
+
+def decoder_terms(log):
+    """t_ctrl, t_dec, t_far_rise, t_far_fall in ns from the decoder run's log."""
+    values, failed = meas_values(log)
+    terms = {}
+    for term, (name, times) in DECODER_TERMS.items():
+        for needed in (name,) + times:
+            if needed in failed:
+                raise MeasureError(f"measure {needed} failed: no {term}")
+            if needed not in values:
+                raise MeasureError(f"measure {needed} is not in the log: no {term}")
+            try:
+                number = float(values[needed])
+            except ValueError:
+                raise MeasureError(f"measure {needed} = {values[needed]!r} is not a number: no {term}") from None
+            if needed == name:
+                value = number
+        if not 0 < value < 10:
+            raise MeasureError(f"{term} = {value} ns is not a delay inside the high phase")
+        terms[term] = value
+    return terms
+
+
+def column_terms(table, vdd, code):
+    """(t_lbl, t_out) in ns of a model_column run with the keeper code, and its checks.
+
+    Row 14's read (0) must leave LBLN_L and DOUT low; in row 15's read (1) the
+    precharge is off before RWL15 opens, LBLN_L and then DOUT rise, and DOUT
+    ends high. The code in force on KEN_N must be the run's."""
+    times = table["time"]
+    half = vdd / 2
+    if readout.code_in_force(table, COLUMN_READ1_NS[0], vdd, COLUMN_KEN) != code:
+        raise MeasureError(f"the keeper code in force is not {code}")
+    start, end = (t * 1e-9 for t in COLUMN_READ0_NS)
+    for name in ("v(lbln_l)", "v(dout)"):
+        if any(start < t < end for t in crossings(times, vector(table, name), half, "rise")):
+            raise MeasureError(f"{name} rises in the read of row 14, which holds 0")
+    start, end = (t * 1e-9 for t in COLUMN_READ1_NS)
+    rwl = first_crossing(times, vector(table, "v(rwl15)"), half, "rise", after=start - 1e-9, before=start + 2e-9)
+    pre = first_crossing(times, vector(table, "v(pre_n)"), half, "rise", after=start - 1e-9, before=end)
+    if pre > rwl:
+        raise MeasureError("PRE_N rises after RWL15: the precharge fights the read")
+    lbln = first_crossing(times, vector(table, "v(lbln_l)"), half, "rise", after=rwl, before=end)
+    dout = first_crossing(times, vector(table, "v(dout)"), half, "rise", after=lbln, before=end)
+    if readout.bit_level(value_at(times, vector(table, "v(dout)"), times[-1]), vdd) != 1:
+        raise MeasureError("DOUT does not end the read of row 15 at 1")
+    if times[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"the run stops at {times[-1] * 1e9:.3f} ns, before {COLUMN_READ1_NS[1]} ns")
+    return (lbln - rwl) * 1e9, (dout - lbln) * 1e9
+
+
+def worst_out(outs):
+    """The model's one t_out: the largest of the column runs'."""
+    if not outs:
+        raise MeasureError("no t_out")
+    return max(outs)
+
+
+def plusargs(terms):
+    """The model's parameter file: one +name=value a line, in ns and mV."""
+    return "".join(f"+{name}={value:.6g}\n" for name, value in terms.items())
+
+
+def model_result(output, band):
+    """The model's read access in ns from model_tb's output; the code and word must be right."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^(model_\w+) = (\S+)$", line.strip())
+        if match:
+            if match[1] in found:
+                raise MeasureError(f"{match[1]} is printed twice")
+            found[match[1]] = match[2]
+    for name in ("model_code", "model_word", "model_t_access_ns"):
+        if name not in found:
+            raise MeasureError(f"the model's run prints no {name}")
+    if found["model_code"] != str(band):
+        raise MeasureError(f"the model's code in force is {found['model_code']}, the corner's band is {band}")
+    if found["model_word"].lower() != MODEL_WORD:
+        raise MeasureError(f"the model read {found['model_word']}, not {MODEL_WORD}")
+    try:
+        access = float(found["model_t_access_ns"])
+    except ValueError:
+        raise MeasureError(f"the model's access time {found['model_t_access_ns']!r} is not a number") from None
+    if not access > 0:
+        raise MeasureError(f"the model's access time {access} ns is not positive")
+    return access
+
+
+def check_equation(access, terms, code):
+    """The model's DOUT time must be its equation, t_ctrl + t_dec + t_lbl(code) + t_out."""
+    equation = terms["t_ctrl_ns"] + terms["t_dec_ns"] + terms[f"t_lbl{code}_ns"] + terms["t_out_ns"]
+    if abs(access - equation) > MODEL_ROUNDING_NS:
+        raise MeasureError(f"the model's DOUT time {access:.4f} ns is not its equation's {equation:.4f} ns")
+
+
+def error_pct(model, transistors):
+    if not transistors > 0:
+        raise MeasureError(f"the transistors' access {transistors} ns is not positive")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+# runs
+
+def ngspice(folder, text):
+    """Run one deck in its folder; the log must show a finished run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log = (folder / "run.log").read_text(errors="replace")
+    bad = RUN_FAILED.search(log)
+    if done.returncode != 0 or bad:
+        why = bad[0].strip() if bad else f"exit {done.returncode}"
+        raise MeasureError(f"{folder.name}: ngspice failed ({why}); see {folder / 'run.log'}")
+    return log
+
+
+def run_all(jobs):
+    """Run (name, folder, text) jobs, PARALLEL at a time, in the order given; none starts after a failure."""
+    stop = threading.Event()
+
+    def one(folder, text):
+        if stop.is_set():
+            raise MeasureError(f"{folder.name}: not run, an earlier run failed")
+        try:
+            return ngspice(folder, text)
+        except BaseException:
+            stop.set()
+            raise
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {name: pool.submit(one, folder, text) for name, folder, text in jobs}
+    results, errors = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except (MeasureError, OSError) as error:
+            errors.append(str(error))
+    if errors:
+        raise MeasureError("; ".join(errors))
+    return results
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set")
+    return value
+
+
+def run_model(folder, root, args_text, band):
+    kit = Path(environment("PDK_ROOT")) / KIT_CELLS / "verilog"
+    vvp = folder / "model.vvp"
+    sources = [str(Path(root) / source) for source in MODEL_SOURCES]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources,
+                               str(kit / "sg13g2_stdcell.v"), str(kit / "sg13g2_udp.v")],
+                              capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog failed; see {folder / 'iverilog.log'}")
+    ran = subprocess.run(["vvp", "-n", str(vvp), f"+band={band}", *args_text.split()],
+                         capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise MeasureError(f"the model's run failed; see {folder / 'model.log'}")
+    return model_result(ran.stdout, band)
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(environment("SIGNOFF_DIR"))
+    environment("SPICE_USERINIT_DIR")  # the kit's device models load from it
+    vdd = float(environment("SIGNOFF_VDD"))
+    band = round(float(environment("SIGNOFF_BAND")))
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = environment("SIGNOFF_NETLIST")
+    kit_cells = Path(environment("PDK_ROOT")) / KIT_CELLS / "spice" / "sg13g2_stdcell.spice"
+    bench = lambda name: expand((root / "benches" / name).read_text(), root)
+
+    jobs = [("access", folder / "access", deck(header_with_band(header, band), netlist, kit_cells, bench("access.sp")))]
+    jobs += [(f"ugdn_c{code}", folder / f"ugdn_c{code}",
+              deck(header_with_band(header, code), netlist, kit_cells, extracted_names(bench("ugdn.sp"))))
+             for code in CODES]
+    jobs += [("decoder", folder / "decoder", deck(header, netlist, kit_cells, bench("decoder.sp")))]
+    jobs += [(f"column_c{code}", folder / f"column_c{code}",
+              deck(header_with_band(header, code), netlist, kit_cells, bench("model_column.sp")))
+             for code in CODES]
+    logs = run_all(jobs)
+
+    terms = decoder_terms(logs["decoder"])
+    outs = []
+    for code in CODES:
+        try:
+            lbl, out = column_terms(read_table(folder / f"column_c{code}" / "model_column.txt"), vdd, code)
+            terms[f"t_lbl{code}_ns"] = lbl
+            outs.append(out)
+        except MeasureError as error:
+            raise MeasureError(f"column_c{code}: {error}") from None
+    terms["t_out_ns"] = worst_out(outs)
+    for code in CODES:
+        try:
+            terms[f"ugdn{code}_mv"] = ugdn_measure(folder / f"ugdn_c{code}" / "ugdn.txt", vdd, code)[0]
+        except MeasureError as error:
+            raise MeasureError(f"ugdn_c{code}: {error}") from None
+    args_text = plusargs(terms)
+    (folder / "model.args").write_text(args_text)
+    model = run_model(folder, root, args_text, band)
+    check_equation(model, terms, band)
+    plan = json.loads((root / "build" / "stim" / "access_plan.json").read_text())
+    transistors = access_figures(read_table(folder / "access" / "access.txt"), plan, vdd, band)["t_access_ns"]
+
+    print(f"t_access_ns = {model:.4f}")
+    print(f"t_access_transistors_ns = {transistors:.4f}")
+    print(f"access_error_pct = {error_pct(model, transistors):.3f}")
+    for name, value in terms.items():
+        print(f"{name} = {value:.{2 if name.endswith('_mv') else 4}f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"model_bench: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -56,6 +56,15 @@ from the schematic, the extracted column or the model.
 - Now: the march's time-out is 90 min (signoff/swakeep.toml); the time is
   above the 30 min aimed at and stays open.
 
+### S4. The ugdn bench stops at ff, 1.32 V, -40 C with code 3
+- What: in `make ugdn-temp` (the ugdn bench at ff_hot with every code at
+  -40, 5, 27, 50, 90, 125 and 130 C, extracted column of commit 06e4c5b), the
+  run with code 3 at -40 C stopped: "Timestep too small ... trouble with
+  node wbl" 0.28 ms into the ramp; the other 27 runs finished.
+- Cause: not found; code 3 at -40 C is outside code 3's band and outside
+  every row (a sensor three bands too hot).
+- Now: listed in the datasheet as no figure with this reason; not mended.
+
 ## Bitcell and write driver
 
 ### B1. Leakage stretch row missed (leakage, stretch: at most 2 nA a bit at ff, 1.32 V, 125 C)
@@ -302,3 +311,70 @@ from the schematic, the extracted column or the model.
 - Cause: one x1 AND gate drives the 16 data latches' gates.
 - Fix: `sg13g2_and2_2`: 0.330 ns at ss_hot (`signoff sim ... march --corner
   ss_hot`, schematic).
+
+### C9. A_L and D_L unknown in reset (reset test)
+- What: the reset test (`make logic-reset`: the synthesised controller with
+  the kit's cell models in Icarus, RST_N low, ME, WE, ADDR, DIN and BAND
+  unknown, CLK running) found 20 output bits unknown once reset had taken
+  effect, A_L[3:0] and D_L[15:0] (logic_reset.unknown_outputs = 20, at most
+  0; the RTL of commit 06e4c5b).
+- Cause: the address latches follow ADDR in every low phase, and in reset
+  the data latches opened in every low phase and followed DIN; neither had a
+  reset.
+- Fix: both are the kit's `sg13g2_dlhrq_1`, cleared by rst_l, the internal
+  reset passed through a latch on latch_g, so that the clear comes and goes
+  only while every wordline is closed; the data latches' gate lost its reset
+  term. 0 unknown outputs; `make ctrl-test` passes unchanged. Set-up at
+  ss_hot (decoder bench, schematic): 0.399 ns before, 0.430 ns now; the
+  latch gate falls 0.113 ns after CLK's rise, 0.108 ns before. Two other fixes were
+  tried: the clear on the latches' data (ADDR & rst_s) gave 0.538 ns; the
+  internal reset straight on the kit latches (0.431 ns) clears A_L at once
+  when reset comes inside a write, while its wordline is still open.
+
+## Controller flow
+
+### F1. The flow stopped at the kept cells' dont_touch
+- What: with `set_dont_touch` on the RTL's kit cells, the kit's
+  OpenROAD flow stopped twice: timing-driven global placement could not
+  buffer rst_s (RSZ-3006, a load pin on u_me_l), and clock tree synthesis
+  could not reconnect u_me_l's gate (ODB-0370).
+- Cause: this OpenROAD stops, instead of skipping, when a net to buffer
+  touches a dont_touch instance.
+- Fix: no dont_touch. flow/report.tcl checks instead that every kit cell of
+  the RTL (the 27 instances u_*) leaves the routed design with its
+  synthesised master; a resized or lost one fails the flow bench. None
+  changed (make flow).
+
+### F2. The clock tree moved the input latches' close past the stated hold
+- What: hold slack at the slow corner -0.49 ns (DIN into the data latches),
+  then -0.21 ns with CTS's latency balancing off (make flow, routed,
+  extracted, 5 % derate).
+- Cause: CTS balanced the gates' latency against the registers' with 29
+  delay buffers (the latch gate 1.1 ns after the CLK pin at slow); without
+  them, two tree buffers in front of the kept gates still put the data
+  latches' close 0.74 ns after the pin, against DIN's 0.5 ns hold. The
+  resizer could not add delay on the DIN nets (RSZ-0064).
+- Fix: no tree (flow/pre_cts.tcl skips every clock net): the RTL's kept
+  gates distribute CLK, as the transistor benches simulate them. The data
+  latches close 0.49 ns after the pin at slow: hold slack 0.013 ns.
+
+### F3. The first constraints left the clock gates' enables unchecked
+- What: the timer inferred no check at RWL_EN, WWL_EN and LAT_EN, which drive
+  only ports, and checked the latch gates' enables against the previous
+  cycle's closing edge (hold slack 20 ns); the WE pin, which may move up to
+  0.6 ns before CLK's rise, failed an inferred set-up check at the data
+  latches' gate by 9.5 ns.
+- Cause: OpenSTA infers gating checks only where a gate's output reaches a
+  clock pin, and places their hold a cycle early.
+- Fix: data checks at each gate (set-up to the enabling edge, hold to the
+  edge that launches the enable, by multicycle), EN_FAR's rise only (its
+  fall is the handshake's release), no set-up check on WE at the data
+  latches' gate; each with its reason in flow/swakeep_ctrl.sdc.
+
+### F4. A report never ended with EN_FAR timed from RWL_EN's port
+- What: report_checks -path_delay min did not end.
+- Cause (likely, not traced further): EN_FAR's input delay referred to
+  RWL_EN's port, which EN_FAR itself reached through the latch gate and the
+  ME latch.
+- Fix: the reference is the clock gate's CLK pin (u_rwl_en/A), ahead of
+  anything that EN_FAR gates.
