@@ -171,6 +171,13 @@ one table: `doc/design_review.rst`.
 
 ## Open items
 
+Since the CI run of bd243f9, and not yet through CI: the logic bench and the
+reset test (`signoff sim` met both rows), the controller's flow (`signoff
+sim` met the five flow rows), the logic fault and the read-stack fault
+(against read_access_hot: 4.105 ns at ss_hot in a patched scratch copy), the
+timed model rtl/swakeep_model.sv, and `make ugdn-temp` (doc/ugdn-temp.png).
+The model bench does not run through yet (signoff/pending).
+
 `signoff/pending` lists every row not met and every part not built yet; CI
 prints it. In short: the timed model and its agreement row, the logic bench,
 the reset test, the controller's flow, the read-stack and logic faults, and
