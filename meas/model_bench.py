@@ -19,7 +19,10 @@ benches/model_tb.sv, which reads the access bench's word after its inverse.
 The model has one t_out: the largest of the four column runs'.
 
 Printed, as figures model.NAME: t_access_ns (the model's own DOUT time for the
-corner's code), t_access_transistors_ns (the access run's), access_error_pct
+corner's code), t_access0_ns .. t_access3_ns (the model's with each code on
+its BAND pins; none, with a line that says so, for a code other than the
+corner's whose UGDN term is under 120 mV: the model reads x there),
+t_access_transistors_ns (the access run's), access_error_pct
 (100 |model - transistors| / transistors), ugdn0_mv .. ugdn3_mv (the model's
 UGDN terms), and the model's other terms t_ctrl_ns, t_dec_ns, t_lbl0_ns ..
 t_lbl3_ns, t_out_ns, t_far_rise_ns, t_far_fall_ns. Every figure but
@@ -64,6 +67,8 @@ COLUMN_KEN = ("v(ken_n1)", "v(ken_n2)", "v(ken_n3)")
 MODEL_WORD = "aaaa"
 # the model's delays are rounded to its 1 ps time step, each of its three waits
 MODEL_ROUNDING_NS = 0.003
+# the specification's UGDN limit, under which the model refuses a read (its UGDN_MIN_MV)
+UGDN_LIMIT_MV = 120.0
 
 # ngspice log lines that void a run (a failed measure is judged by the figure that uses it)
 RUN_FAILED = re.compile(r"^\s*(error\b(?!: measure)|fatal\b)|simulation interrupted|timestep too small|"
@@ -188,8 +193,11 @@ def plusargs(terms):
     return "".join(f"+{name}={value:.6g}\n" for name, value in terms.items())
 
 
-def model_result(output, band):
-    """The model's read access in ns from model_tb's output; the code and word must be right."""
+def model_result(output, band, refused=False):
+    """The model's read access in ns from model_tb's output; the code and word must be right.
+
+    With refused, a read that the model refuses (word all x, no access time)
+    gives None: the model's answer for a code whose UGDN is under the limit."""
     found = {}
     for line in output.splitlines():
         match = re.match(r"^(model_\w+) = (\S+)$", line.strip())
@@ -202,6 +210,8 @@ def model_result(output, band):
             raise MeasureError(f"the model's run prints no {name}")
     if found["model_code"] != str(band):
         raise MeasureError(f"the model's code in force is {found['model_code']}, the corner's band is {band}")
+    if refused and set(found["model_word"].lower()) == {"x"} and found["model_t_access_ns"] == "none":
+        return None
     if found["model_word"].lower() != MODEL_WORD:
         raise MeasureError(f"the model read {found['model_word']}, not {MODEL_WORD}")
     try:
@@ -275,7 +285,7 @@ def environment(name):
     return value
 
 
-def run_model(folder, root, args_text, band):
+def compile_model(folder, root):
     kit = Path(environment("PDK_ROOT")) / KIT_CELLS / "verilog"
     vvp = folder / "model.vvp"
     sources = [str(Path(root) / source) for source in MODEL_SOURCES]
@@ -285,12 +295,17 @@ def run_model(folder, root, args_text, band):
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed; see {folder / 'iverilog.log'}")
+    return vvp
+
+
+def run_model(folder, vvp, args_text, band, refused=False):
+    """The model's read access in ns with the code band on its pins (None: refused, see model_result)."""
     ran = subprocess.run(["vvp", "-n", str(vvp), f"+band={band}", *args_text.split()],
                          capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(ran.stdout + ran.stderr)
+    (folder / f"model_c{band}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise MeasureError(f"the model's run failed; see {folder / 'model.log'}")
-    return model_result(ran.stdout, band)
+        raise MeasureError(f"the model's run with code {band} failed; see {folder / f'model_c{band}.log'}")
+    return model_result(ran.stdout, band, refused)
 
 
 def main():
@@ -331,14 +346,25 @@ def main():
             raise MeasureError(f"ugdn_c{code}: {error}") from None
     args_text = plusargs(terms)
     (folder / "model.args").write_text(args_text)
-    model = run_model(folder, root, args_text, band)
-    check_equation(model, terms, band)
+    vvp = compile_model(folder, root)
+    models = {}
+    for code in CODES:
+        low = terms[f"ugdn{code}_mv"] < UGDN_LIMIT_MV
+        models[code] = run_model(folder, vvp, args_text, code, refused=low and code != band)
+        if models[code] is not None:
+            check_equation(models[code], terms, code)
+    model = models[band]
     plan = json.loads((root / "build" / "stim" / "access_plan.json").read_text())
     transistors = access_figures(read_table(folder / "access" / "access.txt"), plan, vdd, band)["t_access_ns"]
 
     print(f"t_access_ns = {model:.4f}")
     print(f"t_access_transistors_ns = {transistors:.4f}")
     print(f"access_error_pct = {error_pct(model, transistors):.3f}")
+    for code in CODES:
+        if models[code] is None:
+            print(f"code {code}: no read, the model's UGDN is under {UGDN_LIMIT_MV:.0f} mV at this corner")
+        else:
+            print(f"t_access{code}_ns = {models[code]:.4f}")
     for name, value in terms.items():
         print(f"{name} = {value:.{2 if name.endswith('_mv') else 4}f}")
 

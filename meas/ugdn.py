@@ -24,7 +24,8 @@ TRIVIAL_FLOOR_V = 0.010
 
 # While LBL falls fast at the flip it couples onto the noisy read wordlines
 # through the read stacks' gate-drain capacitance and moves the measured Vn by
-# microvolts. A dip of Vn up to this much still counts as a rising ramp.
+# microvolts. A dip of Vn up to this much a step still counts as a rising ramp;
+# a ramp is one on which Vn has climbed while LBLN rose from half of Vn to Vn.
 RAMP_SLACK_V = 1e-4
 
 
@@ -61,8 +62,9 @@ def ugdn(vn, lbln, vdd, lbl=None, floor=TRIVIAL_FLOOR_V):
         raise MeasureError("internal: the crossing is not bracketed")
     share = -d0 / (d1 - d0)
     crossing = vn[below] + share * (vn[after] - vn[below])
-    if any(vn[index] < vn[index - 1] - RAMP_SLACK_V for index in range(after, flip + 1)) \
-            or vn[after] < vn[below] - RAMP_SLACK_V or vn[flip] <= vn[below]:
+    start = next((index for index in range(below, -1, -1) if lbln[index] <= vn[below] / 2), None)
+    if start is None or not vn[below] > vn[start] \
+            or any(vn[index] < vn[index - 1] - RAMP_SLACK_V for index in range(after, flip + 1)):
         raise MeasureError("Vn does not rise through the crossing: not a ramp")
     if crossing < floor:
         raise MeasureError(f"the only rising crossing is at Vn = {crossing * 1e3:.3f} mV, the trivial meeting near 0")

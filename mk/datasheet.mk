@@ -8,6 +8,7 @@ CI_RUN        ?= $(BUILD)/signoff/swakeep
 UGDN_TEMP_OUT := $(BUILD)/signoff/ugdn_temp
 MODEL_OUT     := $(BUILD)/signoff/model_corners
 UGDN_TEMPS    := -40,5,27,50,90,125,130
+comma         := ,
 CORNERS       := tt,ss_hot,ff_hot,sf_cold,fs_hot
 
 .PHONY: gnuplot-installed ugdn-temp model-corners datasheet-plots
@@ -36,6 +37,24 @@ $(UGDN_TEMP_OUT)/ugdn-temp.dat: $(wildcard $(UGDN_TEMP_OUT)/spec/ugdn/*/run.sp)
 
 model-corners: all
 	signoff sim signoff/swakeep.toml model --corner $(CORNERS) -j 2 --out $(MODEL_OUT)
+	$(MAKE) $(MODEL_OUT)/access-corners.dat
+
+# corner code model_ns transistors_ns: the model's access with each code, the
+# transistors' only at the corner's own code (NaN elsewhere), from each run's
+# log and its header's band
+$(MODEL_OUT)/access-corners.dat: $(wildcard $(MODEL_OUT)/spec/model/*/command.log)
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  log=$(MODEL_OUT)/spec/model/$$corner/command.log; \
+	  band=$$(sed -n 's/^\.param band=\([0-3]\)$$/\1/p' $(MODEL_OUT)/spec/model/$$corner/header.spice 2>/dev/null); \
+	  trans=$$(sed -n 's/^t_access_transistors_ns = //p' $$log 2>/dev/null); \
+	  [ -n "$$band" ] && [ -n "$$trans" ] || { echo "$$log: no model figures" >&2; exit 1; }; \
+	  for code in 0 1 2 3; do \
+	    model=$$(sed -n "s/^t_access$${code}_ns = //p" $$log); \
+	    [ -n "$$model" ] || { echo "$$log: no t_access$${code}_ns" >&2; exit 1; }; \
+	    if [ $$code = $$band ]; then echo "$$corner $$code $$model $$trans"; else echo "$$corner $$code $$model NaN"; fi; \
+	  done; \
+	done >$@.tmp
+	mv $@.tmp $@
 
 datasheet-plots: gnuplot-installed layout-png
 	@test -s $(CI_RUN)/spec/march/tt/march.txt || { echo "no typical march in $(CI_RUN): run .ci/run or point CI_RUN at a run folder"; exit 1; }
@@ -43,3 +62,5 @@ datasheet-plots: gnuplot-installed layout-png
 	  heading='First read of the typical march (row 0, 0xAAAA), tt, extracted column'" plot/read_cycle.gp
 	gnuplot -e "data='$(UGDN_TEMP_OUT)/ugdn-temp.dat'; out='doc/ugdn-temp.png'; \
 	  heading='UGDN of each band code, ff, 1.32 V, extracted column (make ugdn-temp)'" plot/ugdn_temp.gp
+	gnuplot -e "data='$(MODEL_OUT)/access-corners.dat'; out='doc/access-corners.png'; \
+	  heading='Read access at the five corners: the model with each code, the transistors with the corner code'" plot/access_corners.gp

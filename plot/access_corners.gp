@@ -1,12 +1,13 @@
 # Read access against corner and band code, from the table of
 # `make model-corners` ("corner code model_ns transistors_ns" lines, the
-# transistors' figure only at the corner's own code, NaN elsewhere).
+# transistors' figure only at the corner's own code, NaN elsewhere; the
+# model's NaN where it refuses the read, its UGDN under 120 mV).
 #   gnuplot -e "data='DAT'; heading='TITLE'; out='PNG'" plot/access_corners.gp
 set terminal pngcairo size 720,480 font "DejaVu Sans,10" noenhanced
 set output out
 undefine STATS_*
 stats data using 3 nooutput
-if (!exists("STATS_records") || STATS_records != 20) { print "access_corners.gp: ", data, " needs 20 lines (5 corners x 4 codes)"; exit status 1 }
+if (!exists("STATS_records") || STATS_records + STATS_invalid != 20) { print "access_corners.gp: ", data, " needs 20 lines (5 corners x 4 codes)"; exit status 1 }
 set style fill solid 0.8 border -1
 set boxwidth 0.18
 set xrange [-0.6:4.6]

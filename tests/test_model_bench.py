@@ -183,6 +183,15 @@ class Model(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model_bench.model_result(self.OUTPUT + "model_word = aaaa\n", 3)
 
+    def test_refused_read_only_where_allowed(self):
+        refused = self.OUTPUT.replace("aaaa", "xxxx").replace("1.4700", "none")
+        self.assertIsNone(model_bench.model_result(refused, 3, refused=True))
+        with self.assertRaisesRegex(MeasureError, "xxxx"):
+            model_bench.model_result(refused, 3)
+        with self.assertRaisesRegex(MeasureError, "axxa"):
+            model_bench.model_result(refused.replace("xxxx", "axxa"), 3, refused=True)
+        self.assertAlmostEqual(model_bench.model_result(self.OUTPUT, 3, refused=True), 1.47, places=6)
+
     def test_equation_check(self):
         model_bench.check_equation(1.4700, self.TERMS, 3)
         with self.assertRaises(MeasureError):

@@ -101,6 +101,14 @@ class Crossing(unittest.TestCase):
         dipped[flip - 1] -= 2e-6  # LBL coupling onto the RWLs as it falls
         value, _, _ = ugdn(dipped, lbln, VDD)
         self.assertAlmostEqual(value, 0.150, delta=5e-5)
+        # a steep flip one sample after the crossing, Vn there 4 uV below the crossing's
+        after = next(i for i, v in enumerate(lbln) if vn[i] > 0.1 and v >= vn[i])
+        steep, sunk = list(lbln), list(vn)
+        steep[after + 1] = VDD
+        sunk[after] = sunk[after - 1] + 2e-6
+        sunk[after + 1] = sunk[after - 1] - 2e-6
+        value, _, _ = ugdn(sunk, steep, VDD)
+        self.assertAlmostEqual(value, 0.150, delta=5e-5)
         dipped[flip - 1] -= 5e-3  # a 5 mV fall is no ramp
         with self.assertRaises(MeasureError):
             ugdn(dipped, lbln, VDD)

@@ -10,8 +10,10 @@ transistors: xschem leaf cells, hand-written SPICE levels above them, and a
 SystemVerilog controller synthesised onto the kit's standard cells. The
 column (16 bitcells, both local-bitline peripheries and the GBL end) is
 drawn in Magic and simulated from its extracted netlist in every
-whole-macro bench; the timed model, the logic bench, the reset test and the
-controller's flow are not built yet (see "Open items").
+whole-macro bench. A timed SystemVerilog model (rtl/swakeep_model.sv) takes
+its terms from block runs at each corner and is held to the transistors; the
+controller is checked by a self-checking logic bench, a reset test of its
+netlist and the kit's OpenROAD flow. The datasheet is doc/datasheet.md.
 
 Swakeep has no feedback amplifier and no self-biased block (no bias
 generator, reference or regulator): the specification's stability and
@@ -54,6 +56,7 @@ start-up checks have nothing to judge here.
 | decoder | SPICE | spice/decoder.spice | predecoders, RWL_EN and WWL_EN drivers, 16 row drivers, the replica row whose far end gives EN_FAR |
 | swakeep | SPICE | spice/swakeep.spice | the macro top: controller, decoder, 16 columns, 16 write drivers, line drivers, wires |
 | swakeep_ctrl | SystemVerilog | rtl/swakeep_ctrl.sv | synthesised by syn/swakeep_ctrl.tcl; build/ctrl/swakeep_ctrl.spice is simulated with the kit's cell netlists |
+| swakeep_model | SystemVerilog | rtl/swakeep_model.sv | timed model: the controller's RTL, 16 words, t_access(code) = t_ctrl + t_dec + t_lbl(code) + t_out and UGDN(code), each term a plusarg from a block run at the corner |
 
 ## The drawn column
 

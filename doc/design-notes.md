@@ -65,6 +65,20 @@ from the schematic, the extracted column or the model.
   every row (a sensor three bands too hot).
 - Now: listed in the datasheet as no figure with this reason; not mended.
 
+### S5. The model bench's UGDN run with code 3 failed its ramp check at tt
+- What: `signoff sim signoff/swakeep.toml model --corner tt` stopped at
+  ugdn_c3 with "Vn does not rise through the crossing: not a ramp"; the
+  run itself had finished, and LBLN flipped at Vn = 345 mV.
+- Cause: with code 3 at tt the flip is steep: 1.3 ps after the crossing
+  sample LBLN passes VDD/2, and LBL's fall, coupled onto the seven noisy
+  RWLs, leaves Vn at the flip 2.7 uV under Vn at the crossing. meas/ugdn.py
+  asked for Vn at the flip above Vn at the crossing, stricter than its own
+  slack of 0.1 mV a step.
+- Fix: a ramp is now one on which Vn has climbed while LBLN rose from half
+  of Vn to Vn (82 uV in that run) and never falls by more than the slack a
+  step; tests/test_ugdn.py holds the steep case and still fails a flat Vn
+  and a 5 mV fall. Crossings that the old check took are unchanged.
+
 ## Bitcell and write driver
 
 ### B1. Leakage stretch row missed (leakage, stretch: at most 2 nA a bit at ff, 1.32 V, 125 C)
