@@ -105,8 +105,10 @@ vff vff 0 {vdd}
 xcld dout 0 cparasitic c=20f
 xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 
-* start state: row 15 holds 1, the others 0; bitlines precharged, DOUT latched 0
-.nodeset v(xcol.xb15_q)={vdd} v(xcol.xb15_qb)=0 v(xcol.xb14_q)=0 v(xcol.xb14_qb)={vdd}
+* start state: row 15 holds 1, the others 0; bitlines precharged, DOUT latched 0.
+* .ic, not .nodeset: at fs_hot a nodeset left rows 14 and 15 at 0.51 V in the
+* operating point, and both then fell to 0 (design notes, S7)
+.ic v(xcol.xb15_q)={vdd} v(xcol.xb15_qb)=0 v(xcol.xb14_q)=0 v(xcol.xb14_qb)={vdd}
 + v(xcol.xb13_q)=0 v(xcol.xb13_qb)={vdd} v(xcol.xb12_q)=0 v(xcol.xb12_qb)={vdd}
 + v(xcol.xb11_q)=0 v(xcol.xb11_qb)={vdd} v(xcol.xb10_q)=0 v(xcol.xb10_qb)={vdd}
 + v(xcol.xb9_q)=0 v(xcol.xb9_qb)={vdd} v(xcol.xb8_q)=0 v(xcol.xb8_qb)={vdd}
@@ -116,14 +118,14 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 + v(xcol.xb1_q)=0 v(xcol.xb1_qb)={vdd} v(xcol.xb0_q)=0 v(xcol.xb0_qb)={vdd}
 + v(xcol.lbl_u)={vdd} v(lbln_u)=0 v(xcol.lbl_l)={vdd} v(lbln_l)=0
 + v(xcol.gbl)={vdd} v(xcol.xgo_gbln)=0 v(xcol.xgo_x)=0
-.nodeset v(xl14_1.q)={vdd} v(xl14_1.qb)=0 v(xl14_2.q)={vdd} v(xl14_2.qb)=0 v(xl14_3.q)={vdd} v(xl14_3.qb)=0 v(xl14_4.q)={vdd} v(xl14_4.qb)=0
-.nodeset v(xl14_5.q)={vdd} v(xl14_5.qb)=0 v(xl14_6.q)={vdd} v(xl14_6.qb)=0 v(xl14_7.q)={vdd} v(xl14_7.qb)=0 v(xl14_8.q)={vdd} v(xl14_8.qb)=0
-.nodeset v(xl14_9.q)={vdd} v(xl14_9.qb)=0 v(xl14_10.q)={vdd} v(xl14_10.qb)=0 v(xl14_11.q)={vdd} v(xl14_11.qb)=0 v(xl14_12.q)={vdd} v(xl14_12.qb)=0
-.nodeset v(xl14_13.q)={vdd} v(xl14_13.qb)=0 v(xl14_14.q)={vdd} v(xl14_14.qb)=0 v(xl14_15.q)={vdd} v(xl14_15.qb)=0
-.nodeset v(xl15_1.q)={vdd} v(xl15_1.qb)=0 v(xl15_2.q)={vdd} v(xl15_2.qb)=0 v(xl15_3.q)={vdd} v(xl15_3.qb)=0 v(xl15_4.q)={vdd} v(xl15_4.qb)=0
-.nodeset v(xl15_5.q)={vdd} v(xl15_5.qb)=0 v(xl15_6.q)={vdd} v(xl15_6.qb)=0 v(xl15_7.q)={vdd} v(xl15_7.qb)=0 v(xl15_8.q)={vdd} v(xl15_8.qb)=0
-.nodeset v(xl15_9.q)={vdd} v(xl15_9.qb)=0 v(xl15_10.q)={vdd} v(xl15_10.qb)=0 v(xl15_11.q)={vdd} v(xl15_11.qb)=0 v(xl15_12.q)={vdd} v(xl15_12.qb)=0
-.nodeset v(xl15_13.q)={vdd} v(xl15_13.qb)=0 v(xl15_14.q)={vdd} v(xl15_14.qb)=0 v(xl15_15.q)={vdd} v(xl15_15.qb)=0
+.ic v(xl14_1.q)={vdd} v(xl14_1.qb)=0 v(xl14_2.q)={vdd} v(xl14_2.qb)=0 v(xl14_3.q)={vdd} v(xl14_3.qb)=0 v(xl14_4.q)={vdd} v(xl14_4.qb)=0
+.ic v(xl14_5.q)={vdd} v(xl14_5.qb)=0 v(xl14_6.q)={vdd} v(xl14_6.qb)=0 v(xl14_7.q)={vdd} v(xl14_7.qb)=0 v(xl14_8.q)={vdd} v(xl14_8.qb)=0
+.ic v(xl14_9.q)={vdd} v(xl14_9.qb)=0 v(xl14_10.q)={vdd} v(xl14_10.qb)=0 v(xl14_11.q)={vdd} v(xl14_11.qb)=0 v(xl14_12.q)={vdd} v(xl14_12.qb)=0
+.ic v(xl14_13.q)={vdd} v(xl14_13.qb)=0 v(xl14_14.q)={vdd} v(xl14_14.qb)=0 v(xl14_15.q)={vdd} v(xl14_15.qb)=0
+.ic v(xl15_1.q)={vdd} v(xl15_1.qb)=0 v(xl15_2.q)={vdd} v(xl15_2.qb)=0 v(xl15_3.q)={vdd} v(xl15_3.qb)=0 v(xl15_4.q)={vdd} v(xl15_4.qb)=0
+.ic v(xl15_5.q)={vdd} v(xl15_5.qb)=0 v(xl15_6.q)={vdd} v(xl15_6.qb)=0 v(xl15_7.q)={vdd} v(xl15_7.qb)=0 v(xl15_8.q)={vdd} v(xl15_8.qb)=0
+.ic v(xl15_9.q)={vdd} v(xl15_9.qb)=0 v(xl15_10.q)={vdd} v(xl15_10.qb)=0 v(xl15_11.q)={vdd} v(xl15_11.qb)=0 v(xl15_12.q)={vdd} v(xl15_12.qb)=0
+.ic v(xl15_13.q)={vdd} v(xl15_13.qb)=0 v(xl15_14.q)={vdd} v(xl15_14.qb)=0 v(xl15_15.q)={vdd} v(xl15_15.qb)=0
 
 .tran 10p 60n 0 0.1n
 .control

@@ -20,6 +20,7 @@
 * column: the drawn column, extracted, which signoff supplies
 
 .param tramp=400u vnmax=0.5
+.param ramp_steps=32000
 .param t0ramp=14n
 
 vdd vdd 0 {vdd}
@@ -82,10 +83,10 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 + v(xcol.gbl)={vdd} v(xcol.xgo.gbln)=0 v(xcol.xgo.x)=0
 
 * the writes and precharge want fine steps; the ramp, steps of at most
-* 1/32000 of it (16 uV of Vn): at 1/8000 a mismatch sample, and in the keeper
-* sweep runs at 1/9600 and 1/19200, stopped on a time step too small at the
-* flip (design notes, K5)
-.tran 10p {t0ramp + tramp} 0 {tramp/32000}
+* 1/ramp_steps of it (1/32000: 16 uV of Vn): at 1/8000 a mismatch sample, and
+* in the keeper sweep runs at 1/9600 and 1/19200, stopped on a time step too
+* small at the flip (design notes, K5); the model bench runs 1/64000 (S6)
+.tran 10p {t0ramp + tramp} 0 {tramp/ramp_steps}
 
 .control
 save v(rwl1) v(rwl7) v(lbln_u) v(xcol.lbl_u) v(ken_n1) v(ken_n2) v(ken_n3) v(pre_n) v(rwl0) v(xcol.xb0.q) v(xcol.xb1.q) v(xcol.xb2.q) v(xcol.xb3.q) v(xcol.xb4.q) v(xcol.xb5.q) v(xcol.xb6.q) v(xcol.xb7.q)

@@ -21,7 +21,8 @@ The model has one t_out: the largest of the four column runs'.
 Printed, as figures model.NAME: t_access_ns (the model's own DOUT time for the
 corner's code), t_access0_ns .. t_access3_ns (the model's with each code on
 its BAND pins; none, with a line that says so, for a code other than the
-corner's whose UGDN term is under 120 mV: the model reads x there),
+corner's whose UGDN term is under 120 mV or whose column or ugdn run gives
+no term, a keeper too weak to hold the LBL there: the model reads x with it),
 t_access_transistors_ns (the access run's), access_error_pct
 (100 |model - transistors| / transistors), ugdn0_mv .. ugdn3_mv (the model's
 UGDN terms), and the model's other terms t_ctrl_ns, t_dec_ns, t_lbl0_ns ..
@@ -67,6 +68,9 @@ COLUMN_KEN = ("v(ken_n1)", "v(ken_n2)", "v(ken_n3)")
 MODEL_WORD = "aaaa"
 # the model's delays are rounded to its 1 ps time step, each of its three waits
 MODEL_ROUNDING_NS = 0.003
+# the ugdn bench's ramp in this many steps at the most, twice its own: at
+# sf_cold with code 0 its own stopped on a time step too small (design notes, S6)
+UGDN_RAMP_STEPS = 64000
 # the specification's UGDN limit, under which the model refuses a read (its UGDN_MIN_MV)
 UGDN_LIMIT_MV = 120.0
 
@@ -87,6 +91,14 @@ def header_with_band(header, code):
         raise MeasureError(f"the header has {len(found)} '.param band=' lines, not one")
     lines[found[0]] = f".param band={code}"
     return "\n".join(lines) + "\n"
+
+
+def with_param(text, name, value):
+    """A deck's text with its one '.param NAME=' line set to value."""
+    pattern = re.compile(rf"^\s*\.param\s+{name}\s*=.*$", re.I | re.M)
+    if len(pattern.findall(text)) != 1:
+        raise MeasureError(f"the deck has {len(pattern.findall(text))} '.param {name}=' lines, not one")
+    return pattern.sub(f".param {name}={value}", text)
 
 
 def expand(text, root, depth=0):
@@ -253,29 +265,54 @@ def ngspice(folder, text):
 
 
 def run_all(jobs):
-    """Run (name, folder, text) jobs, PARALLEL at a time, in the order given; none starts after a failure."""
+    """Run (name, folder, text, required) jobs, PARALLEL at a time, in the order given.
+
+    Returns {name: log or the MeasureError of a failed run}. A required run's
+    failure raises, and no run starts after it; an optional run's failure is
+    handed back."""
     stop = threading.Event()
 
-    def one(folder, text):
+    def one(folder, text, required):
         if stop.is_set():
             raise MeasureError(f"{folder.name}: not run, an earlier run failed")
         try:
             return ngspice(folder, text)
         except BaseException:
-            stop.set()
+            if required:
+                stop.set()
             raise
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = {name: pool.submit(one, folder, text) for name, folder, text in jobs}
+        futures = {name: (pool.submit(one, folder, text, required), required)
+                   for name, folder, text, required in jobs}
     results, errors = {}, []
-    for name, future in futures.items():
+    for name, (future, required) in futures.items():
         try:
             results[name] = future.result()
         except (MeasureError, OSError) as error:
-            errors.append(str(error))
+            if required or stop.is_set():
+                errors.append(str(error))
+            else:
+                results[name] = MeasureError(str(error))
     if errors:
         raise MeasureError("; ".join(errors))
     return results
+
+
+def code_terms(code, logs, folder, vdd):
+    """(t_lbl, t_out, ugdn_mv) of one code from its column and ugdn runs."""
+    for name in (f"column_c{code}", f"ugdn_c{code}"):
+        if isinstance(logs[name], MeasureError):
+            raise logs[name]
+    try:
+        lbl, out = column_terms(read_table(folder / f"column_c{code}" / "model_column.txt"), vdd, code)
+    except MeasureError as error:
+        raise MeasureError(f"column_c{code}: {error}") from None
+    try:
+        ugdn = ugdn_measure(folder / f"ugdn_c{code}" / "ugdn.txt", vdd, code)[0]
+    except MeasureError as error:
+        raise MeasureError(f"ugdn_c{code}: {error}") from None
+    return lbl, out, ugdn
 
 
 def environment(name):
@@ -319,37 +356,38 @@ def main():
     kit_cells = Path(environment("PDK_ROOT")) / KIT_CELLS / "spice" / "sg13g2_stdcell.spice"
     bench = lambda name: expand((root / "benches" / name).read_text(), root)
 
-    jobs = [("access", folder / "access", deck(header_with_band(header, band), netlist, kit_cells, bench("access.sp")))]
+    required = lambda code: code == band
+    ugdn_text = with_param(extracted_names(bench("ugdn.sp")), "ramp_steps", UGDN_RAMP_STEPS)
+    jobs = [("access", folder / "access", deck(header_with_band(header, band), netlist, kit_cells, bench("access.sp")), True)]
     jobs += [(f"ugdn_c{code}", folder / f"ugdn_c{code}",
-              deck(header_with_band(header, code), netlist, kit_cells, extracted_names(bench("ugdn.sp"))))
+              deck(header_with_band(header, code), netlist, kit_cells, ugdn_text), required(code))
              for code in CODES]
-    jobs += [("decoder", folder / "decoder", deck(header, netlist, kit_cells, bench("decoder.sp")))]
+    jobs += [("decoder", folder / "decoder", deck(header, netlist, kit_cells, bench("decoder.sp")), True)]
     jobs += [(f"column_c{code}", folder / f"column_c{code}",
-              deck(header_with_band(header, code), netlist, kit_cells, bench("model_column.sp")))
+              deck(header_with_band(header, code), netlist, kit_cells, bench("model_column.sp")), required(code))
              for code in CODES]
     logs = run_all(jobs)
 
+    # A code other than the corner's whose runs give no terms (a keeper that
+    # loses the LBL, a run that stops) is left out: the model reads x with it.
     terms = decoder_terms(logs["decoder"])
-    outs = []
+    outs, missing = [], {}
     for code in CODES:
         try:
-            lbl, out = column_terms(read_table(folder / f"column_c{code}" / "model_column.txt"), vdd, code)
-            terms[f"t_lbl{code}_ns"] = lbl
+            terms[f"t_lbl{code}_ns"], out, terms[f"ugdn{code}_mv"] = code_terms(code, logs, folder, vdd)
             outs.append(out)
         except MeasureError as error:
-            raise MeasureError(f"column_c{code}: {error}") from None
+            if code == band:
+                raise
+            terms.pop(f"t_lbl{code}_ns", None)
+            missing[code] = str(error)
     terms["t_out_ns"] = worst_out(outs)
-    for code in CODES:
-        try:
-            terms[f"ugdn{code}_mv"] = ugdn_measure(folder / f"ugdn_c{code}" / "ugdn.txt", vdd, code)[0]
-        except MeasureError as error:
-            raise MeasureError(f"ugdn_c{code}: {error}") from None
-    args_text = plusargs(terms)
+    args_text = plusargs(terms) + "".join(f"+no_code{code}\n" for code in missing)
     (folder / "model.args").write_text(args_text)
     vvp = compile_model(folder, root)
     models = {}
     for code in CODES:
-        low = terms[f"ugdn{code}_mv"] < UGDN_LIMIT_MV
+        low = code in missing or terms[f"ugdn{code}_mv"] < UGDN_LIMIT_MV
         models[code] = run_model(folder, vvp, args_text, code, refused=low and code != band)
         if models[code] is not None:
             check_equation(models[code], terms, code)
@@ -361,7 +399,9 @@ def main():
     print(f"t_access_transistors_ns = {transistors:.4f}")
     print(f"access_error_pct = {error_pct(model, transistors):.3f}")
     for code in CODES:
-        if models[code] is None:
+        if code in missing:
+            print(f"code {code}: no read, no terms at this corner: {missing[code]}")
+        elif models[code] is None:
             print(f"code {code}: no read, the model's UGDN is under {UGDN_LIMIT_MV:.0f} mV at this corner")
         else:
             print(f"t_access{code}_ns = {models[code]:.4f}")

@@ -15,6 +15,7 @@
 //   t_far_rise_ns  enable rise to EN_FAR rise (replica wordline)
 //   t_far_fall_ns  enable fall to EN_FAR fall
 //   ugdnC_mv       UGDN with code C at the corner's temperature
+//   no_codeC       (no value) code C has no terms at the corner: its reads are X
 // DOUT goes X when the output latch opens (t_ctrl after CLK's rise) and takes
 // the word t_access(code) after CLK's rise.
 `timescale 1ns / 1ps
@@ -35,6 +36,7 @@ module swakeep_model (
   real t_ctrl, t_dec, t_out, t_far_rise, t_far_fall;
   real t_lbl[4];
   real ugdn_mv[4];
+  bit  usable[4];
 
   function automatic real arg(input string name);
     real v;
@@ -50,8 +52,11 @@ module swakeep_model (
     t_far_rise = arg("t_far_rise_ns");
     t_far_fall = arg("t_far_fall_ns");
     foreach (t_lbl[c]) begin
-      t_lbl[c]   = arg($sformatf("t_lbl%0d_ns", c));
-      ugdn_mv[c] = arg($sformatf("ugdn%0d_mv", c));
+      usable[c] = !$test$plusargs($sformatf("no_code%0d", c));
+      if (usable[c]) begin
+        t_lbl[c]   = arg($sformatf("t_lbl%0d_ns", c));
+        ugdn_mv[c] = arg($sformatf("ugdn%0d_mv", c));
+      end
     end
   end
 
@@ -112,9 +117,10 @@ module swakeep_model (
 
   task automatic read_word(input int gen, input int code, input logic [15:0] word,
                            input realtime t0);
-    if (code < 0 || ugdn_mv[code] < UGDN_MIN_MV) word = 'x;
+    if (code < 0 || !usable[code] || ugdn_mv[code] < UGDN_MIN_MV) word = 'x;
     #(delay_to(t0 + t_ctrl));
     if (read_gen == gen) DOUT = 'x;
+    if (code >= 0 && !usable[code]) return;
     #(delay_to(t0 + t_access(code < 0 ? 3 : code)));
     if (read_gen != gen) return;  // a later read has begun
     // The output latch closed before the data, or the code moved under the read.

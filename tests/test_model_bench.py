@@ -76,6 +76,16 @@ class Decks(unittest.TestCase):
         text = model_bench.expand("* deck\n.include $ROOT/sub/inner.spice\n.include /kit/cells.spice\nwrdata $ROOT/x.txt\n", root)
         self.assertEqual(text, f"* deck\n* inner\nc1 a 0 1f\nr1 a b 1k\n.include /kit/cells.spice\nwrdata {root}/x.txt\n")
 
+    def test_one_param_line_is_set(self):
+        text = "* deck\n.param tramp=400u vnmax=0.5\n.param ramp_steps=32000\n.tran 10p 1u 0 {tramp/ramp_steps}\n"
+        out = model_bench.with_param(text, "ramp_steps", 64000)
+        self.assertIn(".param ramp_steps=64000\n", out)
+        self.assertIn(".param tramp=400u vnmax=0.5\n", out)
+        with self.assertRaises(MeasureError):
+            model_bench.with_param(text.replace(".param ramp_steps=32000\n", ""), "ramp_steps", 64000)
+        with self.assertRaises(MeasureError):
+            model_bench.with_param(text + ".param ramp_steps=1\n", "ramp_steps", 64000)
+
     def test_missing_include_fails(self):
         with self.assertRaises(MeasureError):
             model_bench.expand(".include $ROOT/none.spice\n", Path(tempfile.mkdtemp()))
@@ -218,6 +228,18 @@ class Runs(unittest.TestCase):
         self.assertIn("No. of Data Rows", log)
         with self.assertRaises(MeasureError):
             model_bench.ngspice(folder / "bad", "* bad\nv1 a 0 1\nx1 a 0 nosuchcell\n.tran 1n 2n\n.meas tran vmax max v(a)\n.end\n")
+
+    def test_optional_run_fails_alone_and_a_required_one_fails_the_bench(self):
+        folder = Path(tempfile.mkdtemp())
+        good = "* ok\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 2n\n.meas tran vmax max v(a)\n.end\n"
+        bad = "* bad\nv1 a 0 1\nx1 a 0 nosuchcell\n.tran 1n 2n\n.end\n"
+        logs = model_bench.run_all([("a", folder / "a", good, True), ("b", folder / "b", bad, False)])
+        self.assertIn("No. of Data Rows", logs["a"])
+        self.assertIsInstance(logs["b"], MeasureError)
+        with self.assertRaisesRegex(MeasureError, "ugdn_c2"):
+            model_bench.code_terms(2, {"column_c2": "", "ugdn_c2": MeasureError("ugdn_c2: stopped")}, folder, 1.2)
+        with self.assertRaises(MeasureError):
+            model_bench.run_all([("a", folder / "c", good, False), ("b", folder / "d", bad, True)])
 
 
 if __name__ == "__main__":

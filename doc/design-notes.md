@@ -79,6 +79,30 @@ from the schematic, the extracted column or the model.
   step; tests/test_ugdn.py holds the steep case and still fails a flat Vn
   and a 5 mV fall. Crossings that the old check took are unchanged.
 
+### S6. The model bench's UGDN run with code 0 stopped at sf_cold
+- What: `make model-corners` (the model bench at the five corners) stopped
+  at sf_cold (slow NMOS, fast PMOS, 1.08 V, -40 C): its ugdn run with code
+  0, the corner's own, ended "Timestep too small ... trouble with node
+  wblb" 307 us into the ramp, with LBLN at 0.24 V, rising into the flip.
+- Cause: the flip at -40 C is the steepest of the runs; with gear and the
+  ramp in at most 32000 steps ngspice did not get through it (as in S4).
+- Fix: the ugdn deck's step count is a parameter, ramp_steps (32000 in the
+  ugdn bench's own runs, unchanged), and the model bench runs 64000: the
+  same run then finished with UGDN 384.20 mV (scratch run of the model
+  bench's deck, extracted column); with trap in place of gear at 32000 steps
+  it gave 384.20 mV too. The model bench's UGDN runs take about twice as long.
+
+### S7. The model column's rows lost their start state at fs_hot
+- What: the model bench at fs_hot (fast NMOS, slow PMOS, 1.32 V, 125 C)
+  stopped at its column run with code 3, the corner's own: LBLN never rose
+  in the read of row 15, which should hold 1.
+- Cause: benches/model_column.sp starts its cells by `.nodeset` (it writes
+  nothing); at fs_hot the operating point still put Q of rows 14 and 15 at
+  0.51 V, and both then fell to 0.
+- Fix: `.ic` in place of `.nodeset`, which holds the nodes at their values
+  in the operating point. The same deck (scratch copy, extracted column)
+  then read row 15: t_lbl(3) 0.225 ns, t_out 0.273 ns.
+
 ## Bitcell and write driver
 
 ### B1. Leakage stretch row missed (leakage, stretch: at most 2 nA a bit at ff, 1.32 V, 125 C)
