@@ -49,17 +49,22 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - serious
      - Agreement register; the hotter code holds meanwhile.
      - ``make ctrl-test``: 768 skewed cases in both orders and at several CLK
-       phases, RTL and synthesised netlist. The logic bench around the model
-       is not built yet.
-     - self-check passes; logic bench pending
+       phases, RTL and synthesised netlist; the logic bench
+       (benches/logic_bench.sv, row ``logic_bench``) around the timed model:
+       1080 skewed cases in both orders at several CLK phases, checking DOUT
+       and the code in force at every read.
+     - self-check passes; logic bench met: @LBF@ (CI run of commit @CI@)
    * - DR-5
      - Planted keeper fault changed nothing at code 3.
      - serious
      - Leg D's enable tied to VDD instead.
      - ``[[fault]]`` tests/faults/legd_enable_vdd.patch (schematic and
        drawing) fails ``ugdn_hot``.
-     - caught: 92.4 mV at ff_hot (CI run of commit bd243f9, extracted
-       column); the model's UGDN(3) waits for the model
+     - caught: @LEGD@ at ff_hot (CI run of commit @CI@, extracted
+       column). The model's own row is its read access at ss_hot
+       (``model_access_hot``), which the read-stack fault
+       (tests/faults/read_stack_keeper_l.patch) fails: @RSM@; the same
+       patch fails ``read_access_hot``: @RSA@
    * - DR-6
      - Hold time assumed zero.
      - serious

@@ -6,7 +6,7 @@
 #                         doc/ugdn-temp.png, doc/access-corners.png, doc/column-layout.png
 CI_RUN        ?= $(BUILD)/signoff/swakeep
 UGDN_TEMP_OUT := $(BUILD)/signoff/ugdn_temp
-MODEL_OUT     := $(BUILD)/signoff/model_corners
+MODEL_OUT     ?= $(BUILD)/signoff/model_corners
 UGDN_TEMPS    := -40,5,27,50,90,125,130
 comma         := ,
 CORNERS       := tt,ss_hot,ff_hot,sf_cold,fs_hot

@@ -122,8 +122,9 @@ ugdn_hot (92.4 mV at ff_hot); the LBL strap drawn onto the GBL track
 ## Set-up and use
 
 The project needs, on the machine: ngspice, xschem, Magic, Yosys, Icarus
-Verilog, GNU make, Python 3, KLayout's Python module (`$PYTHON_EXE`), the
-IHP SG13G2 kit at `$PDK_ROOT`, and `signoff`, the project's sign-off tool
+Verilog, OpenROAD with the kit's flow at `$FLOW_HOME`, GNU make, Python 3,
+KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit at
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool
 (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that everything that fails stands in
 `signoff/pending`.
@@ -135,7 +136,10 @@ signed off; `SIGNOFF OPEN` means that everything that fails stands in
 `make test`, then `signoff run` on each configuration in `signoff/`
 (`column.toml`, then `swakeep.toml`), and prints `signoff/pending`. Longer
 runs outside CI: `make crossings` (doc/crossings.md), `make keeper-sweep`,
-`make keeper-share`, `make bank60`, `make layout-png`, and `signoff sim
+`make keeper-share`, `make bank60`, `make ugdn-temp` (UGDN of every code
+against temperature), `make model-corners` (the model bench at the five
+corners), `make datasheet-plots` (the datasheet's plots from CI's runs and
+those two; gnuplot is installed when missing), and `signoff sim
 signoff/swakeep.toml decoder --corner CORNER` (controller and decoder
 timing).
 
@@ -152,19 +156,16 @@ timing).
 | BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous, slow; in force about three cycles after it settles |
 | VDD, VSS | | one supply, 1.08 to 1.32 V |
 
-| parameter | stated | measured, worst of the five corners | run |
-|---|---|---|---|
-| clock | 50 MHz, high phase 10 ns | the march passes at every corner | march, CI |
-| set-up of ADDR before CLK's rise | 0.6 ns | 0.399 ns (ss_hot): address decode less the CLK pin's delay to the enables | decoder bench, CI run of bd243f9 (row setup_time) |
-| set-up of ME, WE, DIN | 0.6 ns | not measured apart; their latches feed one gate (ME, WE) or the write drivers, whose bitlines have the whole low phase | |
-| hold of every input after CLK's rise | 0.5 ns | 0.330 ns (ss_hot): latest close of the input latches | march, CI run of bd243f9 (row hold_time) |
-| read access, CLK pin to DOUT | 4.0 ns (specification) | 1.519 ns (ss_hot, code 3, extracted column) | access, CI run of bd243f9 |
-| DOUT valid | from the access time after the read's edge to the next read's edge | | |
-| band code in force | | at the third falling edge after reset; about three cycles after a change | decoder bench, access_codes |
+| parameter | stated |
+|---|---|
+| clock | 50 MHz, high phase 10 ns, one operation a cycle |
+| set-up of ADDR, ME, WE, DIN before CLK's rise | 0.6 ns |
+| hold of every input after CLK's rise | 0.5 ns |
+| read access, CLK's rise to DOUT | 4.0 ns (the specification's, slow, 1.08 V, 125 C) |
+| DOUT valid | from the access time after a read's edge to the next read's edge |
 
-The march moves every input 0.5 ns after the clock at the sources; through
-the bench's kit buffers the inputs reach the pins 0.433 to 0.463 ns after
-the CLK pin, a little inside the stated hold time.
+The figures measured at each corner, with their runs, are in
+doc/datasheet.md (Timing).
 
 ## Review
 

@@ -336,10 +336,60 @@ from the schematic, the extracted column or the model.
   the edge while the GBL is still precharged. By hand, the DOUT pins alone
   (20 fF of wire and a flip-flop input, about 23 fF each) take about 0.5 pJ
   of the 16 pulses; the latch's own nodes toggle twice too.
-- Not mended yet: a DOUT that holds until new data arrive needs the latch
-  to open only once the GBL has evaluated (a timing reference from the
-  replica path), a change to the controller's LAT_EN and to its ordering
-  rows (DR-2). Listed in signoff/pending with its figure.
+- A DOUT that holds until new data arrive needs the latch to open only
+  once the GBL has evaluated (a timing reference from the replica path), a
+  change to the controller's LAT_EN and to its ordering rows (DR-2); the
+  attempts below.
+- Split: the bench's deck copied with one supply a block (scratch clone of
+  commit ef11b0a, extracted column, tt, last read cycle, edge to edge; total
+  3.784 pJ, the bench's figure): GBL precharge 0.55, DOUT drivers 0.52 (all
+  in the high phase: the pulse), LBL precharge 0.52, LBL inverters (LBLN)
+  0.42, PRE_N line driver 0.41, controller flip-flops 0.22, GBL inverters
+  (GBLN, and the latch node X through the open latch) 0.22, output latches
+  0.20, controller clock gates 0.19, LAT_EN line driver 0.13, RWL_EN
+  driver 0.12, replica row and EN_FAR 0.11, row drivers 0.09, controller
+  latches 0.09 pJ; bitcells, keepers, write drivers and the KEN_N and WEN
+  drivers under 0.02 pJ each.
+- Attempt 1: LAT_EN = CLK & me_rd & EN_FAR through a kit
+  `sg13g2_dlygate4sd3_1`, one `sg13g2_and3_1` (rtl/swakeep_ctrl.sv); it
+  still falls from CLK. read_energy_ones 3.064 pJ (`signoff sim` in the
+  scratch clone, tt, extracted column), dout_pulsed 0: LAT_EN opened 0.65 ns
+  after EN_FAR, 0.43 ns after the GBL's fall, and the DOUT drivers' 0.52 pJ
+  went, but the delay cell takes 0.04 pJ a cycle. Short by 0.064 pJ.
+- Attempt 2: attempt 1 with `sg13g2_dlygate4sd1_1`, and the LAT_EN line
+  (16 latch gates and wire, about 60 fF) on a kit `sg13g2_buf_2` instead of
+  an en_driver sized for PRE_N's 250 fF (spice/swakeep.spice): 3.007 pJ
+  (same bench, clone, corner; LAT_EN 0.47 ns after EN_FAR). With
+  `sg13g2_buf_1` the split deck gave 2.995 pJ but the bench stopped at
+  10.5 ns (timestep too small at the bench's clock buffer). Short by
+  0.007 pJ.
+- Attempt 3: attempt 2 and two kit clock gates (`sg13g2_lgcp_1`) in the
+  controller: the reset synchroniser's two flip-flops are clocked only
+  while rst_s is low, and KEN_N only in a cycle whose next code differs
+  (the gate on !CLK, so KEN_N still moves only at CLK's fall). 2.931 pJ
+  (same bench, clone, corner): met. In the same clone: access 1.902 ns at
+  ss_hot (1.519 ns in CI) and 1.168 ns at tt (0.933 ns in a clean clone of
+  ac5cd99); march at tt 512 of 512, e_read 2.656 pJ, order rows 0.351,
+  0.154, 0.872 ns, hold 0.217 ns; `make ctrl-test` (its check "LAT_EN
+  differs from RWL_EN" changed to LAT_EN only inside RWL_EN, opened after
+  EN_FAR), `make logic-reset` (0 unknown) and `make logic-bench` (0
+  failures) pass. Not run: the march at the other four corners, the
+  decoder bench, the flow, the model bench.
+- Left if adopted: benches/decoder.sp and benches/model_column.sp (their
+  LAT_EN en_driver), the model's t_out and DOUT's X time (DOUT now moves at
+  the delayed LAT_EN), the flow and its constraints (u_lat_en, two clock
+  gates), tests/faults/ken_n_rising_edge.patch (its context is gone),
+  the DOUT text in the README and architecture, DR-2. gbl_out and the
+  layout are unchanged.
+- What stays in 2.93 pJ (split, attempt 3): the column's 16 ones 1.66
+  (GBL 0.55, LBL 0.52, LBLN 0.42, GBLN 0.13, latches 0.05), set by the
+  UGDN keepers and the 60 fF bank; PRE_N 0.41; decoder 0.32; controller
+  0.46 (band synchroniser's six flip-flops 0.12, latches 0.12); LAT_EN
+  line 0.09 pJ.
+- Now: attempt 3 is not in the product. Taking it in needs the work listed
+  above and the march at every corner, which did not fit before this
+  commit's CI; the product still gives 3.78 pJ, and the row stays in
+  signoff/pending with that figure and attempt 3's.
 
 ### C8. The data latches closed late (hold margin)
 - What: with the data latches' gate on an `sg13g2_and2_1` (E1, fix 2), the
