@@ -28,14 +28,14 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - The march changes every input at the stated hold time, opposite data
        in adjacent rows, every corner; own rows ``order_enfar_pren``,
        ``order_enfar_latch``.
-     - met at all five corners (least 0.252 and 0.100 ns at ff_hot, CI run
-       of commit bd243f9, extracted column)
+     - met at all five corners (least 0.252 and 0.109 ns at ff_hot, CI run
+       of commit 1bc849d, extracted column)
    * - DR-2
      - Output latch closes on the edge that starts the GBL precharge.
      - serious
      - PRE_N falls only when LAT_EN and EN_FAR are low.
      - March, both patterns; own row ``order_laten_gbl``.
-     - met (least 0.634 ns, ff_hot, CI run of commit bd243f9, extracted
+     - met (least 0.635 ns, ff_hot, CI run of commit 1bc849d, extracted
        column)
    * - DR-3
      - Read stack gated by QB gave DOUT = not Q.
@@ -53,24 +53,24 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        (benches/logic_bench.sv, row ``logic_bench``) around the timed model:
        1080 skewed cases in both orders at several CLK phases, checking DOUT
        and the code in force at every read.
-     - self-check passes; logic bench met: @LBF@ (CI run of commit @CI@)
+     - self-check passes; logic bench met: 0 failures in 59323 checks (CI run of commit 1bc849d)
    * - DR-5
      - Planted keeper fault changed nothing at code 3.
      - serious
      - Leg D's enable tied to VDD instead.
      - ``[[fault]]`` tests/faults/legd_enable_vdd.patch (schematic and
        drawing) fails ``ugdn_hot``.
-     - caught: @LEGD@ at ff_hot (CI run of commit @CI@, extracted
+     - caught: 92.4 mV at ff_hot (CI run of commit 1bc849d, extracted
        column). The model's own row is its read access at ss_hot
        (``model_access_hot``), which the read-stack fault
-       (tests/faults/read_stack_keeper_l.patch) fails: @RSM@; the same
-       patch fails ``read_access_hot``: @RSA@
+       (tests/faults/read_stack_keeper_l.patch) fails: 4.318 ns at ss_hot; the same
+       patch fails ``read_access_hot``: 4.105 ns at ss_hot
    * - DR-6
      - Hold time assumed zero.
      - serious
      - Hold measured at every corner and stated (0.5 ns).
      - Own row ``hold_time`` on the march.
-     - met (latest close 0.330 ns, ss_hot, CI run of commit bd243f9)
+     - met (latest close 0.339 ns, ss_hot, CI run of commit 1bc849d)
    * - DR-7
      - Short benches read before the agreed code is in force.
      - serious
@@ -86,8 +86,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        three recorded attempts.
      - ``make keeper-sweep``; access_codes prints keeper and read currents;
        attempts 1 to 3 in doc/design-notes.md, K4.
-     - stretch row unmet, out of reach: 1.24 % (extracted column, CI run of
-       commit bd243f9), bound 4.48 % (signoff/pending)
+     - stretch row unmet, out of reach: 1.28 % (extracted column, CI run of
+       commit 1bc849d), bound 4.48 % (signoff/pending)
    * - DR-9
      - The 64-row bank does not fit the GBL and enable budgets.
      - serious
@@ -118,15 +118,16 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - minor
      - Read energy measured from the macro's supply over whole read cycles.
      - Row ``read_energy`` on the march; own row ``read_energy_ones``.
-     - 2.73 pJ at tt (CI run of commit bd243f9, extracted column); the
-       worst word, 3.78 pJ, is a listed miss
+     - 2.74 pJ at tt (CI run of commit 1bc849d, extracted column); the
+       worst word, 3.78 pJ, is a listed miss (three attempts, design notes
+       E2; the third, 2.931 pJ in a scratch clone, not yet in the product)
    * - DR-14
      - Write drivers pull both write bitlines low under a still-open WWL.
      - serious
      - WEN is the latched ME and WE; EN_FAR from a loaded replica row.
      - Write bench in the macro's closing order; own row ``write_kept``.
      - met: 1080 mV in all 50 samples (ss, 1.08 V, -40 C, schematic
-       bitcell, CI run of commit bd243f9)
+       bitcell, CI run of commit 1bc849d)
    * - DR-15
      - No configuration gates the column's DRC and LVS; access could pass
        on a schematic column with estimated wires.
@@ -137,8 +138,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - ``signoff run signoff/column.toml``; read_access_hot, the ugdn rows
        and function_corners in ``signoff run signoff/swakeep.toml``.
      - column: DRC 0, LVS match, ugdn_column met at tt, ss_hot, ff_hot;
-       read_access_hot 1.519 ns on the extracted column (CI run of commit
-       bd243f9)
+       read_access_hot 1.520 ns on the extracted column (CI run of commit
+       1bc849d)
    * - DR-16
      - Raising U* oversizes the keepers and slows the hot read.
      - serious
@@ -150,4 +151,4 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - serious
      - Measured at every corner; the largest plus margin stated.
      - Own row ``hold_time``; the decoder bench's t_hold_ns.
-     - met (0.330 ns, ss_hot, CI run of commit bd243f9)
+     - met (0.339 ns, ss_hot, CI run of commit 1bc849d)

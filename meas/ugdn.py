@@ -24,8 +24,11 @@ TRIVIAL_FLOOR_V = 0.010
 
 # While LBL falls fast at the flip it couples onto the noisy read wordlines
 # through the read stacks' gate-drain capacitance and moves the measured Vn by
-# microvolts. A dip of Vn up to this much a step still counts as a rising ramp;
-# a ramp is one on which Vn has climbed while LBLN rose from half of Vn to Vn.
+# microvolts, from a few samples before the crossing on. A dip of Vn up to this
+# much a step still counts as a rising ramp; a ramp is one on which Vn has
+# climbed by more than this while LBLN rose from a tenth of Vn to Vn (1.0 mV
+# in the steepest flip met, code 3 at sf_cold; design notes, S5) and climbs
+# by more than this again after the flip.
 RAMP_SLACK_V = 1e-4
 
 
@@ -62,8 +65,9 @@ def ugdn(vn, lbln, vdd, lbl=None, floor=TRIVIAL_FLOOR_V):
         raise MeasureError("internal: the crossing is not bracketed")
     share = -d0 / (d1 - d0)
     crossing = vn[below] + share * (vn[after] - vn[below])
-    start = next((index for index in range(below, -1, -1) if lbln[index] <= vn[below] / 2), None)
-    if start is None or not vn[below] > vn[start] \
+    start = next((index for index in range(below, -1, -1) if lbln[index] <= vn[below] / 10), None)
+    if start is None or not vn[below] - vn[start] > RAMP_SLACK_V \
+            or not max(vn[flip:]) - vn[after] > RAMP_SLACK_V \
             or any(vn[index] < vn[index - 1] - RAMP_SLACK_V for index in range(after, flip + 1)):
         raise MeasureError("Vn does not rise through the crossing: not a ramp")
     if crossing < floor:

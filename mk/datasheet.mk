@@ -39,7 +39,8 @@ model-corners: all
 	signoff sim signoff/swakeep.toml model --corner $(CORNERS) -j 2 --out $(MODEL_OUT)
 	$(MAKE) $(MODEL_OUT)/access-corners.dat
 
-# corner code model_ns transistors_ns: the model's access with each code, the
+# corner code model_ns transistors_ns: the model's access with each code (NaN
+# where the model bench says the model has no read with it), the
 # transistors' only at the corner's own code (NaN elsewhere), from each run's
 # log and its header's band
 $(MODEL_OUT)/access-corners.dat: $(wildcard $(MODEL_OUT)/spec/model/*/command.log)
@@ -50,6 +51,7 @@ $(MODEL_OUT)/access-corners.dat: $(wildcard $(MODEL_OUT)/spec/model/*/command.lo
 	  [ -n "$$band" ] && [ -n "$$trans" ] || { echo "$$log: no model figures" >&2; exit 1; }; \
 	  for code in 0 1 2 3; do \
 	    model=$$(sed -n "s/^t_access$${code}_ns = //p" $$log); \
+	    grep -q "^code $$code: no read" $$log && [ -z "$$model" ] && model=NaN; \
 	    [ -n "$$model" ] || { echo "$$log: no t_access$${code}_ns" >&2; exit 1; }; \
 	    if [ $$code = $$band ]; then echo "$$corner $$code $$model $$trans"; else echo "$$corner $$code $$model NaN"; fi; \
 	  done; \

@@ -109,6 +109,16 @@ class Crossing(unittest.TestCase):
         sunk[after + 1] = sunk[after - 1] - 2e-6
         value, _, _ = ugdn(sunk, steep, VDD)
         self.assertAlmostEqual(value, 0.150, delta=5e-5)
+        # the dip begins before the crossing: Vn there 3 uV under Vn where LBLN was Vn/3
+        steep, sunk = list(lbln), list(vn)
+        steep[after - 2] = 0.3 * vn[after - 2]
+        steep[after - 1] = 0.6 * vn[after - 1]
+        steep[after] = vn[after] + 0.01
+        steep[after + 1] = VDD
+        sunk[after - 1] = sunk[after - 2] - 3e-6
+        sunk[after] = sunk[after - 1] + 1e-6
+        value, _, _ = ugdn(sunk, steep, VDD)
+        self.assertAlmostEqual(value, 0.1499, delta=2e-4)
         dipped[flip - 1] -= 5e-3  # a 5 mV fall is no ramp
         with self.assertRaises(MeasureError):
             ugdn(dipped, lbln, VDD)

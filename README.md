@@ -78,8 +78,8 @@ layout fault.
 
 ## Results
 
-Figures from CI: `.ci/run` on a clean clone of commit bd243f9 (2026-12-24,
-46 min on 8 cores; verdicts SIGNOFF PASS for `signoff/column.toml` and
+Figures from CI: `.ci/run` on a clean clone of commit 1bc849d (2026-12-24,
+74 min on 8 cores; verdicts SIGNOFF PASS for `signoff/column.toml` and
 SIGNOFF OPEN for `signoff/swakeep.toml`, everything that fails being in
 `signoff/pending`). "Extracted column" means that the bench simulated all
 16 columns (or the one column) from the drawn column's netlist as Magic
@@ -87,36 +87,46 @@ extracted it with capacitance; the rest of the macro (decoder, controller,
 write drivers, line drivers) is schematic, with estimated wires. Signoff's
 own table (spec/values.csv) labels every row of the kind-models
 configuration "schematic"; the runs' netlists show the extracted column.
-Nothing comes from the model, which is not built yet.
+"Model" is the timed model rtl/swakeep_model.sv with its terms from the
+block runs at the corner (the model bench).
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.519 ns | ss, 1.08 V, 125 C | extracted column | met |
+| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.520 ns | ss, 1.08 V, 125 C | extracted column | met |
 | ugdn_hot: UGDN, code 3 | at least 120 mV | 151.6 mV | ff, 1.32 V, 125 C | extracted column | met |
-| ugdn_band2, band1, band0 | at least 120 mV | 151.7, 193.1, 228.1 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column | met |
-| ugdn_column (signoff/column.toml) | at least 120 mV | 291.2, 298.4, 151.6 mV | tt, ss_hot, ff_hot with their codes | extracted column | met |
-| column DRC, LVS | zero errors, a match | 0 errors (kit deck), match (314 devices) | | layout | met |
+| ugdn_band2, band1, band0 | at least 120 mV | 151.7 mV, 193.1 mV, 228.1 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column | met |
+| ugdn_column (signoff/column.toml) | at least 120 mV | 151.6, 298.4, 291.2 mV (ff_hot, ss_hot, tt) | three corners, each with its code | extracted column | met |
+| column DRC, LVS | zero errors, a match | 0 errors; match (314 devices) | | layout | met |
 | hold_snm: mean minus 3 sigma | at least 120 mV | 368.8 mV | tt, 1.08 V, 125 C, 50 mismatch samples | schematic bitcell | met |
 | write_time: worst sample | at most 1.5 ns | 0.285 ns | ss, 1.08 V, -40 C, 50 mismatch samples | schematic bitcell | met |
 | function_tt: correct bit reads | 512 of 512 | 512 | tt | extracted column | met |
 | function_corners | 512 of 512 | 512 at each of the five corners | tt, ss_hot, ff_hot, sf_cold, fs_hot | extracted column | met |
-| read_energy: a checkerboard word | at most 3 pJ | 2.73 pJ | tt, 1.2 V, 27 C | extracted column | met |
-| model_access | at most 10 % | none | | | the model is not built yet (pending) |
-| logic_bench, logic_reset, flow (5 rows) | | none | | | not built yet (pending) |
+| read_energy: a checkerboard word | at most 3 pJ | 2.74 pJ | tt, 1.2 V, 27 C | extracted column | met |
+| model_access: the model's read access against the transistors' | at most 10 % | 3.19 % (tt), 3.26 % (ss_hot) | tt, ss_hot, the corner's code | model against extracted column | met |
+| logic_bench: failed checks | 0 | 0 in 59323 checks | logic simulation | model with the controller's RTL | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | logic simulation | controller's netlist | met |
+| flow_violations: detailed-routing violations | 0 | 0 | OpenROAD flow | controller layout | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.098 ns, 0.013 ns | slow Liberty corner, 5 % derate | controller layout | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.391 ns, 0.151 ns | fast Liberty corner, 5 % derate | controller layout | met |
 | rule_latchup: farthest N+ from a substrate tie | at most 20 um | 3.53 um | column GDS | layout, own rule script | met |
 | rule_wide_space: least space beside a wide line less its rule | at least 0 um | 1.0 um (the script's cap: no wide line has a neighbour within its space plus 1 um) | column GDS | layout, own rule script | met |
-| cold_speedup (stretch) | at least 15 % | 1.24 % | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
+| cold_speedup (stretch) | at least 15 % | 1.28 % | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
 | leakage (stretch) | at most 2 nA a bit | 7.81 nA | ff, 1.32 V, 125 C | schematic bitcells | unmet, floor about 7 nA by analysis, three attempts (pending) |
-| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 3.78 pJ | tt, 1.2 V, 27 C | extracted column | missed (pending; design notes, E2) |
+| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 3.78 pJ | tt, 1.2 V, 27 C | extracted column | missed, listed |
+| own: model_access_hot, the model's own read access | at most 4.0 ns | 1.470 ns | ss, 1.08 V, 125 C, code 3 | model | met |
 | own: ugdn_hot_mismatch, worst of 20 samples | at least 120 mV | 136.1 mV | ff, 1.32 V, 125 C, code 3 | extracted column | met |
 | own: write_kept, value held after the write closes | at least 600 mV | 1080 mV in every sample | ss, 1.08 V, -40 C, 50 samples | schematic bitcell | met |
-| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.252, 0.100, 0.634 ns (least, at ff_hot) | every corner | extracted column | met |
-| own: hold_time, latest input-latch close | at most 0.5 ns | 0.330 ns | ss_hot, the latest of five corners | extracted column | met |
-| own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.399 ns | ss_hot, the latest of five corners | decoder bench, schematic | met |
+| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.252, 0.109, 0.635 ns (least, at ff_hot, ff_hot, ff_hot) | every corner | extracted column | met |
+| own: hold_time, latest input-latch close | at most 0.5 ns | 0.339 ns | ss_hot, the latest of five corners | extracted column | met |
+| own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.430 ns | ss_hot, the latest of five corners | decoder bench, schematic | met |
 
-Planted faults, both caught in that run: leg D's enable tied to VDD in the
-schematic and the drawing (tests/faults/legd_enable_vdd.patch) fails
-ugdn_hot (92.4 mV at ff_hot); the LBL strap drawn onto the GBL track
+Planted faults, each a patch that signoff applies to a copy, all caught in
+that run: leg D's enable tied to VDD in the schematic and the drawing
+(tests/faults/legd_enable_vdd.patch) fails ugdn_hot (92.4 mV at ff_hot); the
+read stack drawn at the keeper's channel length (tests/faults/read_stack_keeper_l.patch)
+fails read_access_hot (4.105 ns at ss_hot) and the model's own model_access_hot
+(4.318 ns at ss_hot); KEN_N updated at CLK's rise (tests/faults/ken_n_rising_edge.patch)
+fails logic_bench (1404 failed checks); the LBL strap drawn onto the GBL track
 (tests/faults/lbl_strap_on_gbl.patch) fails the column's LVS.
 
 ## Set-up and use
@@ -175,19 +185,20 @@ one table: `doc/design_review.rst`.
 
 ## Open items
 
-Since the CI run of bd243f9, and not yet through CI: the logic bench and the
-reset test (`signoff sim` met both rows), the controller's flow (`signoff
-sim` met the five flow rows), the logic fault and the read-stack fault
-(against read_access_hot: 4.105 ns at ss_hot in a patched scratch copy), the
-timed model rtl/swakeep_model.sv, and `make ugdn-temp` (doc/ugdn-temp.png).
-The model bench does not run through yet (signoff/pending).
+`signoff/pending` lists every row not met; CI prints it. Besides the two
+stretch rows, which are unmet (cold speed-up: out of reach, three attempts;
+leakage: about 7 nA a bit by analysis, three attempts), it holds one own
+row: read_energy_ones, 3.78 pJ against 3 pJ. Of its three recorded attempts
+(doc/design-notes.md, E2), the third meets it in a scratch clone (2.931 pJ,
+access 1.902 ns at ss_hot) but is not in the product yet: the model, two
+benches, the flow's constraints and the logic fault's patch must follow it,
+and the march must pass at every corner.
 
-`signoff/pending` lists every row not met and every part not built yet; CI
-prints it. In short: the timed model and its agreement row, the logic bench,
-the reset test, the controller's flow, the read-stack and logic faults, and
-the stretch rows, which are unmet: cold speed-up (out of reach, three
-attempts) and leakage (about 7 nA a bit by analysis, three attempts); and one
-missed own row, the worst-data read energy (3.78 pJ against 3 pJ).
+Known limits that no row judges: the controller's flow builds no clock
+tree, so the CLK port drives 16 loads against the kit's fanout of 8; latch
+ends that borrow time at slack 0 are left out of the flow's setup figure
+(flow/report.tcl, no unit test); the ugdn bench stops at ff, 1.32 V, -40 C
+with code 3 (design notes, S4).
 
 ## Files
 

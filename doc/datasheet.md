@@ -1,104 +1,269 @@
 # Swakeep datasheet
 
-16 words x 16 bits, 8T bitcells with a decoupled read port, IHP SG13G2
-sg13_lv devices, one supply of 1.08 to 1.32 V, -40 to 125 C, 50 MHz, one
-operation a cycle. Local-bitline keeper in four legs, enabled by a 2-bit band
-code from the chip's temperature sensor.
+Swakeep is a 16-word by 16-bit SRAM hard macro on IHP SG13G2: 8T bitcells
+with a decoupled read port, sg13_lv devices, one supply of 1.08 to 1.32 V,
+-40 to 125 C, 50 MHz, one operation a cycle. Its local-bitline keeper has four
+legs, enabled by a 2-bit band code from the chip's temperature sensor: each
+code enables the weakest keeper that holds the read's noise margin (UGDN) in
+its band.
 
-Unless another run is named, every figure comes from `signoff run` in CI
-(`.ci/run` on a clean clone of commit bd243f9, 2026-12-24). The whole-macro
-benches (march, access, access_codes, read_energy_ones) and the ugdn bench
-simulate the drawn column from its extracted netlist (Magic, capacitance);
-the bitcell benches (hold_snm, write, leakage) and the decoder bench use the
-xschem leaf cells; the decoder, controller and drivers are schematic with
-estimated wires. None comes from the model, which is not built yet.
+## Where the figures come from
+
+Every figure names its run and its source:
+
+- **CI**: `signoff run signoff/swakeep.toml` (and `signoff/column.toml`) in
+  `.ci/run` on a clean clone of the commit named.
+- **extracted column**: the bench simulated the drawn column (layout/*.tcl)
+  from Magic's extraction with capacitance, in all 16 places of the macro;
+  decoder, controller, write drivers and line drivers are schematic with
+  estimated wires.
+- **schematic**: the xschem leaf cells and the SPICE levels above them with
+  estimated wires.
+- **model**: rtl/swakeep_model.sv, the timed SystemVerilog model, in Icarus,
+  with its terms from block runs at the same corner (the model bench,
+  meas/model_bench.py).
+
+Corners: tt (typical, 1.2 V, 27 C, code 1), ss_hot (slow, 1.08 V, 125 C,
+code 3), ff_hot (fast, 1.32 V, 125 C, code 3), sf_cold (slow NMOS, fast
+PMOS, 1.08 V, -40 C, code 0), fs_hot (fast NMOS, slow PMOS, 1.32 V, 125 C,
+code 3); each with the band code of its temperature.
 
 ## Operation
 
-The rising edge of CLK starts the operation; CLK's high phase is the access.
-Inputs pass latches that close at the rising edge; they reopen in the low
-phase only after the falling-edge handshake: the output latch closes
-(LAT_EN), the enables fall, and a replica row, driven and loaded as a real
-row, returns EN_FAR low once its wordlines have closed; only then do the
-precharge (PRE_N) start and the input latches open. The write data latches
-open only ahead of a write. A read's data appear on DOUT within the access
-time and stay until the next read's edge; DOUT may pulse to 0 inside the
-access window (a read of 1 after a read of 1 pulses it to 0 and back).
+CLK's rising edge starts the operation; its high phase is the access. ME,
+WE, ADDR and DIN pass latches that close at the rising edge, so the row is
+decoded before the edge and only the enables move after it. In a read the
+selected row's read wordline (RWL) opens the read stacks of its 16 cells:
+a stored 1 discharges its local bitline (LBL), the local inverter pulls the
+global bitline (GBL) low, and the output latch, transparent while LAT_EN is
+high, passes the bit to DOUT (DOUT = Q). In a write the row's write wordline
+(WWL) opens and the write drivers drive both write bitlines.
+
+At CLK's fall the order is a handshake: LAT_EN closes the output latch
+first; the wordline enables fall; a replica row, driven and loaded as a real
+row, returns EN_FAR low once its wordlines have closed; only then does
+precharge (PRE_N low) start and do the input latches open. New address or
+data never meet an open wordline, and precharge never fights a read stack or
+an open output latch. The write data latches open only ahead of a write.
+
+A read's word is valid on DOUT from the access time after the edge until the
+next read's edge. Between the edge and the access time DOUT is not valid: a
+bit that reads 1 after a 1 pulses to 0 and back, because the output latch
+opens while the GBL is still precharged.
+
+```
+              set-up  hold
+              |<--->|<->|
+ ME WE ADDR  =X=====valid===X=====================================X=====valid==
+ DIN          |     |                                             |
+ CLK         _______/-------------- 10 ns -------------\__________________/-----
+                    |                                  |
+ DOUT        ===== previous word =====|xxxxxxxxx|===== word read =====|xxxxxxxx
+                    |<-- output hold ->|        |
+                    |<-------- read access ---->|
+ RWL         _________/---------------------------\________________________
+ LAT_EN      _________/---------------------------\________________________
+ EN_FAR      ______________/-------------------------\_____________________
+ PRE_N       --------/--------------------------------------\______/-------
+```
 
 ![A read cycle](read-cycle-tt.png)
 
-The read above: the first read of the typical march (row 0, word 0xAAAA),
-from the tt march waveform of the CI run of commit 119b45a, on the schematic
-column with estimated wires (`make datasheet-plots`; not yet redrawn from
-the extracted column). Column 15
-reads 1: its GBL discharges and DOUT15 rises; column 0 reads 0. At CLK's
+The read above is the first read of the typical march (row 0, word 0xAAAA),
+from the tt march of the CI run of commit 1bc849d on the extracted column
+(`make datasheet-plots`). Column
+15 reads 1: its GBL discharges and DOUT15 rises; column 0 reads 0. At CLK's
 fall LAT_EN closes first, EN_FAR falls when the replica wordlines close, and
-only then PRE_N falls and GBL is precharged.
+only then PRE_N falls and the GBL is precharged.
 
-## Keeper band code
+## Pins
 
-| BAND | band | legs on | UGDN at fast, 1.32 V, band top + 5 C (ugdn bench, extracted column) |
+| pin | dir | function |
+|---|---|---|
+| CLK | in | 50 MHz; one operation a cycle, started by the rising edge; CLK high is the access phase |
+| RST_N | in | asynchronous reset of the controller, released synchronously at the second rising edge after RST_N rises; no wordline opens in reset; reset selects keeper code 3 and clears the address and data latches |
+| ME | in | macro enable: with ME low the cycle neither reads nor writes, and DOUT holds |
+| WE | in | write (1) or read (0) |
+| ADDR[3:0] | in | row address |
+| DIN[15:0] | in | write data |
+| DOUT[15:0] | out | read data, DOUT = the stored bit; held until the next read's edge |
+| BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous; in force about three cycles after it settles |
+| VDD, VSS | | one supply, 1.08 to 1.32 V |
+
+The first operation after reset is taken at the third rising edge after
+RST_N rises. A new band code is taken only when two successive synchronised
+samples agree, and while they disagree the hotter of the old and the new code
+holds; KEN_N, the code in force, changes only at CLK's fall, never inside a
+read.
+
+## Timing
+
+Stated parameters, and the measured figure at each corner. Limits are the
+specification's (read access) or the ones stated here (set-up, hold).
+
+| parameter | stated | tt | ss_hot | ff_hot | sf_cold | fs_hot | run, source |
+|---|---|---|---|---|---|---|---|
+| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 1bc849d, extracted column (512 of 512 bits) |
+| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.430 ns | 0.191 ns | 0.295 ns | 0.265 ns | decoder bench, CI run of commit 1bc849d, schematic |
+| hold of every input after CLK's rise | 0.5 ns | 0.218 ns | 0.339 ns | 0.165 ns | 0.284 ns | 0.193 ns | march, CI run of commit 1bc849d, extracted column |
+| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 0.925 ns | 1.520 ns | 0.661 ns | 1.208 ns | 0.816 ns | model bench's access run, model bench (runs below), extracted column |
+| read access, code 0 | | 0.893 ns | 1.456 ns | no read (UGDN 24 mV) | 1.175 ns | no read (UGDN 85 mV) | model bench, model bench (runs below), model |
+| read access, code 1 | | 0.896 ns | 1.461 ns | no read (UGDN 70 mV) | 1.180 ns | 0.786 ns | model bench, model bench (runs below), model |
+| read access, code 2 | | 0.899 ns | 1.466 ns | no read (UGDN 92 mV) | 1.185 ns | 0.788 ns | model bench, model bench (runs below), model |
+| read access, code 3 | | 0.902 ns | 1.470 ns | 0.643 ns | no figure (design notes, S5) | 0.791 ns | model bench, model bench (runs below), model |
+| output hold: least delay from CLK's rise to a DOUT change | | 0.484 ns | 0.791 ns | 0.351 ns | 0.629 ns | 0.426 ns | march, CI run of commit 1bc849d, extracted column |
+
+Read access is the CLK pin's 50 % rise to the last DOUT bit's 50 % crossing,
+for the slowest word (row 15, 0xAAAA) read after its inverse. The transistor
+figure is the access bench's whole macro with the corner's code, run inside
+the model bench (in CI at tt and ss_hot, the rest outside CI; the access
+bench's own run in CI at ss_hot, row read_access_hot, gave 1.520 ns). The figures for each code are the
+model's at that corner: t_access(code) = t_ctrl + t_dec + t_lbl(code) + t_out,
+each term from its block run there. Where a code's UGDN is under 120 mV at
+the corner, the model refuses the read (DOUT unknown) and the table says so.
+The model's read for the corner's code is held to the transistors in row
+model_access (at most 10 % apart at tt and ss_hot).
+
+The model bench's runs in this table: tt and ss_hot from the CI run of
+commit 1bc849d; ff_hot from `signoff sim signoff/swakeep.toml model
+--corner ff_hot` outside CI on the work tree of commit ac5cd99 (its UGDN
+ramp in 32000 steps and its model column started by `.nodeset`, both since
+changed, design notes S6 and S7); sf_cold and fs_hot the same way on commit
+45ed350. At sf_cold the model has no code 3: that run's UGDN ramp check
+rejected the crossing, a check since mended (design notes, S5; the same
+table now gives 446.1 mV).
+
+![Read access against corner and code](access-corners.png)
+
+Set-up is measured on the address: the decode of a new row (pin to the
+predecoders' outputs, new row up and old down) less the CLK pin's delay to
+the wordline enables. ME, WE and DIN are not measured apart: their latches
+feed one gate (ME, WE) or the write drivers, whose bitlines have the whole
+low phase. Hold is the latest close of the input latches after the CLK pin
+over the march. Output hold is the least delay from the CLK pin's rise to
+any DOUT bit's first move over the march's reads; the specification asks
+for it at ff, where it is least: 0.351 ns at ff_hot. The march moves
+every input 0.5 ns after the clock at its sources; through the bench's kit
+buffers the inputs reach the pins 0.433 to 0.463 ns after the CLK pin.
+
+## Keeper band code and UGDN
+
+| BAND | band | legs on |
+|---|---|---|
+| 0 | -40 to 0 C | A |
+| 1 | 0 to 45 C | A, B |
+| 2 | 45 to 85 C | A, B, C |
+| 3 | 85 to 125 C | A, B, C, D |
+
+UGDN of every code at every band's top plus 5 C, fast, 1.32 V, extracted
+column: `make ugdn-temp` (the ugdn bench at ff_hot with each code and
+temperature, run on commit b919e59, whose column drawing is CI's), limit
+120 mV. The diagonal is each code in its own band; the entry right of it is
+a sensor one band too cold:
+
+| code | 5 C | 50 C | 90 C | 130 C |
+|---|---|---|---|---|
+| 0 | **228.1 mV** | 164.7 mV | 100.2 mV | no UGDN |
+| 1 | 252.7 mV | **193.1 mV** | 132.8 mV | 59.5 mV |
+| 2 | 267.1 mV | 209.7 mV | **151.7 mV** | 82.7 mV |
+| 3 | 305.8 mV | 254.3 mV | 202.9 mV | **143.6 mV** |
+
+![UGDN against temperature for each code](ugdn-temp.png)
+
+Rows judged in CI run of commit 1bc849d (extracted column, ff, 1.32 V): ugdn_band0 228.1 mV at
+5 C, ugdn_band1 193.1 mV at 50 C, ugdn_band2 151.7 mV at 90 C, ugdn_hot 151.6 mV at
+125 C with code 3, and the worst of 20 mismatch samples there 136.1 mV (own row
+ugdn_hot_mismatch).
+
+A code colder than the die's temperature is the chip's error. A sensor one
+band too cold still holds the limit with code 0 at 50 C and code 1 at
+90 C, but not with code 2 at 130 C. At 130 C code 0's leg A no longer holds
+the LBL at all (no UGDN: the only crossing is the trivial one near 0 V), and
+at -40 C with code 3 the run stopped (ngspice: timestep too small at node
+wbl; design notes, S4). Reset selects code 3; a new code is in force at the
+third falling edge after reset and about three cycles after a change
+settles on the pins. The keeper sizing and its sweep: doc/keeper-sweep.md.
+
+## Energy and leakage
+
+| figure | value | condition | run, source |
 |---|---|---|---|
-| 0 | -40 to 0 C | A | 228.1 mV at 5 C |
-| 1 | 0 to 45 C | A, B | 193.1 mV at 50 C |
-| 2 | 45 to 85 C | A, B, C | 151.7 mV at 90 C |
-| 3 | 85 to 125 C | A, B, C, D | 151.6 mV at 125 C; worst of 20 mismatch samples 136.1 mV |
+| read energy, checkerboard word (mean over the march's reads) | 2.74 pJ (limit 3 pJ) | tt, 1.2 V, 27 C | march, CI run of commit 1bc849d, extracted column |
+| the same at the other corners | ss_hot 2.21 pJ, ff_hot 3.73 pJ, sf_cold 2.21 pJ, fs_hot 3.46 pJ | | march, CI run of commit 1bc849d, extracted column |
+| read energy, 16 ones read after 16 ones | 3.78 pJ (own row, limit 3 pJ: missed, listed) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 1bc849d, extracted column |
+| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 1bc849d, schematic bitcells |
 
-Limit: 120 mV in each band. A code colder than the die's temperature is the
-chip's error: leg A alone holds only about 24 mV at 125 C (make
-keeper-sweep, schematic). Reset selects code 3; a new code is in force at the third
-falling edge after reset and about three cycles after a change settles on the pins (the access_codes bench waits six), and KEN_N changes only at CLK's
-fall. The keeper sizing and its sweep: doc/keeper-sweep.md.
-
-## Figures over corners
-
-| figure | tt | ss_hot | ff_hot | sf_cold | fs_hot | limit |
-|---|---|---|---|---|---|---|
-| march, correct bit reads (of 512) | 512 | 512 | 512 | 512 | 512 | 512 |
-| read energy, checkerboard word (pJ) | 2.73 | 2.20 | 3.70 | 2.19 | 3.43 | 3 at tt |
-| read access, CLK pin to last DOUT bit (ns), code 3 | | 1.519 | | | | 4.0 at ss_hot |
-| input latches' close after the CLK pin (ns) | 0.213 | 0.330 | 0.160 | 0.277 | 0.188 | stated 0.5 |
-| address set-up (ns), decoder bench | 0.254 | 0.399 | 0.175 | 0.266 | 0.248 | stated 0.6 |
-| UGDN of one column alone, band code of the corner (mV), signoff/column.toml | 291.2 | 298.4 | 151.6 | | | 120 |
-
-The read energy limit binds at tt only. The march's figure is larger at
-ff_hot and fs_hot; which blocks add it was not split out. Corners: tt 1.2 V
-27 C; ss_hot 1.08 V 125 C; ff_hot 1.32 V 125 C; sf_cold 1.08 V -40 C;
-fs_hot 1.32 V 125 C.
-
-## Read energy
-
-| word read | energy | condition | run |
-|---|---|---|---|
-| checkerboard (8 of 16 bits discharge their bitlines), mean over the march's reads | 2.73 pJ | tt, 1.2 V, 27 C | march, CI, extracted column |
-| 16 ones after 16 ones (every LBL and GBL discharges, every DOUT pulses) | 3.78 pJ: over the 3 pJ limit, listed | tt, 1.2 V, 27 C | read_energy_ones, CI, extracted column |
-
-On the schematic column with estimated wires the two were 2.45 pJ (CI run
-of commit 119b45a) and 3.41 pJ (`signoff sim`, design notes E2).
+Read energy is the charge from the macro's VDD over a whole read cycle times
+VDD: for the checkerboard, the mean over the march's reads (8 of 16 bits
+discharge their bitlines); for all ones, a word of 16 ones read after a word
+of 16 ones, which discharges every LBL and GBL and pulses every DOUT to 0
+and back (design notes, E2). Leakage is the bitcell's own current from VDD
+and from its precharged LBL; about 7 nA a bit is the floor that the kit's
+devices set at that corner (design notes, B1).
 
 ## Bitcell
 
-| figure | value | condition | run |
+| figure | value | condition | run, source |
 |---|---|---|---|
-| hold SNM, mean minus 3 sigma | 368.8 mV | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI, schematic bitcell |
-| write time, worst | 0.285 ns | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI, schematic bitcell |
-| value kept after the write closes | 1080 mV in every sample | same run | write, CI, schematic bitcell |
-| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI, schematic bitcells |
-| cold speed-up, code 0 against code 3 | 1.24 % (stretch limit 15 %: unmet, out of reach) | tt, -40 C: t_hot 0.925 ns, t_cold 0.913 ns | access_codes, CI, extracted column |
-| keeper current at LBL = VDD/2, code 0 and code 3, against one read stack | 0.112 and 1.035 uA against 92.8 uA | tt, -40 C | access_codes, CI, schematic fixtures |
+| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 1bc849d, schematic bitcell |
+| write time, worst sample | 0.285 ns (limit 1.5 ns) | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI run of commit 1bc849d, schematic bitcell |
+| value kept after the write closes | 1080 mV, least of 50 samples | same run | write, CI run of commit 1bc849d, schematic bitcell |
+| cold speed-up, code 0 against code 3 | 1.28 % (t_hot 0.925 ns, t_cold 0.913 ns) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 1bc849d, extracted column |
 
-## The column
+## The timed model
 
-![The column's layout, turned on its side, foot at the left](column-layout.png)
+rtl/swakeep_model.sv has the macro's pins and cycle, the controller's RTL
+inside, 16 words of storage, and these equations:
 
-| figure | value | run |
+    t_access(code) = t_ctrl + t_dec + t_lbl(code) + t_out
+    read valid     = UGDN(code) >= 120 mV, the code held through the read,
+                     and the data in before the output latch closes
+
+DOUT goes unknown when the output latch opens (t_ctrl after CLK's rise) and
+takes the word t_access(code) after it. Its terms are plusargs with no
+defaults; the model bench (meas/model_bench.py) writes them from block runs
+at the corner: the decoder bench (CLK pin to RWL_EN at the row drivers,
+RWL_EN to RWL, the replica's EN_FAR delays; schematic), benches/model_column.sp
+with each code (RWL to LBLN, LBLN to DOUT; extracted column) and the ugdn
+bench with each code (extracted column). t_out is the largest of the four
+column runs'.
+
+| term | tt | ss_hot | run, source |
+|---|---|---|---|
+| t_ctrl | 0.205 ns | 0.325 ns | decoder bench in the model bench, CI run of commit 1bc849d, schematic |
+| t_dec | 0.122 ns | 0.196 ns | same |
+| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.255, 0.259, 0.261, 0.264 ns | 0.419, 0.424, 0.428, 0.433 ns | model_column, CI run of commit 1bc849d, extracted column |
+| t_out | 0.311 ns | 0.516 ns | model_column, CI run of commit 1bc849d, extracted column |
+| UGDN(0) .. UGDN(3) at the corner's temperature | 266.5, 291.2, 305.8, 345.2 mV | 205.5, 234.9, 252.2, 298.4 mV | ugdn bench, CI run of commit 1bc849d, extracted column |
+| model's read access, the corner's code | 0.896 ns | 1.470 ns | model, CI run of commit 1bc849d |
+| transistors' read access, the corner's code | 0.925 ns | 1.520 ns | access bench, CI run of commit 1bc849d, extracted column |
+| model's error (row model_access, at most 10 %) | 3.19 % | 3.26 % | CI run of commit 1bc849d |
+| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.470 ns | model, CI run of commit 1bc849d |
+
+The logic bench (benches/logic_bench.sv, Icarus, row logic_bench) runs the
+model with the architecture's stage budgets as its terms: writes and reads
+of every row, reset inside reads and writes, ME low cycles, and the band
+code changed at several CLK phases with its two bits skewed in both orders;
+it checks DOUT and the code in force at every read: 0 failures in 59323 checks (CI run of commit 1bc849d).
+
+## The controller
+
+rtl/swakeep_ctrl.sv, synthesised by Yosys onto the kit's standard cells
+(syn/swakeep_ctrl.tcl); its netlist is what every macro bench simulates.
+Reset test (benches/logic_reset.sv, the netlist in Icarus with every other
+input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 1bc849d). Placed and routed with the kit's OpenROAD flow
+(flow/, mk/flow.mk; CORNERS = slow fast, 5 % derate, the constraints and
+what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 1bc849d:
+
+| figure | slow | fast |
 |---|---|---|
-| size | 4.0 x 209.36 um (837.4 um2; bounding box with well overhang 868.97 um2) | layout/column.tcl; signoff's column.area_um2 |
-| share | two lbl_periph 73.2 %, 16 bitcells 22.2 %, gbl_out 4.7 % | cell heights 76.6, 2.90, 9.76 um |
-| DRC (kit deck), LVS | 0 errors; match, 314 devices | signoff/column.toml, CI |
-| wiring of the extracted column | GBL 14.3 fF, LBL 6.8 fF each, WBL 11.7 fF, PRE_N 7.1 fF | `signoff extract signoff/column.toml column` on commit bd243f9's layout |
-| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20) | own rule script (meas/rules.py), CI |
-| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI |
+| setup slack | 0.098 ns | 0.391 ns |
+| hold slack | 0.013 ns | 0.151 ns |
+| detailed-routing violations | 0 | |
+
+The flow builds no clock tree (design notes, F2): the CLK port drives 16
+loads, over the kit's fanout of 8. Latch ends that borrow time at slack
+exactly 0 are left out of the setup figure (flow/report.tcl).
 
 ## Crossings
 
@@ -120,17 +285,20 @@ every figure that the benches print, is doc/crossings.md.
 | hold SNM, two mismatch samples, mV (at least 120) | 488.8, 489.0 | 361.3, 363.9 | 488.4, 488.8 | 493.2, 496.9 | 430.4, 432.9 | 413.8, 417.8 |
 | leakage a bit, nA (stretch: at most 2) | 0.0016 | 6.92 (miss) | 0.074 | 0.177 | 0.149 | 7.81 (miss) |
 
-Runs: `signoff sim build/crossings/crossings.toml BENCH --corner Xn` for
-access, decoder, ugdn, write (without mismatch), hold_snm (two mismatch
-samples: `signoff sim` runs no single sample) and leakage. Every block
-works at every crossing and meets its limits; the only misses are the
-leakage stretch row's at the fast, hot crossings, which the row already
-lists (signoff/pending). UGDN is lowest at ff, 1.08 V, 125 C (146.1 mV), 5.5
-mV under the row's own corner, and access is slowest at ss, 1.08 V, -40 C
-with code 0 (1.351 ns).
+## The column
 
-## Not yet characterised
+![The column's layout, turned on its side, foot at the left](column-layout.png)
 
-The timed model, the controller's routed timing, the output hold at ff (the
-least delay from CLK's rise to a DOUT change), and the 64-row bank (only the
-bank60 read path, `make bank60`, on the schematic).
+| figure | value | run |
+|---|---|---|
+| size | 4.0 x 209.36 um (837.4 um2; bounding box with well overhang 868.97 um2) | layout/column.tcl; signoff's column.area_um2 |
+| share | two lbl_periph 73.2 %, 16 bitcells 22.2 %, gbl_out 4.7 % | cell heights 76.6, 2.90, 9.76 um |
+| DRC (kit deck), LVS | 0 errors; match (314 devices) | signoff/column.toml, CI run of commit 1bc849d |
+| wiring of the extracted column | GBL 14.3 fF, LBL 6.8 fF each, WBL 11.7 fF, PRE_N 7.1 fF | `signoff extract signoff/column.toml column` on commit bd243f9's layout (unchanged since) |
+| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 1bc849d |
+| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 1bc849d |
+
+## Not characterised
+
+The 64-row bank (only its read path, `make bank60`, on the schematic); the
+set-up of ME, WE and DIN apart from the address's.

@@ -78,6 +78,17 @@ from the schematic, the extracted column or the model.
   of Vn to Vn (82 uV in that run) and never falls by more than the slack a
   step; tests/test_ugdn.py holds the steep case and still fails a flat Vn
   and a 5 mV fall. Crossings that the old check took are unchanged.
+- Again at sf_cold with code 3 (model bench, outside CI): the flip there is
+  steeper still, and Vn had already dipped 6 uV while LBLN rose from half
+  of Vn to Vn, so that run got no UGDN. Second fix: Vn must climb by more
+  than the slack (0.1 mV) while LBLN rises from a tenth of Vn to Vn (1.0 mV
+  in that run, at least 1.0 mV in every run of the model bench so far) and
+  again after the flip; a Vn that stops rising before the crossing still
+  fails. Re-measured on the saved tables of the model bench's 12 UGDN runs
+  at tt, sf_cold and fs_hot, the figures are the same to the microvolt, and
+  sf_cold's code 3 gives 446.13 mV; so do the 40 UGDN tables of the CI run
+  of commit 1bc849d, which ran the first fix. That sf_cold run itself was
+  made before this fix, so its model has no code 3.
 
 ### S6. The model bench's UGDN run with code 0 stopped at sf_cold
 - What: `make model-corners` (the model bench at the five corners) stopped
