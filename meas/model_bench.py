@@ -379,7 +379,6 @@ def main():
         except MeasureError as error:
             if code == band:
                 raise
-            terms.pop(f"t_lbl{code}_ns", None)
             missing[code] = str(error)
     terms["t_out_ns"] = worst_out(outs)
     args_text = plusargs(terms) + "".join(f"+no_code{code}\n" for code in missing)

@@ -1,7 +1,7 @@
 # Read access against corner and band code, from the table of
 # `make model-corners` ("corner code model_ns transistors_ns" lines, the
 # transistors' figure only at the corner's own code, NaN elsewhere; the
-# model's NaN where it refuses the read, its UGDN under 120 mV).
+# model's NaN where it refuses the read: its UGDN under 120 mV, or no terms).
 #   gnuplot -e "data='DAT'; heading='TITLE'; out='PNG'" plot/access_corners.gp
 set terminal pngcairo size 720,480 font "DejaVu Sans,10" noenhanced
 set output out

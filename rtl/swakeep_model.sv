@@ -120,8 +120,8 @@ module swakeep_model (
     if (code < 0 || !usable[code] || ugdn_mv[code] < UGDN_MIN_MV) word = 'x;
     #(delay_to(t0 + t_ctrl));
     if (read_gen == gen) DOUT = 'x;
-    if (code >= 0 && !usable[code]) return;
-    #(delay_to(t0 + t_access(code < 0 ? 3 : code)));
+    if (code < 0 || !usable[code]) return;  // no code or no terms: DOUT stays X
+    #(delay_to(t0 + t_access(code)));
     if (read_gen != gen) return;  // a later read has begun
     // The output latch closed before the data, or the code moved under the read.
     if (!read_open || code_moved) word = 'x;
