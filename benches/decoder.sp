@@ -8,7 +8,8 @@
 * a read of row 15 at 110 ns; every input moves 1 ns after the edge before.
 * Rows 0 and 15 carry 16 bitcell8t (their gates) and 12.8 fF of wire, the
 * others 12.8 fF and one bitcell8t; the controller's other outputs drive an
-* en_driver each into an estimate of the macro top's line, as at the top.
+* en_driver each (LAT_EN a kit buf_2) into an estimate of the macro top's
+* line, as at the top.
 *
 * Figures (CLK = the controller's CLK pin, after its buffer; all at 50 %):
 *   t_wwl_ns, t_rwl_ns            CLK rise to WWL15 / RWL15 rise
@@ -22,6 +23,12 @@
 *   t_code_cycles                 RST_N pin rise to KEN_N3's rise (code 3 -> 1), in cycles
 *   v_other_wl_max                the highest of RWL0, WWL0, RWL14, WWL14 while
 *                                 row 15 is accessed (85 to 125 ns)
+*   m_ctrl_ns, m_dec_ns, m_far_rise_ns, m_far_fall_ns, m_lat_ns
+*                                 the timed model's terms (read of row 15): CLK
+*                                 pin to RWL_EN at the row drivers, on to RWL15
+*                                 and to EN_FAR's rise; CLK pin's fall to
+*                                 EN_FAR's fall; EN_FAR's rise to LAT_EN at the
+*                                 columns
 
 .include $ROOT/build/ctrl/swakeep_ctrl.spice
 .include $ROOT/spice/decoder.spice
@@ -168,20 +175,21 @@ xcw_wwl14 wwl14 0 cparasitic c=12.8f
 xcw_wwl15 wwl15 0 cparasitic c=12.8f
 
 * the controller's other outputs
-* Each drives an en_driver, as at the macro top; the lines beyond are estimates
-* (wire at 0.2 fF/um plus gate loads, as one cparasitic each, until the
-* columns' cells are fixed): PRE_N 16 x (7 fF column wire, extracted, + 3
-* precharge gates, about 5 fF) + 146 um = 221 fF; KEN_N 16 x 5 fF + 32 enable
-* gates (about 1.5 fF) + 146 um = 157 fF; LAT_EN 16 latch gates (about 2 fF) + 16 x 2 fF + 70 um
-* = 78 fF; WEN 16 write-driver inputs (about 3 fF) + 70 um = 62 fF.
+* Each drives an en_driver, LAT_EN a kit buf_2, as at the macro top; the lines
+* beyond are estimates (wire at 0.2 fF/um plus gate loads, as one cparasitic
+* each): PRE_N 16 x (7 fF column wire, extracted, + 3 precharge gates, about
+* 5 fF) + 146 um = 221 fF; KEN_N 16 x 5 fF + 32 enable gates (about 1.5 fF)
+* + 146 um = 157 fF; LAT_EN 16 columns x 4 fF (2.0 fF of extracted wire and
+* 0.9 um of latch gates each) + the foot row's 6 um = 65 fF, as in
+* benches/model_column.sp; WEN 16 write-driver inputs (about 3 fF) + 70 um = 62 fF.
 xdpre  pre_n  pre_l  vdd 0 en_driver
-xdlat  lat_en lat_l  vdd 0 en_driver
+xdlat  lat_l  lat_en vdd 0 sg13g2_buf_2
 xdwen  wen    wen_l  vdd 0 en_driver
 xdken1 ken_n1 ken_l1 vdd 0 en_driver
 xdken2 ken_n2 ken_l2 vdd 0 en_driver
 xdken3 ken_n3 ken_l3 vdd 0 en_driver
 xcl_pre  pre_l  0 cparasitic c=221f
-xcl_lat  lat_l  0 cparasitic c=78f
+xcl_lat  lat_l  0 cparasitic c=65f
 xcl_wen  wen_l  0 cparasitic c=62f
 xcl_ken1 ken_l1 0 cparasitic c=157f
 xcl_ken2 ken_l2 0 cparasitic c=157f
@@ -252,7 +260,7 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 + v(a0) v(xdec.pa0) v(xdec.pa3) v(xdec.pb0) v(xdec.pb3) v(xdec.wwl_enb)
 .tran 0.1n 125n
 
-* write, rising edge at 110 ns
+* write, rising edge at 90 ns
 .meas tran tc_w   when v(clk)={vdd/2} rise=1 td=85n
 .meas tran tww_r  when v(wwl15)={vdd/2} rise=1 td=85n
 .meas tran t_wwl_ns param='(tww_r-tc_w)/1n'
@@ -264,7 +272,7 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 .meas tran tef_w  when v(en_far)={vdd/2} fall=1 td=95n
 .meas tran tpf_w  when v(pre_n)={vdd/2} fall=1 td=95n
 .meas tran t_enfar_to_pren_w_ns param='(tpf_w-tef_w)/1n'
-* read, rising edge at 130 ns
+* read, rising edge at 110 ns
 * set-up (decode) time: the address moves at 81 ns from row 0 to row 15 while
 * the input latches are open (CLK low, no access in flight); the decode is
 * done when the new row's predecoder outputs have risen and the old row's
@@ -312,14 +320,15 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 .meas tran vw14 max v(wwl14) from=85n to=125n
 .meas tran v_other_wl_max param='max(max(vr0,vw0),max(vr14,vw14))'
 * the model's terms (meas/model_bench.py), read of row 15: CLK pin to RWL_EN at
-* the row drivers, RWL_EN there to RWL15, the controller's RWL_EN to EN_FAR
-.save v(xdec.rwl_enb)
+* the row drivers, RWL_EN there to RWL15 and to EN_FAR's rise, CLK pin's fall
+* to EN_FAR's fall, EN_FAR's rise to LAT_EN at the columns
+.save v(xdec.rwl_enb) v(lat_l)
 .meas tran tre_r  when v(xdec.rwl_enb)={vdd/2} rise=1 td=105n
 .meas tran m_ctrl_ns param='(tre_r-tc_r)/1n'
 .meas tran m_dec_ns param='(trw_r-tre_r)/1n'
-.meas tran tce_r  when v(rwl_en)={vdd/2} rise=1 td=105n
 .meas tran ter_r  when v(en_far)={vdd/2} rise=1 td=105n
-.meas tran m_far_rise_ns param='(ter_r-tce_r)/1n'
-.meas tran tcef_r when v(rwl_en)={vdd/2} fall=1 td=115n
-.meas tran m_far_fall_ns param='(tef_r-tcef_r)/1n'
+.meas tran m_far_rise_ns param='(ter_r-tre_r)/1n'
+.meas tran m_far_fall_ns param='(tef_r-tcf_r)/1n'
+.meas tran tlat_r when v(lat_l)={vdd/2} rise=1 td=105n
+.meas tran m_lat_ns param='(tlat_r-ter_r)/1n'
 .end

@@ -1,24 +1,31 @@
-* model_column: the column's read stage alone, for the timed model's t_lbl(code) and t_out
+* model_column: the column's read stage alone, for the timed model's t_lbl(code), t_out and t_q
 * The drawn column (extracted), with the keeper code {band} that meas/model_bench.py
 * sets for each run. Its row 15 holds 1 and row 14 holds 0 (bit 15 of the access
-* bench's words, 0xAAAA over 0x5555); row 14 is read at 10 ns, then row 15 at 30 ns,
-* the access bench's worst previous data. RWL14 and RWL15 come from row_drivers on
-* an RWL_EN line from an en_driver; PRE_N, LAT_EN and KEN_N1..3 each from an
-* en_driver; the sources have 100 ps edges and step together at each edge, as
+* bench's words, 0xAAAA over 0x5555). Four reads, edges at 10, 30, 50 and 70 ns:
+*   A  row 14, latch open from the edge: DOUT settles at 0
+*   B  row 15, latch opened 6 ns after the edge, the GBL settled: t_q, DOUT's rise
+*   C  row 14, latch opened 6 ns after the edge: t_q, DOUT's fall
+*   D  row 15, latch open from the edge: t_lbl(code) and t_out
+* RWL14 and RWL15 come from row_drivers on an RWL_EN line from an en_driver;
+* PRE_N and KEN_N1..3 each from an en_driver, LAT_EN from a kit buf_2 as at the
+* macro top; the sources have 100 ps edges and step together at each edge, as
 * the controller's RWL_EN, LAT_EN and PRE_N gates do. The row, the lines and
-* DOUT carry the macro's loads. RWL15 stays high for 30 ns, past the 10 ns
-* high phase, so that a slow read is still timed. meas/model_bench.py reads
-* model_column.txt: t_lbl = RWL15 rise to LBLN_L rise, t_out = LBLN_L rise to
-* DOUT rise (50 % each).
+* DOUT carry the macro's loads. RWL15 stays high for 30 ns in read D, past the
+* 10 ns high phase, so that a slow read is still timed. meas/model_bench.py
+* reads model_column.txt: t_q = LAT_EN rise to DOUT (B and C), t_lbl = RWL15
+* rise to LBLN_L rise, t_out = LBLN_L rise to DOUT rise (D), 50 % each.
 
 vdd vdd 0 {vdd}
 
-* sources: row 14 selected until 21 ns, row 15 after; edges at 10 and 30 ns
-vs_rwlen s_rwlen 0 pwl(0 0 9.95n 0 10.05n {vdd} 19.95n {vdd} 20.05n 0 29.95n 0 30.05n {vdd})
-vs_laten s_laten 0 pwl(0 0 9.95n 0 10.05n {vdd} 20.45n {vdd} 20.55n 0 29.95n 0 30.05n {vdd})
-vs_pren  s_pren  0 pwl(0 0 9.95n 0 10.05n {vdd} 20.95n {vdd} 21.05n 0 29.95n 0 30.05n {vdd})
-vs_pa14  pa14    0 pwl(0 {vdd} 20.95n {vdd} 21.05n 0)
-vs_pa15  pa15    0 pwl(0 0 20.95n 0 21.05n {vdd})
+* sources: row 14 selected for the edges at 10 and 50 ns, row 15 at 30 and 70 ns
+vs_rwlen s_rwlen 0 pwl(0 0 9.95n 0 10.05n {vdd} 19.95n {vdd} 20.05n 0 29.95n 0 30.05n {vdd}
++ 39.95n {vdd} 40.05n 0 49.95n 0 50.05n {vdd} 59.95n {vdd} 60.05n 0 69.95n 0 70.05n {vdd})
+vs_laten s_laten 0 pwl(0 0 9.95n 0 10.05n {vdd} 20.45n {vdd} 20.55n 0 35.95n 0 36.05n {vdd}
++ 40.45n {vdd} 40.55n 0 55.95n 0 56.05n {vdd} 60.45n {vdd} 60.55n 0 69.95n 0 70.05n {vdd})
+vs_pren  s_pren  0 pwl(0 0 9.95n 0 10.05n {vdd} 20.95n {vdd} 21.05n 0 29.95n 0 30.05n {vdd}
++ 40.95n {vdd} 41.05n 0 49.95n 0 50.05n {vdd} 60.95n {vdd} 61.05n 0 69.95n 0 70.05n {vdd})
+vs_pa14  pa14    0 pwl(0 {vdd} 20.95n {vdd} 21.05n 0 40.95n 0 41.05n {vdd} 60.95n {vdd} 61.05n 0)
+vs_pa15  pa15    0 pwl(0 0 20.95n 0 21.05n {vdd} 40.95n {vdd} 41.05n 0 60.95n 0 61.05n {vdd})
 vs_ken1  s_ken1  0 {band >= 1 ? 0 : vdd}
 vs_ken2  s_ken2  0 {band >= 2 ? 0 : vdd}
 vs_ken3  s_ken3  0 {band >= 3 ? 0 : vdd}
@@ -81,11 +88,12 @@ xl15_13  vdd 0 0 rwl15 0 vdd 0 bitcell8t
 xl15_14  vdd 0 0 rwl15 0 vdd 0 bitcell8t
 xl15_15  vdd 0 0 rwl15 0 vdd 0 bitcell8t
 
-* the lines along the columns, each from its en_driver: the macro top's wire
-* (29.2 fF, 1.2 fF for LAT_EN) and the 15 other columns, estimated as in the
-* decoder bench: 12 fF a column on PRE_N, 8 fF on KEN_N, 4 fF on LAT_EN
+* the lines along the columns, each from its en_driver (LAT_EN from a kit
+* buf_2, as at the macro top): the macro top's wire (29.2 fF, 1.2 fF for
+* LAT_EN) and the 15 other columns, estimated as in the decoder bench: 12 fF a
+* column on PRE_N, 8 fF on KEN_N, 4 fF on LAT_EN
 xdpre  s_pren  pre_n  vdd 0 en_driver
-xdlat  s_laten lat_en vdd 0 en_driver
+xdlat  lat_en s_laten vdd 0 sg13g2_buf_2
 xdken1 s_ken1  ken_n1 vdd 0 en_driver
 xdken2 s_ken2  ken_n2 vdd 0 en_driver
 xdken3 s_ken3  ken_n3 vdd 0 en_driver
@@ -127,12 +135,13 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 .ic v(xl15_9.q)={vdd} v(xl15_9.qb)=0 v(xl15_10.q)={vdd} v(xl15_10.qb)=0 v(xl15_11.q)={vdd} v(xl15_11.qb)=0 v(xl15_12.q)={vdd} v(xl15_12.qb)=0
 .ic v(xl15_13.q)={vdd} v(xl15_13.qb)=0 v(xl15_14.q)={vdd} v(xl15_14.qb)=0 v(xl15_15.q)={vdd} v(xl15_15.qb)=0
 
-.tran 10p 60n 0 0.1n
+.tran 10p 100n 0 0.1n
 .control
-save v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(dout)
+save v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(xcol.xgo_gbln) v(dout)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata model_column.txt v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(dout)
+wrdata model_column.txt v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l)
++ v(xcol.xgo_gbln) v(dout)
 .endc
 .end

@@ -4,6 +4,7 @@
 // row 15, row 14 read, then row 15. Inputs move 1 ns after each rising edge.
 // Prints, for the read of row 15 (meas/model_bench.py reads them):
 //   model_t_access_ns  CLK's rise to DOUT's last change in that cycle, from the model
+//   model_t_first_ns   CLK's rise to DOUT's first change in that cycle (none: no change; the unit tests read it)
 //   model_code         the keeper code in force at that edge
 //   model_word         DOUT at the cycle's end, in hex (x where unknown)
 `timescale 1ns / 1ps
@@ -19,12 +20,15 @@ module model_tb;
   swakeep_model dut (.*);
 
   int      band;
-  realtime t_edge = -1.0, t_last = -1.0;
+  realtime t_edge = -1.0, t_last = -1.0, t_first = -1.0;
   bit      timing = 1'b0;
 
   always #10 CLK = ~CLK;  // rising edges at 10, 30, 50 ... ns
 
-  always @(DOUT) if (timing) t_last = $realtime;
+  always @(DOUT) if (timing) begin
+    if (t_first < t_edge) t_first = $realtime;
+    t_last = $realtime;
+  end
 
   task automatic next(input logic me, input logic we, input logic [3:0] a, input logic [15:0] d);
     @(posedge CLK);
@@ -52,6 +56,8 @@ module model_tb;
     $display("model_word = %h", DOUT);
     if (t_last < t_edge) $display("model_t_access_ns = none");
     else $display("model_t_access_ns = %.4f", t_last - t_edge);
+    if (t_first < t_edge) $display("model_t_first_ns = none");
+    else $display("model_t_first_ns = %.4f", t_first - t_edge);
     $finish;
   end
 

@@ -28,6 +28,9 @@ export FASTROUTE_TCL = $(SWAKEEP_ROOT)/flow/fastroute.tcl
 # No decap cells: their Metal1 meets the routes (fill goes in after routing).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# The delay cell u_far_dly stays (flow/pre_floorplan.tcl).
+export PRE_FLOORPLAN_TCL = $(SWAKEEP_ROOT)/flow/pre_floorplan.tcl
+
 # No clock tree (flow/pre_cts.tcl): the RTL's gates distribute CLK.
 export PRE_CTS_TCL = $(SWAKEEP_ROOT)/flow/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

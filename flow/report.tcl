@@ -2,17 +2,17 @@
 # that corner's Liberty loaded, on the flow's extracted parasitics and the
 # project's SDC (5 % derate in it). Run by mk/flow.mk:
 #   FLOW_RESULTS=DIR FLOW_CORNER=slow|fast FLOW_LIB=LIB SWAKEEP_SDC=SDC \
-#     openroad -exit flow/report.tcl
+#     SWAKEEP_RTL=rtl/swakeep_ctrl.sv openroad -exit flow/report.tcl
 # Prints "setup_slack_ns = X" and "hold_slack_ns = X" for meas/flow_post.py;
 # any failure is a Tcl error, so openroad exits non-zero.
-foreach name {FLOW_RESULTS FLOW_CORNER FLOW_LIB SWAKEEP_SDC} {
+foreach name {FLOW_RESULTS FLOW_CORNER FLOW_LIB SWAKEEP_SDC SWAKEEP_RTL} {
   if { ![info exists ::env($name)] || $::env($name) eq "" } {
     error "report.tcl: $name is not set"
   }
 }
 set results $::env(FLOW_RESULTS)
 foreach file [list $results/1_synth.odb $results/6_final.odb $results/6_final.spef \
-                $::env(FLOW_LIB) $::env(SWAKEEP_SDC)] {
+                $::env(FLOW_LIB) $::env(SWAKEEP_SDC) $::env(SWAKEEP_RTL)] {
   if { ![file readable $file] } {
     error "report.tcl: $file is missing"
   }
@@ -35,6 +35,28 @@ set kept [kit_cells [[$synth_db getChip] getBlock]]
 if { [dict size $kept] == 0 } {
   error "report.tcl: no kit cell (u_*) in the synthesised netlist"
 }
+# Every kit cell that the RTL instantiates is among them, with its master.
+set f [open $::env(SWAKEEP_RTL)]
+set rtl [read $f]
+close $f
+set named [regexp -all -inline {(sg13g2_\w+)\s+(u_\w+)\s*\(} $rtl]
+if { [llength $named] == 0 } {
+  error "report.tcl: no kit cell (u_*) in $::env(SWAKEEP_RTL)"
+}
+foreach {- master name} $named {
+  set n 0
+  dict for {inst synth_master} $kept {
+    if { [regexp "(^|\\.)$name\$" $inst] } {
+      if { $synth_master ne $master } {
+        error "report.tcl: kit cell $inst is $synth_master after synthesis, $master in the RTL"
+      }
+      incr n
+    }
+  }
+  if { $n == 0 } {
+    error "report.tcl: the RTL's kit cell $name is not in the synthesised netlist"
+  }
+}
 
 read_liberty $::env(FLOW_LIB)
 read_db $results/6_final.odb
@@ -47,7 +69,7 @@ dict for {name master} $kept {
     error "report.tcl: kept cell $name is [dict get $final $name], not $master"
   }
 }
-puts "kept cells: [dict size $kept], unchanged"
+puts "kept cells: [dict size $kept] ([expr {[llength $named] / 3}] names in the RTL), unchanged"
 
 set ::clock_tree_built 1
 read_sdc $::env(SWAKEEP_SDC)

@@ -44,14 +44,17 @@ set_output_delay -clock CLK 0 [get_ports {KEN_N[*]}]
 # exceptions
 # RST_N asserts asynchronously; its release passes the two-flip-flop reset
 # synchroniser (rst_r1, rst_s), and the band registers that it also resets
-# hold their reset value or are the band synchroniser's first stage.
+# hold their reset value or are the band synchroniser's first stage. Its
+# assertion opens the synchroniser's clock gate (GATE = !rst_s) at any time:
+# the gate's latch takes it in CLK's low phase, both flip-flops held in reset.
 set_false_path -from [get_ports RST_N]
 # BAND is asynchronous into the band synchroniser's first stage.
 set_false_path -from [get_ports {BAND[*]}] -to [get_pins {s1n*/D}]
 
 # The loop latch_g -> me_l, we_l -> LAT_EN -> latch_g is cut at LAT_EN's
 # entry to the latch gate: LAT_EN is high only inside CLK's high phase, so
-# CLK's own pin times the gate's edges (the timer cut this arc anyway).
+# CLK's own pin times the gate's edges (the timer cut this arc anyway). The
+# cut also ends EN_FAR's way through u_far_dly and u_lat_en there.
 set_disable_timing -from C -to Y [get_cells u_latch_g]
 # EN_FAR is timed at the latch gate's and PRE_N's input (below), not through
 # them: its rise comes while CLK already holds both, and its fall, the
@@ -66,14 +69,32 @@ set_disable_inferred_clock_gating [get_cells {u_latch_g u_latch_gd}]
 # The data checks below are zero-cycle by default; each is moved onto the
 # edge it guards: set-up to the edge after the enable's launch, hold to the
 # edge that launches it.
-# RWL_EN, WWL_EN, LAT_EN = CLK & enable: the enable is stable while CLK is
-# high (set-up at CLK's rise, hold to its fall).
+# RWL_EN, WWL_EN = CLK & enable, LAT_EN = CLK & me_rd & en_far_d: the
+# enable (me_rd for LAT_EN) is stable while CLK is high (set-up at CLK's
+# rise, hold to its fall).
 foreach gate {u_rwl_en u_wwl_en u_lat_en} {
   set_data_check -rise_from [get_pins $gate/A] -to [get_pins $gate/B] -setup 0
   set_data_check -fall_from [get_pins $gate/A] -to [get_pins $gate/B] -hold 0
   set_multicycle_path -setup 1 -through [get_pins $gate/B]
   set_multicycle_path -hold -1 -through [get_pins $gate/B]
 }
+# LAT_EN's late opening: en_far_d, EN_FAR through the delay cell u_far_dly,
+# rises inside CLK's high phase (after its rise: hold; before its fall:
+# set-up), so that LAT_EN opens at en_far_d and closes at CLK's fall; it
+# falls inside the low phase (after CLK's fall: hold, so that it never
+# closes the latch early; before the next rise: set-up, so that the next
+# read waits for EN_FAR again).
+set_data_check -rise_from [get_pins u_lat_en/A] -rise_to [get_pins u_lat_en/C] -hold 0
+set_data_check -fall_from [get_pins u_lat_en/A] -rise_to [get_pins u_lat_en/C] -setup 0
+set_data_check -fall_from [get_pins u_lat_en/A] -fall_to [get_pins u_lat_en/C] -hold 0
+set_data_check -rise_from [get_pins u_lat_en/A] -fall_to [get_pins u_lat_en/C] -setup 0
+set_multicycle_path -setup 1 -through [get_pins u_lat_en/C]
+set_multicycle_path -hold -1 -through [get_pins u_lat_en/C]
+# The kit clock gates u_rst_cg (on CLK) and u_ken_cg (on clk_n = !CLK) are
+# timed by their own Liberty gating checks, set-up and hold of GATE at the
+# rise of their CLK pin: u_rst_cg's at CLK's rise, u_ken_cg's at CLK's fall
+# through the inverter, so that KEN_N's registers take a clock at CLK's fall
+# only. No exception on either.
 # Data latches' gate = latch_g & WE: WE holds until the latch gate falls
 # (its stated hold). No set-up check: WE may move up to its set-up time, in
 # the gate's open phase, and then only opens the data latches late (they

@@ -7,29 +7,34 @@ SIGNOFF_NETLIST (the extracted column and the leaf cells' schematics),
 SIGNOFF_VDD, SIGNOFF_BAND and SPICE_USERINIT_DIR set. Block runs, two at a
 time, each in its own folder of SIGNOFF_DIR:
 
-  decoder    benches/decoder.sp: t_ctrl, t_dec, t_far_rise, t_far_fall
+  decoder    benches/decoder.sp: t_ctrl, t_dec, t_far_rise, t_far_fall, t_lat
              (controller and decoder, schematic)
-  column_cC  benches/model_column.sp with code C: t_lbl(C) and t_out (extracted column)
+  column_cC  benches/model_column.sp with code C: t_lbl(C), t_out and t_q
+             (extracted column)
   ugdn_cC    benches/ugdn.sp with code C: UGDN(C) (extracted column)
   access     benches/access.sp: CLK pin to the last DOUT bit, the corner's code
              (whole macro, extracted columns): the transistors' figure
 
 The terms go into model.args as plusargs, and rtl/swakeep_model.sv runs under
 benches/model_tb.sv, which reads the access bench's word after its inverse.
-The model has one t_out: the largest of the four column runs'.
+The model's DOUT time is its equation,
+  t_access(code) = t_ctrl + max(t_dec + t_lbl(code) + t_out, t_far_rise + t_lat + t_q),
+the output latch opening t_ctrl + t_far_rise + t_lat after CLK's rise. The
+model has one t_out and one t_q: the largest of the column runs' (t_q of
+DOUT's rise and of its fall).
 
-Printed, as figures model.NAME: t_access_ns (the model's own DOUT time for the
-corner's code), t_access0_ns .. t_access3_ns (the model's with each code on
-its BAND pins; none, with a line that says so, for a code other than the
-corner's whose UGDN term is under 120 mV or whose column or ugdn run gives
-no term, a keeper too weak to hold the LBL there: the model reads x with it),
-t_access_transistors_ns (the access run's), access_error_pct
-(100 |model - transistors| / transistors), ugdn0_mv .. ugdn3_mv (the model's
-UGDN terms), and the model's other terms t_ctrl_ns, t_dec_ns, t_lbl0_ns ..
-t_lbl3_ns, t_out_ns, t_far_rise_ns, t_far_fall_ns. Every figure but
-t_access_transistors_ns is the model's. A failed run, a failed or missing
-measure, an unreadable table or a model read that is not the word written
-exits non-zero.
+Printed, as figures model.NAME, all of them the model's: t_access_ns (the
+model's own DOUT time for the corner's code), t_access0_ns .. t_access3_ns
+(the model's with each code on its BAND pins; none, with a line that says
+so, for a code other than the corner's whose UGDN term is under 120 mV or
+whose column or ugdn run gives no term, a keeper too weak to hold the LBL
+there: the model reads x with it), access_error_pct (100 |model -
+transistors| / transistors), ugdn0_mv .. ugdn3_mv (the model's UGDN terms),
+and the model's other terms t_ctrl_ns, t_dec_ns, t_far_rise_ns,
+t_far_fall_ns, t_lat_ns, t_lbl0_ns .. t_lbl3_ns, t_out_ns, t_q_ns; and the
+one figure that is not the model's, t_access_transistors_ns (the access
+run's). A failed run, a failed or missing measure, an unreadable table or a
+model read that is not the word written exits non-zero.
 """
 
 import json
@@ -55,14 +60,20 @@ MODEL_SOURCES = ("rtl/swakeep_model.sv", "rtl/swakeep_ctrl.sv", "benches/model_t
 DECODER_TERMS = {
     "t_ctrl_ns": ("m_ctrl_ns", ("tc_r", "tre_r")),
     "t_dec_ns": ("m_dec_ns", ("tre_r", "trw_r")),
-    "t_far_rise_ns": ("m_far_rise_ns", ("tce_r", "ter_r")),
-    "t_far_fall_ns": ("m_far_fall_ns", ("tcef_r", "tef_r")),
+    "t_far_rise_ns": ("m_far_rise_ns", ("tre_r", "ter_r")),
+    "t_far_fall_ns": ("m_far_fall_ns", ("tcf_r", "tef_r")),
+    "t_lat_ns": ("m_lat_ns", ("ter_r", "tlat_r")),
 }
 
-# model_column.sp: row 14 (holding 0) read at 10 ns, row 15 (holding 1) at 30 ns, to 60 ns
-COLUMN_READ0_NS = (10.0, 30.0)
-COLUMN_READ1_NS = (30.0, 60.0)
+# model_column.sp's reads, (edge, end) in ns: row 14 holds 0, row 15 holds 1
+COLUMN_READ_A_NS = (10.0, 30.0)  # row 14, latch open from the edge
+COLUMN_READ_B_NS = (30.0, 50.0)  # row 15, latch opened late: t_q of DOUT's rise
+COLUMN_READ_C_NS = (50.0, 70.0)  # row 14, latch opened late: t_q of DOUT's fall
+COLUMN_READ_D_NS = (70.0, 100.0)  # row 15, latch open from the edge: t_lbl, t_out
 COLUMN_KEN = ("v(ken_n1)", "v(ken_n2)", "v(ken_n3)")
+COLUMN_GBLN = "v(xcol.xgo_gbln)"
+# the GBL has settled when GBLN, the latch's input, is this close to its rail (share of VDD)
+GBLN_SETTLED = 0.1
 
 # model_tb.sv's word: row 15 holds 0xAAAA, written after 0x5555 in row 14
 MODEL_WORD = "aaaa"
@@ -144,7 +155,7 @@ def meas_values(log):
 
 
 def decoder_terms(log):
-    """t_ctrl, t_dec, t_far_rise, t_far_fall in ns from the decoder run's log."""
+    """t_ctrl, t_dec, t_far_rise, t_far_fall, t_lat in ns from the decoder run's log."""
     values, failed = meas_values(log)
     terms = {}
     for term, (name, times) in DECODER_TERMS.items():
@@ -166,38 +177,77 @@ def decoder_terms(log):
 
 
 def column_terms(table, vdd, code):
-    """(t_lbl, t_out) in ns of a model_column run with the keeper code, and its checks.
+    """(t_lbl, t_out, t_q_rise, t_q_fall) in ns of a model_column run with the keeper code, and its checks.
 
-    Row 14's read (0) must leave LBLN_L and DOUT low; in row 15's read (1) the
-    precharge is off before RWL15 opens, LBLN_L and then DOUT rise, and DOUT
-    ends high. The code in force on KEN_N must be the run's."""
+    Read A (row 14, 0) must leave LBLN_L and DOUT low. Reads B (row 15, 1) and
+    C (row 14, 0) open the latch late: GBLN must have settled to the read's
+    level and DOUT must not move before LAT_EN's rise, then DOUT moves to the
+    read's level: t_q. In read D (row 15) the latch is open before LBLN_L
+    rises: t_lbl = RWL15 to LBLN_L, t_out = LBLN_L to DOUT. In reads of 1 the
+    precharge is off before RWL15 opens; each read ends DOUT at its level. The
+    code in force on KEN_N must be the run's."""
     times = table["time"]
     half = vdd / 2
-    if readout.code_in_force(table, COLUMN_READ1_NS[0], vdd, COLUMN_KEN) != code:
+    dout = vector(table, "v(dout)")
+    lat_en = vector(table, "v(lat_en)")
+    if readout.code_in_force(table, COLUMN_READ_D_NS[0], vdd, COLUMN_KEN) != code:
         raise MeasureError(f"the keeper code in force is not {code}")
-    start, end = (t * 1e-9 for t in COLUMN_READ0_NS)
+    if times[-1] < COLUMN_READ_D_NS[1] * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"the run stops at {times[-1] * 1e9:.3f} ns, before {COLUMN_READ_D_NS[1]} ns")
+
+    def window(read_ns):
+        return tuple(t * 1e-9 for t in read_ns)
+
+    def ends_at(level, end, read):
+        if readout.bit_level(value_at(times, dout, end - readout.SAMPLE_BEFORE_END_NS * 1e-9), vdd) != level:
+            raise MeasureError(f"DOUT does not end read {read} at {level}")
+
+    def precharge_off_first(start, end, read):
+        rwl = first_crossing(times, vector(table, "v(rwl15)"), half, "rise", after=start - 1e-9, before=start + 2e-9)
+        pre = first_crossing(times, vector(table, "v(pre_n)"), half, "rise", after=start - 1e-9, before=end)
+        if pre > rwl:
+            raise MeasureError(f"read {read}: PRE_N rises after RWL15: the precharge fights the read")
+        return rwl
+
+    start, end = window(COLUMN_READ_A_NS)
     for name in ("v(lbln_l)", "v(dout)"):
         if any(start < t < end for t in crossings(times, vector(table, name), half, "rise")):
-            raise MeasureError(f"{name} rises in the read of row 14, which holds 0")
-    start, end = (t * 1e-9 for t in COLUMN_READ1_NS)
-    rwl = first_crossing(times, vector(table, "v(rwl15)"), half, "rise", after=start - 1e-9, before=start + 2e-9)
-    pre = first_crossing(times, vector(table, "v(pre_n)"), half, "rise", after=start - 1e-9, before=end)
-    if pre > rwl:
-        raise MeasureError("PRE_N rises after RWL15: the precharge fights the read")
+            raise MeasureError(f"{name} rises in read A of row 14, which holds 0")
+    ends_at(0, end, "A")
+
+    t_q = {}
+    for read, read_ns, level in (("B", COLUMN_READ_B_NS, 1), ("C", COLUMN_READ_C_NS, 0)):
+        start, end = window(read_ns)
+        if level == 1:
+            precharge_off_first(start, end, read)
+        opened = first_crossing(times, lat_en, half, "rise", after=start, before=end)
+        gbln = value_at(times, vector(table, COLUMN_GBLN), opened)
+        if abs(gbln - level * vdd) > GBLN_SETTLED * vdd:
+            raise MeasureError(f"read {read}: GBLN is at {gbln:.3f} V when LAT_EN opens: the GBL has not settled")
+        edge = "rise" if level == 1 else "fall"
+        if any(start < t < opened for t in crossings(times, dout, half, "rise") + crossings(times, dout, half, "fall")):
+            raise MeasureError(f"read {read}: DOUT moves before LAT_EN opens")
+        moved = first_crossing(times, dout, half, edge, after=opened, before=end)
+        ends_at(level, end, read)
+        t_q[edge] = (moved - opened) * 1e9
+
+    start, end = window(COLUMN_READ_D_NS)
+    rwl = precharge_off_first(start, end, "D")
+    opened = first_crossing(times, lat_en, half, "rise", after=start - 1e-9, before=start + 2e-9)
     lbln = first_crossing(times, vector(table, "v(lbln_l)"), half, "rise", after=rwl, before=end)
-    dout = first_crossing(times, vector(table, "v(dout)"), half, "rise", after=lbln, before=end)
-    if readout.bit_level(value_at(times, vector(table, "v(dout)"), times[-1]), vdd) != 1:
-        raise MeasureError("DOUT does not end the read of row 15 at 1")
-    if times[-1] < end * (1 - 1e-6):
-        raise MeasureError(f"the run stops at {times[-1] * 1e9:.3f} ns, before {COLUMN_READ1_NS[1]} ns")
-    return (lbln - rwl) * 1e9, (dout - lbln) * 1e9
+    if opened > lbln:
+        raise MeasureError("read D: LAT_EN opens after LBLN_L rises: t_out is not the open latch's")
+    moved = first_crossing(times, dout, half, "rise", after=lbln, before=end)
+    if readout.bit_level(value_at(times, dout, times[-1]), vdd) != 1:
+        raise MeasureError("DOUT does not end read D of row 15 at 1")
+    return (lbln - rwl) * 1e9, (moved - lbln) * 1e9, t_q["rise"], t_q["fall"]
 
 
-def worst_out(outs):
-    """The model's one t_out: the largest of the column runs'."""
-    if not outs:
-        raise MeasureError("no t_out")
-    return max(outs)
+def worst(name, values):
+    """The model's one value of a term measured in several runs: the largest."""
+    if not values:
+        raise MeasureError(f"no {name}")
+    return max(values)
 
 
 def plusargs(terms):
@@ -235,11 +285,18 @@ def model_result(output, band, refused=False):
     return access
 
 
+def equation(terms, code):
+    """t_access(code) = t_ctrl + max(t_dec + t_lbl(code) + t_out, t_far_rise + t_lat + t_q)."""
+    data = terms["t_dec_ns"] + terms[f"t_lbl{code}_ns"] + terms["t_out_ns"]
+    latch = terms["t_far_rise_ns"] + terms["t_lat_ns"] + terms["t_q_ns"]
+    return terms["t_ctrl_ns"] + max(data, latch)
+
+
 def check_equation(access, terms, code):
-    """The model's DOUT time must be its equation, t_ctrl + t_dec + t_lbl(code) + t_out."""
-    equation = terms["t_ctrl_ns"] + terms["t_dec_ns"] + terms[f"t_lbl{code}_ns"] + terms["t_out_ns"]
-    if abs(access - equation) > MODEL_ROUNDING_NS:
-        raise MeasureError(f"the model's DOUT time {access:.4f} ns is not its equation's {equation:.4f} ns")
+    """The model's DOUT time must be its equation (see equation)."""
+    equation_ns = equation(terms, code)
+    if abs(access - equation_ns) > MODEL_ROUNDING_NS:
+        raise MeasureError(f"the model's DOUT time {access:.4f} ns is not its equation's {equation_ns:.4f} ns")
 
 
 def error_pct(model, transistors):
@@ -300,19 +357,19 @@ def run_all(jobs):
 
 
 def code_terms(code, logs, folder, vdd):
-    """(t_lbl, t_out, ugdn_mv) of one code from its column and ugdn runs."""
+    """(t_lbl, t_out, t_q_rise, t_q_fall, ugdn_mv) of one code from its column and ugdn runs."""
     for name in (f"column_c{code}", f"ugdn_c{code}"):
         if isinstance(logs[name], MeasureError):
             raise logs[name]
     try:
-        lbl, out = column_terms(read_table(folder / f"column_c{code}" / "model_column.txt"), vdd, code)
+        column = column_terms(read_table(folder / f"column_c{code}" / "model_column.txt"), vdd, code)
     except MeasureError as error:
         raise MeasureError(f"column_c{code}: {error}") from None
     try:
         ugdn = ugdn_measure(folder / f"ugdn_c{code}" / "ugdn.txt", vdd, code)[0]
     except MeasureError as error:
         raise MeasureError(f"ugdn_c{code}: {error}") from None
-    return lbl, out, ugdn
+    return column + (ugdn,)
 
 
 def environment(name):
@@ -371,16 +428,18 @@ def main():
     # A code other than the corner's whose runs give no terms (a keeper that
     # loses the LBL, a run that stops) is left out: the model reads x with it.
     terms = decoder_terms(logs["decoder"])
-    outs, missing = [], {}
+    outs, qs, missing = [], [], {}
     for code in CODES:
         try:
-            terms[f"t_lbl{code}_ns"], out, terms[f"ugdn{code}_mv"] = code_terms(code, logs, folder, vdd)
+            terms[f"t_lbl{code}_ns"], out, q_rise, q_fall, terms[f"ugdn{code}_mv"] = code_terms(code, logs, folder, vdd)
             outs.append(out)
+            qs += [q_rise, q_fall]
         except MeasureError as error:
             if code == band:
                 raise
             missing[code] = str(error)
-    terms["t_out_ns"] = worst_out(outs)
+    terms["t_out_ns"] = worst("t_out", outs)
+    terms["t_q_ns"] = worst("t_q", qs)
     args_text = plusargs(terms) + "".join(f"+no_code{code}\n" for code in missing)
     (folder / "model.args").write_text(args_text)
     vvp = compile_model(folder, root)

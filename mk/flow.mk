@@ -37,7 +37,7 @@ flow-run:
 	@for c in slow fast; do \
 	  lib=$(FLOW_LIB_slow); test $$c = fast && lib=$(FLOW_LIB_fast); \
 	  FLOW_RESULTS=$(FLOW_WORK)/results/ihp-sg13g2/swakeep_ctrl/base FLOW_CORNER=$$c FLOW_LIB=$$lib \
-	  SWAKEEP_SDC=$(CURDIR)/flow/swakeep_ctrl.sdc \
+	  SWAKEEP_SDC=$(CURDIR)/flow/swakeep_ctrl.sdc SWAKEEP_RTL=$(CURDIR)/rtl/swakeep_ctrl.sv \
 	  openroad -no_init -no_splash -exit flow/report.tcl >$(FLOW_WORK)/timing_$$c.log 2>&1 \
 	    || { tail -30 $(FLOW_WORK)/timing_$$c.log >&2; echo "flow: timing at $$c failed ($(FLOW_WORK)/timing_$$c.log)" >&2; exit 1; }; \
 	done

@@ -10,11 +10,15 @@
 LOGIC_OUT  := $(BUILD)/logic
 
 # The model's plusargs: the architecture's stage budgets (section "Budgets":
-# t_ctrl 0.6, t_dec 0.5, t_lbl 0.8, t_out 0.5 + 0.6 ns; EN_FAR 0.6 ns rise and
-# 0.8 ns fall) and its UGDN design target U* (150 mV) at every code. Budgets,
-# not figures of any run: no transistor corner bears on the logic.
-LOGIC_TIMES := +t_ctrl_ns=0.6 +t_dec_ns=0.5 +t_out_ns=1.1 +t_far_rise_ns=0.6 +t_far_fall_ns=0.8 \
-               +t_lbl0_ns=0.8 +t_lbl1_ns=0.8 +t_lbl2_ns=0.8 +t_lbl3_ns=0.8
+# t_ctrl 0.6, t_dec 0.5, t_lbl 0.8, t_out 0.5 + 0.6 ns), EN_FAR's 0.6 ns rise
+# from the row drivers (the replica row, as t_dec's 0.5 ns, and its OR) and
+# 0.6 + 0.8 ns fall from CLK's fall, t_lat 1.2 ns (EN_FAR at 1.2 ns to the
+# end of the GBL's budget at 2.4 ns: the delay cell covers the GBL), t_q 0.6 ns
+# (the latch and DOUT driver's stage), and the UGDN design target U* (150 mV)
+# at every code. Budgets, not figures of any run: no transistor corner bears
+# on the logic.
+LOGIC_TIMES := +t_ctrl_ns=0.6 +t_dec_ns=0.5 +t_out_ns=1.1 +t_far_rise_ns=0.6 +t_far_fall_ns=1.4 \
+               +t_lat_ns=1.2 +t_q_ns=0.6 +t_lbl0_ns=0.8 +t_lbl1_ns=0.8 +t_lbl2_ns=0.8 +t_lbl3_ns=0.8
 LOGIC_UGDN  := +ugdn0_mv=150 +ugdn1_mv=150 +ugdn2_mv=150 +ugdn3_mv=150
 # the bench's one case of a code under the 120 mV limit: UGDN(code 0) 100 mV
 LOGIC_UGDN_LOW := +ugdn0_mv=100 +ugdn1_mv=150 +ugdn2_mv=150 +ugdn3_mv=150

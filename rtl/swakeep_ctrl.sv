@@ -28,8 +28,11 @@ module swakeep_ctrl (
   // reset
   // Two-flip-flop reset synchroniser: asserted asynchronously, released at
   // the second rising edge after RST_N rises.
-  logic rst_r1, rst_s;
-  always_ff @(posedge CLK or negedge RST_N)
+  // Clocked only until rst_s is set (a kit clock gate): two flip-flops fewer
+  // on CLK in every cycle after reset (read energy).
+  logic rst_r1, rst_s, rst_clk;
+  (* keep *) sg13g2_lgcp_1 u_rst_cg (.GCLK(rst_clk), .CLK(CLK), .GATE(~rst_s));
+  always_ff @(posedge rst_clk or negedge RST_N)
     if (!RST_N) begin
       rst_r1 <= 1'b0;
       rst_s  <= 1'b0;
@@ -95,7 +98,13 @@ module swakeep_ctrl (
   // nor moves CLK deeper into the logic.
   (* keep *) sg13g2_and2_1 u_rwl_en (.X(RWL_EN), .A(CLK), .B(me_rd));
   (* keep *) sg13g2_and2_1 u_wwl_en (.X(WWL_EN), .A(CLK), .B(WEN));
-  (* keep *) sg13g2_and2_1 u_lat_en (.X(LAT_EN), .A(CLK), .B(me_rd));
+  // The output latch opens only once the replica row's far end has risen and
+  // a delay cell has covered the GBL's evaluation, so that DOUT keeps its old
+  // word until the new one is in: no pulse to 0 on a read of ones after ones
+  // (read energy). It still closes at CLK's fall, one gate from CLK.
+  (* keep *) logic en_far_d;
+  (* keep *) sg13g2_dlygate4sd1_1 u_far_dly (.X(en_far_d), .A(EN_FAR));
+  (* keep *) sg13g2_and3_1 u_lat_en (.X(LAT_EN), .A(CLK), .B(me_rd), .C(en_far_d));
   // Precharge (active low) falls only once CLK, EN_FAR and LAT_EN are all low.
   (* keep *) sg13g2_or3_1  u_pre_n  (.X(PRE_N), .A(CLK), .B(EN_FAR), .C(LAT_EN));
 
@@ -126,9 +135,18 @@ module swakeep_ctrl (
 
   // Code in force, held as KEN_N, updated at CLK's fall only. Agreed: the new
   // sample. Disagreeing: the hotter of the code in force and the new sample.
-  always_ff @(negedge CLK or negedge rst_s)
-    if (!rst_s)     KEN_N <= 3'b000;
-    else if (agree) KEN_N <= t_new;
-    else            KEN_N <= KEN_N & t_new;
+  // Clocked only in a cycle whose next code differs (a kit clock gate on !CLK,
+  // its gate latched while CLK is high): three flip-flops fewer on the clock
+  // in a steady band (read energy).
+  logic [3:1] ken_next;
+  assign ken_next = agree ? t_new : (KEN_N & t_new);
+
+  logic clk_n, ken_clk;
+  assign clk_n = ~CLK;
+  (* keep *) sg13g2_lgcp_1 u_ken_cg (.GCLK(ken_clk), .CLK(clk_n), .GATE(ken_next != KEN_N));
+
+  always_ff @(posedge ken_clk or negedge rst_s)
+    if (!rst_s) KEN_N <= 3'b000;
+    else        KEN_N <= ken_next;
 
 endmodule

@@ -23,7 +23,10 @@ xdec A_L0 A_L1 A_L2 A_L3 RWL_EN_C WWL_EN_C
 + EN_FAR VDD VSS decoder
 * drivers of the lines along the 16 columns (the synthesised cells are too weak)
 xdpre  PRE_N_C  PRE_N  VDD VSS en_driver
-xdlat  LAT_EN_C LAT_EN VDD VSS en_driver
+* LAT_EN: 16 output-latch gates and the foot row, about 60 fF, on a kit buf_2:
+* it opens after the replica's delay, so the en_driver's speed (sized for
+* PRE_N's 250 fF) is not needed and its energy is (design notes, E2)
+xdlat  LAT_EN LAT_EN_C VDD VSS sg13g2_buf_2
 xdwen  WEN_C    WEN    VDD VSS en_driver
 xdken1 KEN_C1   KEN_N1 VDD VSS en_driver
 xdken2 KEN_C2   KEN_N2 VDD VSS en_driver

@@ -14,12 +14,15 @@
 //     an idle cycle, with every input changed 1 ns after the rising edge:
 //     the right enables in the high phase, the latched values held through
 //     the high phase and past CLK's fall until EN_FAR falls, the next values
-//     only after.
+//     only after; LAT_EN still low just after the edge, before EN_FAR rises,
+//     and one LAT_EN pulse in a read, none otherwise.
 //   - always: the latches open only while CLK, EN_FAR and LAT_EN are low;
 //     PRE_N = CLK | EN_FAR | LAT_EN; the enables only in CLK's high phase,
-//     never RWL_EN and WWL_EN together; latched values move only while the
-//     latches are open; KEN_N moves only at CLK's fall (or in reset) and is
-//     always a thermometer code.
+//     never RWL_EN and WWL_EN together; LAT_EN (the output latch, opened
+//     late) high only while RWL_EN is, rising only after EN_FAR has risen in
+//     that high phase, falling only at CLK's fall (or in reset); latched
+//     values move only while the latches are open; KEN_N moves only at CLK's
+//     fall (or in reset) and is always a thermometer code.
 //   - band (DR-4): for every ordered pair of distinct codes, both orders of
 //     the two bits, four skews under one period and eight phases of CLK,
 //     KEN_N is never weaker than both the old and the new code, and the new
@@ -80,7 +83,14 @@ module tb_swakeep_ctrl;
   bit  settled = 0;       // past the first low phase: no output may be unknown
   int  band_floor = -1;   // the weakest code allowed now (-1: not checked)
 
+  real t_rise = -1.0, t_far_rise = -1.0;
+  int  lat_rises = 0;     // LAT_EN's rises since CLK's last rise
   always @(negedge CLK) t_fall = $realtime;
+  always @(posedge CLK) begin
+    t_rise = $realtime;
+    lat_rises = 0;
+  end
+  always @(posedge EN_FAR) t_far_rise = $realtime;
   always @(posedge dut.rst_s) t_rst_s_rise = $realtime;
   always @(negedge dut.rst_s) t_rst_s_rise = 1.0e9;
 
@@ -97,9 +107,21 @@ module tb_swakeep_ctrl;
       fail("an enable is high outside CLK's high phase");
     if (RWL_EN === 1'b1 && WWL_EN === 1'b1)
       fail("RWL_EN and WWL_EN high together");
-    if (RWL_EN !== LAT_EN && settled)
-      fail("LAT_EN differs from RWL_EN");
+    if (LAT_EN === 1'b1 && RWL_EN !== 1'b1)
+      fail("LAT_EN high outside RWL_EN's high phase");
   end
+
+  // The output latch opens late: after EN_FAR has risen in this high phase.
+  always @(posedge LAT_EN) begin
+    lat_rises++;
+    #0.001 if (EN_FAR !== 1'b1 || t_far_rise < t_rise)
+      fail("LAT_EN rose before EN_FAR rose in this high phase");
+  end
+
+  // It closes with CLK (or at a reset).
+  always @(negedge LAT_EN)
+    if (dut.rst_s === 1'b1 && ($realtime - t_fall) > 0.01)
+      fail("LAT_EN fell away from CLK's fall");
 
   always @(posedge RWL_EN or posedge WWL_EN or posedge LAT_EN)
     if (dut.rst_s !== 1'b1 || $realtime <= t_rst_s_rise)
@@ -139,14 +161,21 @@ module tb_swakeep_ctrl;
   task automatic cycle(input logic me, we, input logic [3:0] a, input logic [15:0] d,
                        input logic nme, nwe, input logic [3:0] na, input logic [15:0] nd);
     @(posedge CLK);
-    #1 present(nme, nwe, na, nd);
-    #4;  // mid high phase
+    #0.3;  // EN_FAR not risen yet: the output latch still closed
+    if (RWL_EN !== (me & ~we) || LAT_EN !== 1'b0 || WWL_EN !== (me & we))
+      fail($sformatf("enables RWL %b WWL %b LAT %b before EN_FAR's rise for ME %b WE %b",
+                     RWL_EN, WWL_EN, LAT_EN, me, we));
+    #0.7 present(nme, nwe, na, nd);
+    #4;  // mid high phase, EN_FAR risen
+    if (EN_FAR !== me) fail($sformatf("EN_FAR = %b mid high phase for ME %b", EN_FAR, me));
     if (RWL_EN !== (me & ~we) || LAT_EN !== (me & ~we) || WWL_EN !== (me & we))
       fail($sformatf("enables RWL %b WWL %b LAT %b for ME %b WE %b", RWL_EN, WWL_EN, LAT_EN, me, we));
     if (A_L !== a) fail($sformatf("A_L = %h, expected %h", A_L, a));
     if (WEN !== (me & we)) fail($sformatf("WEN = %b in the high phase", WEN));
     if (we && D_L !== d) fail($sformatf("D_L = %h, expected %h", D_L, d));
     @(negedge CLK);
+    if (lat_rises != (me & ~we))
+      fail($sformatf("LAT_EN rose %0d times in the high phase for ME %b WE %b", lat_rises, me, we));
     #0.5;  // CLK low, EN_FAR still high after an access: latches closed
     if (me) begin
       if (EN_FAR !== 1'b1) fail("EN_FAR low 0.5 ns after CLK's fall");

@@ -27,12 +27,13 @@ start-up checks have nothing to judge here.
  +v----v----v--v-----v---------v--------v--------------------------+
  | swakeep_ctrl (rtl/swakeep_ctrl.sv -> kit sg13g2 cells)          |
  |  input latches (gate !CLK & !EN_FAR & !LAT_EN; data latches     |
- |  only ahead of a write), clock gates RWL_EN WWL_EN LAT_EN,       |
+ |  only ahead of a write), clock gates RWL_EN WWL_EN, LAT_EN =    |
+ |  CLK & read & delayed EN_FAR (output latch opens late),         |
  |  PRE_N = CLK | EN_FAR | LAT_EN, WEN latched, band synchroniser  |
- |  -> KEN_N[3:1] (updated at CLK's fall only; reset: code 3)       |
+ |  -> KEN_N[3:1] (updated at CLK's fall only; reset: code 3)      |
  +--+-----------+------------^-------+-------------+---------------+
     | A_L[3:0]  | RWL_EN     | EN_FAR| D_L, WEN    | PRE_N LAT_EN KEN_N[3:1]
-    |           | WWL_EN     |       |             | (en_driver each)
+    |           | WWL_EN     |       |             | (en_driver each; LAT_EN buf_2)
  +--v-----------v------------+-+  +--v-----------+ |
  | decoder: predec2to4 x2,     |  | write_driver | x16
  | en_driver x2, row_driver x16|  +--+--------+--+ |
@@ -162,7 +163,7 @@ timing).
 | ME, WE | in | macro enable; write (1) or read (0) |
 | ADDR[3:0] | in | row address |
 | DIN[15:0] | in | write data |
-| DOUT[15:0] | out | read data, DOUT = Q; held until the next read's edge, then may pulse to 0 inside the access window |
+| DOUT[15:0] | out | read data, DOUT = Q; held until the output latch opens in the next read (the replica row's EN_FAR and a delay cell after the edge), then the new word |
 | BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous, slow; in force about three cycles after it settles |
 | VDD, VSS | | one supply, 1.08 to 1.32 V |
 

@@ -35,8 +35,11 @@ WE, ADDR and DIN pass latches that close at the rising edge, so the row is
 decoded before the edge and only the enables move after it. In a read the
 selected row's read wordline (RWL) opens the read stacks of its 16 cells:
 a stored 1 discharges its local bitline (LBL), the local inverter pulls the
-global bitline (GBL) low, and the output latch, transparent while LAT_EN is
-high, passes the bit to DOUT (DOUT = Q). In a write the row's write wordline
+global bitline (GBL) low, and the output latch passes the bit to DOUT
+(DOUT = Q) once LAT_EN opens it. LAT_EN opens late: a replica row, driven
+and loaded as a real row, returns EN_FAR when its wordlines are up, and a
+kit delay cell after it covers the GBL's evaluation; so DOUT keeps the
+previous word until the new one is in. In a write the row's write wordline
 (WWL) opens and the write drivers drive both write bitlines.
 
 At CLK's fall the order is a handshake: LAT_EN closes the output latch
@@ -47,24 +50,26 @@ data never meet an open wordline, and precharge never fights a read stack or
 an open output latch. The write data latches open only ahead of a write.
 
 A read's word is valid on DOUT from the access time after the edge until the
-next read's edge. Between the edge and the access time DOUT is not valid: a
-bit that reads 1 after a 1 pulses to 0 and back, because the output latch
-opens while the GBL is still precharged.
+output latch opens in the next read. Between that opening and the access
+time DOUT is not valid; where the GBL is already settled when the latch
+opens, as at every corner run (dout_pulsed 0 in read_energy_ones at tt, and
+the output hold below), a bit that reads the same value as before does not
+move.
 
 ```
               set-up  hold
               |<--->|<->|
- ME WE ADDR  =X=====valid===X=====================================X=====valid==
- DIN          |     |                                             |
- CLK         _______/-------------- 10 ns -------------\__________________/-----
-                    |                                  |
- DOUT        ===== previous word =====|xxxxxxxxx|===== word read =====|xxxxxxxx
-                    |<-- output hold ->|        |
-                    |<-------- read access ---->|
- RWL         _________/---------------------------\________________________
- LAT_EN      _________/---------------------------\________________________
- EN_FAR      ______________/-------------------------\_____________________
- PRE_N       --------/--------------------------------------\______/-------
+ ME WE ADDR  =X=valid===X=============================================X==valid==
+ DIN          |         |                                             |
+ CLK         _______/------- 10 ns ---------------------\___________________/---
+                    |                                   |
+ DOUT        === previous word =======|xxxx|==== word read =====================
+                    |<-- output hold ->|    |
+                    |<---- read access ---->|
+ RWL         _________/-----------------------------------\_____________________
+ EN_FAR      _____________/----------------------------------\__________________
+ LAT_EN      ____________________/-----------------------\______________________
+ PRE_N       _______/------------------------------------------\____________/---
 ```
 
 ![A read cycle](read-cycle-tt.png)
@@ -215,18 +220,23 @@ devices set at that corner (design notes, B1).
 rtl/swakeep_model.sv has the macro's pins and cycle, the controller's RTL
 inside, 16 words of storage, and these equations:
 
-    t_access(code) = t_ctrl + t_dec + t_lbl(code) + t_out
+    t_access(code) = t_ctrl + max(t_dec + t_lbl(code) + t_out,
+                                  t_far_rise + t_lat + t_q)
     read valid     = UGDN(code) >= 120 mV, the code held through the read,
                      and the data in before the output latch closes
 
-DOUT goes unknown when the output latch opens (t_ctrl after CLK's rise) and
-takes the word t_access(code) after it. Its terms are plusargs with no
-defaults; the model bench (meas/model_bench.py) writes them from block runs
-at the corner: the decoder bench (CLK pin to RWL_EN at the row drivers,
-RWL_EN to RWL, the replica's EN_FAR delays; schematic), benches/model_column.sp
-with each code (RWL to LBLN, LBLN to DOUT; extracted column) and the ugdn
-bench with each code (extracted column). t_out is the largest of the four
-column runs'.
+The first branch is the data path (CLK to RWL_EN, the row, the LBL, the GBL
+and the open latch); the second the output latch's late opening (the
+replica row's EN_FAR, the delay cell, LAT_EN, the latch and DOUT driver).
+DOUT holds its word until the latch opens and takes the new word
+t_access(code) after CLK's rise. Its terms are plusargs with no defaults;
+the model bench (meas/model_bench.py) writes them from block runs at the
+corner: the decoder bench (CLK pin to RWL_EN at the row drivers, RWL_EN to
+RWL, the replica's EN_FAR delays, EN_FAR to LAT_EN at the columns;
+schematic), benches/model_column.sp with each code (RWL to LBLN, LBLN to
+DOUT with the latch open, LAT_EN to DOUT with the GBL settled; extracted
+column) and the ugdn bench with each code (extracted column). t_out and t_q
+are the largest of the four column runs'.
 
 | term | tt | ss_hot | run, source |
 |---|---|---|---|

@@ -114,6 +114,24 @@ from the schematic, the extracted column or the model.
   in the operating point. The same deck (scratch copy, extracted column)
   then read row 15: t_lbl(3) 0.225 ns, t_out 0.273 ns.
 
+### S8. The timed model timed DOUT from the data path alone
+- What: with the late output latch (E2), DOUT moves only once LAT_EN opens,
+  so the model's access (t_ctrl + t_dec + t_lbl(code) + t_out, DOUT unknown
+  from t_ctrl on) no longer described the macro.
+- Fix: t_access(code) = t_ctrl + max(t_dec + t_lbl(code) + t_out,
+  t_far_rise + t_lat + t_q), with two new terms: t_lat, EN_FAR's rise to
+  LAT_EN at the columns (decoder bench), and t_q, LAT_EN to DOUT with the
+  GBL settled (model_column, the latch opened late). DOUT holds its word
+  until the latch opens. t_far_rise now starts at RWL_EN at the row
+  drivers (from the controller's RWL_EN it counted the en_driver twice,
+  about 0.16 ns at ss_hot) and t_far_fall at the CLK pin's fall. The
+  decoder and model-column benches drive LAT_EN from a kit buf_2 into the
+  macro's load. After (`signoff sim signoff/swakeep.toml model`, work
+  tree, model against extracted column): 1.848 % at tt, 3.276 % at
+  ss_hot; the latch's path sets the access at both (ss_hot: 1.642 ns after
+  t_ctrl against 1.145 ns for the data path), so every code gives the same
+  model access there.
+
 ## Bitcell and write driver
 
 ### B1. Leakage stretch row missed (leakage, stretch: at most 2 nA a bit at ff, 1.32 V, 125 C)
@@ -397,10 +415,18 @@ from the schematic, the extracted column or the model.
   UGDN keepers and the 60 fF bank; PRE_N 0.41; decoder 0.32; controller
   0.46 (band synchroniser's six flip-flops 0.12, latches 0.12); LAT_EN
   line 0.09 pJ.
-- Now: attempt 3 is not in the product. Taking it in needs the work listed
-  above and the march at every corner, which did not fit before this
-  commit's CI; the product still gives 3.78 pJ, and the row stays in
-  signoff/pending with that figure and attempt 3's.
+- Taken in (attempt 3, rebuilt in the product): rtl/swakeep_ctrl.sv
+  (u_far_dly, u_lat_en as an and3, u_rst_cg, u_ken_cg), the LAT_EN line on
+  a kit buf_2 (spice/swakeep.spice), the model and its bench, the decoder
+  and model-column benches, the controller's self-check, the flow's
+  constraints (F5, F6) and the logic fault's patch. `signoff sim
+  signoff/swakeep.toml read_energy_ones --corner tt` on the work tree:
+  2.931 pJ, dout_pulsed 0 (extracted column); access at ss_hot 1.902 ns
+  (the same, access bench). The CI figures are in the README.
+- Cost: DOUT now waits for the replica and its delay cell, not for its own
+  GBL, so the read access hardly depends on the keeper code and the cold
+  speed-up (stretch, already out of reach) shrinks with it; access at
+  ss_hot rose from 1.520 to 1.902 ns, against 4.0 ns.
 
 ### C8. The data latches closed late (hold margin)
 - What: with the data latches' gate on an `sg13g2_and2_1` (E1, fix 2), the
@@ -440,9 +466,10 @@ from the schematic, the extracted column or the model.
 - Cause: this OpenROAD stops, instead of skipping, when a net to buffer
   touches a dont_touch instance.
 - Fix: no dont_touch. flow/report.tcl checks instead that every kit cell of
-  the RTL (the 27 instances u_*) leaves the routed design with its
+  the RTL (then 27 instances u_*) leaves the routed design with its
   synthesised master; a resized or lost one fails the flow bench. None
-  changed (make flow).
+  changed (make flow). Since the late output latch (E2) the one exception
+  is the delay cell (F5).
 
 ### F2. The clock tree moved the input latches' close past the stated hold
 - What: hold slack at the slow corner -0.49 ns (DIN into the data latches),
@@ -477,3 +504,23 @@ from the schematic, the extracted column or the model.
   ME latch.
 - Fix: the reference is the clock gate's CLK pin (u_rwl_en/A), ahead of
   anything that EN_FAR gates.
+
+### F5. The flow removed the delay cell u_far_dly
+- What: with the late output latch (E2) `make flow` stopped at
+  flow/report.tcl: "kept cell u_far_dly is gone from the routed design".
+- Cause: at timing-driven global placement the flow's buffer removal takes
+  `sg13g2_dlygate4sd1_1` for a buffer ("Removed 1 buffers").
+- Fix: `set_dont_touch` on that one cell from the floorplan on
+  (flow/pre_floorplan.tcl). `make flow` then ran through with neither of
+  F1's stops, 0 buffers removed and the 30 kept cells unchanged;
+  flow/report.tcl now also checks every kit cell that the RTL names.
+
+### F6. The late latch's new input was unchecked
+- What: after the change no timing check ended at u_lat_en's third input
+  (en_far_d): the report found no path through it.
+- Cause: as in F3, the timer infers no gating check where a gate drives
+  only a port.
+- Fix: four data checks in flow/swakeep_ctrl.sdc: en_far_d rises after
+  CLK's rise and before its fall, and falls after CLK's fall and before the
+  next rise. Slack (make flow, slow / fast): set-up 8.69 / 8.87 ns, hold
+  0.47 / 0.34 ns.
