@@ -28,14 +28,16 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - The march changes every input at the stated hold time, opposite data
        in adjacent rows, every corner; own rows ``order_enfar_pren``,
        ``order_enfar_latch``.
-     - met at all five corners (least 0.252 and 0.109 ns at ff_hot, CI run
-       of commit 1bc849d, extracted column)
+     - met at all five corners (least 0.253 and 0.110 ns at ff_hot, CI run
+       of commit 9fa7a04, extracted column)
    * - DR-2
      - Output latch closes on the edge that starts the GBL precharge.
      - serious
-     - PRE_N falls only when LAT_EN and EN_FAR are low.
+     - PRE_N falls only when LAT_EN and EN_FAR are low; LAT_EN, which now
+       opens late from the replica row (design notes, E2), still falls with
+       CLK.
      - March, both patterns; own row ``order_laten_gbl``.
-     - met (least 0.635 ns, ff_hot, CI run of commit 1bc849d, extracted
+     - met (least 0.623 ns, ff_hot, CI run of commit 9fa7a04, extracted
        column)
    * - DR-3
      - Read stack gated by QB gave DOUT = not Q.
@@ -53,24 +55,24 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        (benches/logic_bench.sv, row ``logic_bench``) around the timed model:
        1080 skewed cases in both orders at several CLK phases, checking DOUT
        and the code in force at every read.
-     - self-check passes; logic bench met: 0 failures in 59323 checks (CI run of commit 1bc849d)
+     - self-check passes; logic bench met: 0 failures in 59323 checks (CI run of commit 9fa7a04)
    * - DR-5
      - Planted keeper fault changed nothing at code 3.
      - serious
      - Leg D's enable tied to VDD instead.
      - ``[[fault]]`` tests/faults/legd_enable_vdd.patch (schematic and
        drawing) fails ``ugdn_hot``.
-     - caught: 92.4 mV at ff_hot (CI run of commit 1bc849d, extracted
+     - caught: 92.4 mV at ff_hot (CI run of commit 9fa7a04, extracted
        column). The model's own row is its read access at ss_hot
        (``model_access_hot``), which the read-stack fault
-       (tests/faults/read_stack_keeper_l.patch) fails: 4.318 ns at ss_hot; the same
-       patch fails ``read_access_hot``: 4.105 ns at ss_hot
+       (tests/faults/read_stack_keeper_l.patch) fails: 4.307 ns at ss_hot; the same
+       patch fails ``read_access_hot``: 4.127 ns at ss_hot
    * - DR-6
      - Hold time assumed zero.
      - serious
      - Hold measured at every corner and stated (0.5 ns).
      - Own row ``hold_time`` on the march.
-     - met (latest close 0.339 ns, ss_hot, CI run of commit 1bc849d)
+     - met (latest close 0.337 ns, ss_hot, CI run of commit 9fa7a04)
    * - DR-7
      - Short benches read before the agreed code is in force.
      - serious
@@ -86,8 +88,9 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        three recorded attempts.
      - ``make keeper-sweep``; access_codes prints keeper and read currents;
        attempts 1 to 3 in doc/design-notes.md, K4.
-     - stretch row unmet, out of reach: 1.28 % (extracted column, CI run of
-       commit 1bc849d), bound 4.48 % (signoff/pending)
+     - stretch row unmet, out of reach: -0.09 % (extracted column, CI run
+       of commit 9fa7a04, with the late output latch), bound 4.48 %
+       (signoff/pending)
    * - DR-9
      - The 64-row bank does not fit the GBL and enable budgets.
      - serious
@@ -118,16 +121,16 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - minor
      - Read energy measured from the macro's supply over whole read cycles.
      - Row ``read_energy`` on the march; own row ``read_energy_ones``.
-     - 2.74 pJ at tt (CI run of commit 1bc849d, extracted column); the
-       worst word, 3.78 pJ, is a listed miss (three attempts, design notes
-       E2; the third, 2.931 pJ in a scratch clone, not yet in the product)
+     - met: 2.66 pJ at tt, the worst word 2.93 pJ with the late output
+       latch (design notes E2, attempt 3; CI run of commit 9fa7a04,
+       extracted column)
    * - DR-14
      - Write drivers pull both write bitlines low under a still-open WWL.
      - serious
      - WEN is the latched ME and WE; EN_FAR from a loaded replica row.
      - Write bench in the macro's closing order; own row ``write_kept``.
      - met: 1080 mV in all 50 samples (ss, 1.08 V, -40 C, schematic
-       bitcell, CI run of commit 1bc849d)
+       bitcell, CI run of commit 9fa7a04)
    * - DR-15
      - No configuration gates the column's DRC and LVS; access could pass
        on a schematic column with estimated wires.
@@ -138,8 +141,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - ``signoff run signoff/column.toml``; read_access_hot, the ugdn rows
        and function_corners in ``signoff run signoff/swakeep.toml``.
      - column: DRC 0, LVS match, ugdn_column met at tt, ss_hot, ff_hot;
-       read_access_hot 1.520 ns on the extracted column (CI run of commit
-       1bc849d)
+       read_access_hot 1.902 ns on the extracted column (CI run of commit
+       9fa7a04)
    * - DR-16
      - Raising U* oversizes the keepers and slows the hot read.
      - serious
@@ -151,4 +154,4 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - serious
      - Measured at every corner; the largest plus margin stated.
      - Own row ``hold_time``; the decoder bench's t_hold_ns.
-     - met (0.339 ns, ss_hot, CI run of commit 1bc849d)
+     - met (0.337 ns, ss_hot, CI run of commit 9fa7a04)

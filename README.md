@@ -57,7 +57,7 @@ start-up checks have nothing to judge here.
 | decoder | SPICE | spice/decoder.spice | predecoders, RWL_EN and WWL_EN drivers, 16 row drivers, the replica row whose far end gives EN_FAR |
 | swakeep | SPICE | spice/swakeep.spice | the macro top: controller, decoder, 16 columns, 16 write drivers, line drivers, wires |
 | swakeep_ctrl | SystemVerilog | rtl/swakeep_ctrl.sv | synthesised by syn/swakeep_ctrl.tcl; build/ctrl/swakeep_ctrl.spice is simulated with the kit's cell netlists |
-| swakeep_model | SystemVerilog | rtl/swakeep_model.sv | timed model: the controller's RTL, 16 words, t_access(code) = t_ctrl + t_dec + t_lbl(code) + t_out and UGDN(code), each term a plusarg from a block run at the corner |
+| swakeep_model | SystemVerilog | rtl/swakeep_model.sv | timed model: the controller's RTL, 16 words, t_access(code) = t_ctrl + max(t_dec + t_lbl(code) + t_out, t_far_rise + t_lat + t_q) (data path, or the output latch's late opening) and UGDN(code), each term a plusarg from a block run at the corner |
 
 ## The drawn column
 
@@ -79,21 +79,25 @@ layout fault.
 
 ## Results
 
-Figures from CI: `.ci/run` on a clean clone of commit 1bc849d (2026-12-24,
-74 min on 8 cores; verdicts SIGNOFF PASS for `signoff/column.toml` and
-SIGNOFF OPEN for `signoff/swakeep.toml`, everything that fails being in
-`signoff/pending`). "Extracted column" means that the bench simulated all
-16 columns (or the one column) from the drawn column's netlist as Magic
-extracted it with capacitance; the rest of the macro (decoder, controller,
-write drivers, line drivers) is schematic, with estimated wires. Signoff's
-own table (spec/values.csv) labels every row of the kind-models
-configuration "schematic"; the runs' netlists show the extracted column.
-"Model" is the timed model rtl/swakeep_model.sv with its terms from the
-block runs at the corner (the model bench).
+Figures from CI: `.ci/run` on a clean clone of commit 9fa7a04 (2026-12-25,
+empty HOME, alone on the machine: 77.3 min on 8 cores, 480 CPU-minutes of
+user and system time in all, build, tests, simulations and flow together;
+verdicts SIGNOFF PASS for `signoff/column.toml` and for
+`signoff/swakeep.toml`; the two stretch rows are printed unmet and gate
+nothing). 77 minutes is over the 30 aimed at, and 480 CPU-minutes would not
+fit a machine of 2 cores within 120 minutes: CI's cost is still open.
+"Extracted column" means that the bench simulated all 16 columns (or the one
+column) from the drawn column's netlist as Magic extracted it with
+capacitance; the rest of the macro (decoder, controller, write drivers, line
+drivers) is schematic, with estimated wires. Signoff's own table
+(spec/values.csv) labels every row of the kind-models configuration
+"schematic"; the runs' netlists show the extracted column. "Model" is the
+timed model rtl/swakeep_model.sv with its terms from the block runs at the
+corner (the model bench).
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.520 ns | ss, 1.08 V, 125 C | extracted column | met |
+| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.902 ns | ss, 1.08 V, 125 C | extracted column | met |
 | ugdn_hot: UGDN, code 3 | at least 120 mV | 151.6 mV | ff, 1.32 V, 125 C | extracted column | met |
 | ugdn_band2, band1, band0 | at least 120 mV | 151.7 mV, 193.1 mV, 228.1 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column | met |
 | ugdn_column (signoff/column.toml) | at least 120 mV | 151.6, 298.4, 291.2 mV (ff_hot, ss_hot, tt) | three corners, each with its code | extracted column | met |
@@ -102,32 +106,33 @@ block runs at the corner (the model bench).
 | write_time: worst sample | at most 1.5 ns | 0.285 ns | ss, 1.08 V, -40 C, 50 mismatch samples | schematic bitcell | met |
 | function_tt: correct bit reads | 512 of 512 | 512 | tt | extracted column | met |
 | function_corners | 512 of 512 | 512 at each of the five corners | tt, ss_hot, ff_hot, sf_cold, fs_hot | extracted column | met |
-| read_energy: a checkerboard word | at most 3 pJ | 2.74 pJ | tt, 1.2 V, 27 C | extracted column | met |
-| model_access: the model's read access against the transistors' | at most 10 % | 3.19 % (tt), 3.26 % (ss_hot) | tt, ss_hot, the corner's code | model against extracted column | met |
+| read_energy: a checkerboard word | at most 3 pJ | 2.66 pJ | tt, 1.2 V, 27 C | extracted column | met |
+| model_access: the model's read access against the transistors' | at most 10 % | 1.85 % (tt), 3.28 % (ss_hot) | tt, ss_hot, the corner's code | model against extracted column | met |
 | logic_bench: failed checks | 0 | 0 in 59323 checks | logic simulation | model with the controller's RTL | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic simulation | controller's netlist | met |
 | flow_violations: detailed-routing violations | 0 | 0 | OpenROAD flow | controller layout | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.098 ns, 0.013 ns | slow Liberty corner, 5 % derate | controller layout | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.391 ns, 0.151 ns | fast Liberty corner, 5 % derate | controller layout | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.080 ns, 0.017 ns | slow Liberty corner, 5 % derate | controller layout | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.384 ns, 0.168 ns | fast Liberty corner, 5 % derate | controller layout | met |
 | rule_latchup: farthest N+ from a substrate tie | at most 20 um | 3.53 um | column GDS | layout, own rule script | met |
 | rule_wide_space: least space beside a wide line less its rule | at least 0 um | 1.0 um (the script's cap: no wide line has a neighbour within its space plus 1 um) | column GDS | layout, own rule script | met |
-| cold_speedup (stretch) | at least 15 % | 1.28 % | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
+| cold_speedup (stretch) | at least 15 % | -0.09 % (the output latch's late opening sets the access at every code) | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
 | leakage (stretch) | at most 2 nA a bit | 7.81 nA | ff, 1.32 V, 125 C | schematic bitcells | unmet, floor about 7 nA by analysis, three attempts (pending) |
-| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 3.78 pJ | tt, 1.2 V, 27 C | extracted column | missed, listed |
-| own: model_access_hot, the model's own read access | at most 4.0 ns | 1.470 ns | ss, 1.08 V, 125 C, code 3 | model | met |
+| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 2.93 pJ | tt, 1.2 V, 27 C | extracted column | met |
+| own: model_access_hot, the model's own read access | at most 4.0 ns | 1.964 ns | ss, 1.08 V, 125 C, code 3 | model | met |
 | own: ugdn_hot_mismatch, worst of 20 samples | at least 120 mV | 136.1 mV | ff, 1.32 V, 125 C, code 3 | extracted column | met |
 | own: write_kept, value held after the write closes | at least 600 mV | 1080 mV in every sample | ss, 1.08 V, -40 C, 50 samples | schematic bitcell | met |
-| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.252, 0.109, 0.635 ns (least, at ff_hot, ff_hot, ff_hot) | every corner | extracted column | met |
-| own: hold_time, latest input-latch close | at most 0.5 ns | 0.339 ns | ss_hot, the latest of five corners | extracted column | met |
-| own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.430 ns | ss_hot, the latest of five corners | decoder bench, schematic | met |
+| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.253, 0.110, 0.623 ns (least, each at ff_hot) | every corner | extracted column | met |
+| own: hold_time, latest input-latch close | at most 0.5 ns | 0.337 ns | ss_hot, the latest of five corners | extracted column | met |
+| own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.432 ns | ss_hot, the latest of five corners | decoder bench, schematic | met |
 
 Planted faults, each a patch that signoff applies to a copy, all caught in
 that run: leg D's enable tied to VDD in the schematic and the drawing
 (tests/faults/legd_enable_vdd.patch) fails ugdn_hot (92.4 mV at ff_hot); the
 read stack drawn at the keeper's channel length (tests/faults/read_stack_keeper_l.patch)
-fails read_access_hot (4.105 ns at ss_hot) and the model's own model_access_hot
-(4.318 ns at ss_hot); KEN_N updated at CLK's rise (tests/faults/ken_n_rising_edge.patch)
-fails logic_bench (1404 failed checks); the LBL strap drawn onto the GBL track
+fails read_access_hot (4.127 ns at ss_hot) and the model's own model_access_hot
+(4.307 ns at ss_hot); KEN_N's clock gate on CLK instead of its inverse, so
+that KEN_N moves at CLK's rise (tests/faults/ken_n_rising_edge.patch), fails
+logic_bench (1404 failed checks); the LBL strap drawn onto the GBL track
 (tests/faults/lbl_strap_on_gbl.patch) fails the column's LVS.
 
 ## Set-up and use
@@ -186,20 +191,21 @@ one table: `doc/design_review.rst`.
 
 ## Open items
 
-`signoff/pending` lists every row not met; CI prints it. Besides the two
-stretch rows, which are unmet (cold speed-up: out of reach, three attempts;
-leakage: about 7 nA a bit by analysis, three attempts), it holds one own
-row: read_energy_ones, 3.78 pJ against 3 pJ. Of its three recorded attempts
-(doc/design-notes.md, E2), the third meets it in a scratch clone (2.931 pJ,
-access 1.902 ns at ss_hot) but is not in the product yet: the model, two
-benches, the flow's constraints and the logic fault's patch must follow it,
-and the march must pass at every corner.
+`signoff/pending` lists every row not met; CI prints it. It holds the two
+stretch rows, both unmet (cold speed-up: out of reach, three attempts;
+leakage: about 7 nA a bit by analysis, three attempts). The worst-data read
+energy (own row read_energy_ones) is met since the output latch opens from
+the replica row through a delay cell (doc/design-notes.md, E2): DOUT holds
+its word until the new one is in, at the cost of access (1.520 ns at ss_hot
+in the CI run of commit 1bc849d, 1.902 ns now) and of the cold speed-up,
+which the keeper code no longer moves.
 
-Known limits that no row judges: the controller's flow builds no clock
-tree, so the CLK port drives 16 loads against the kit's fanout of 8; latch
-ends that borrow time at slack 0 are left out of the flow's setup figure
-(flow/report.tcl, no unit test); the ugdn bench stops at ff, 1.32 V, -40 C
-with code 3 (design notes, S4).
+Known limits that no row judges: the controller's flow builds no clock tree,
+so the CLK port drives 13 loads and the data latches' AND gate (u_latch_gd,
+an x2 cell) 16, against the kit's fanout of 8 (flow's report, CI run of
+commit 9fa7a04); latch ends that borrow time at slack 0 are left out of the
+flow's setup figure (flow/report.tcl, no unit test); the ugdn bench stops at
+ff, 1.32 V, -40 C with code 3 (design notes, S4).
 
 ## Files
 

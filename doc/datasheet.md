@@ -75,11 +75,11 @@ move.
 ![A read cycle](read-cycle-tt.png)
 
 The read above is the first read of the typical march (row 0, word 0xAAAA),
-from the tt march of the CI run of commit 1bc849d on the extracted column
-(`make datasheet-plots`). Column
-15 reads 1: its GBL discharges and DOUT15 rises; column 0 reads 0. At CLK's
-fall LAT_EN closes first, EN_FAR falls when the replica wordlines close, and
-only then PRE_N falls and the GBL is precharged.
+from the tt march of the CI run of commit 9fa7a04 on the extracted column
+(`make datasheet-plots`). Column 15 reads 1: its GBL discharges, LAT_EN
+opens after EN_FAR's rise and the delay cell, and DOUT15 rises; column 0
+reads 0. At CLK's fall LAT_EN closes first, EN_FAR falls when the replica
+wordlines close, and only then PRE_N falls and the GBL is precharged.
 
 ## Pins
 
@@ -108,35 +108,35 @@ specification's (read access) or the ones stated here (set-up, hold).
 
 | parameter | stated | tt | ss_hot | ff_hot | sf_cold | fs_hot | run, source |
 |---|---|---|---|---|---|---|---|
-| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 1bc849d, extracted column (512 of 512 bits) |
-| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.430 ns | 0.191 ns | 0.295 ns | 0.265 ns | decoder bench, CI run of commit 1bc849d, schematic |
-| hold of every input after CLK's rise | 0.5 ns | 0.218 ns | 0.339 ns | 0.165 ns | 0.284 ns | 0.193 ns | march, CI run of commit 1bc849d, extracted column |
-| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 0.925 ns | 1.520 ns | 0.661 ns | 1.208 ns | 0.816 ns | model bench's access run, model bench (runs below), extracted column |
-| read access, code 0 | | 0.893 ns | 1.456 ns | no read (UGDN 24 mV) | 1.175 ns | no read (UGDN 85 mV) | model bench, model bench (runs below), model |
-| read access, code 1 | | 0.896 ns | 1.461 ns | no read (UGDN 70 mV) | 1.180 ns | 0.786 ns | model bench, model bench (runs below), model |
-| read access, code 2 | | 0.899 ns | 1.466 ns | no read (UGDN 92 mV) | 1.185 ns | 0.788 ns | model bench, model bench (runs below), model |
-| read access, code 3 | | 0.902 ns | 1.470 ns | 0.643 ns | no figure (design notes, S5) | 0.791 ns | model bench, model bench (runs below), model |
-| output hold: least delay from CLK's rise to a DOUT change | | 0.484 ns | 0.791 ns | 0.351 ns | 0.629 ns | 0.426 ns | march, CI run of commit 1bc849d, extracted column |
+| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 9fa7a04, extracted column (512 of 512 bits) |
+| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.432 ns | 0.192 ns | 0.296 ns | 0.266 ns | decoder bench, CI run of commit 9fa7a04, schematic |
+| hold of every input after CLK's rise | 0.5 ns | 0.217 ns | 0.337 ns | 0.164 ns | 0.282 ns | 0.192 ns | march, CI run of commit 9fa7a04, extracted column |
+| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 1.168 ns | 1.902 ns | 0.828 ns | 1.478 ns | 1.035 ns | model bench's access run, model bench (runs below), extracted column |
+| read access, code 0 | | 1.190 ns | 1.964 ns | no read (UGDN 24 mV) | 1.503 ns | no read (UGDN 85 mV) | model bench, model bench (runs below), model |
+| read access, code 1 | | 1.190 ns | 1.964 ns | no read (UGDN 70 mV) | 1.503 ns | 1.056 ns | model bench, model bench (runs below), model |
+| read access, code 2 | | 1.190 ns | 1.964 ns | no read (UGDN 92 mV) | 1.503 ns | 1.056 ns | model bench, model bench (runs below), model |
+| read access, code 3 | | 1.190 ns | 1.964 ns | 0.835 ns | 1.503 ns | 1.056 ns | model bench, model bench (runs below), model |
+| output hold: least delay from CLK's rise to a DOUT change | | 1.150 ns | 1.895 ns | 0.825 ns | 1.479 ns | 1.015 ns | march, CI run of commit 9fa7a04, extracted column |
 
 Read access is the CLK pin's 50 % rise to the last DOUT bit's 50 % crossing,
 for the slowest word (row 15, 0xAAAA) read after its inverse. The transistor
 figure is the access bench's whole macro with the corner's code, run inside
 the model bench (in CI at tt and ss_hot, the rest outside CI; the access
-bench's own run in CI at ss_hot, row read_access_hot, gave 1.520 ns). The figures for each code are the
-model's at that corner: t_access(code) = t_ctrl + t_dec + t_lbl(code) + t_out,
-each term from its block run there. Where a code's UGDN is under 120 mV at
-the corner, the model refuses the read (DOUT unknown) and the table says so.
-The model's read for the corner's code is held to the transistors in row
-model_access (at most 10 % apart at tt and ss_hot).
+bench's own run in CI at ss_hot, row read_access_hot, gave 1.902 ns). The
+figures for each code are the model's at that corner (equations under "The
+timed model"), each term from its block run there. At every corner run the
+output latch's late opening, not the data path, sets the access, so every
+code gives the same figure: the keeper code no longer moves the access (the
+data path with code 0 is 0.009 ns quicker than with code 3 at tt and
+0.014 ns at ss_hot, model bench, CI run of commit 9fa7a04, and is hidden). Where a code's UGDN is under
+120 mV at the corner, the model refuses the read (DOUT unknown) and the
+table says so. The model's read for the corner's code is held to the
+transistors in row model_access (at most 10 % apart at tt and ss_hot).
 
-The model bench's runs in this table: tt and ss_hot from the CI run of
-commit 1bc849d; ff_hot from `signoff sim signoff/swakeep.toml model
---corner ff_hot` outside CI on the work tree of commit ac5cd99 (its UGDN
-ramp in 32000 steps and its model column started by `.nodeset`, both since
-changed, design notes S6 and S7); sf_cold and fs_hot the same way on commit
-45ed350. At sf_cold the model has no code 3: that run's UGDN ramp check
-rejected the crossing, a check since mended (design notes, S5; the same
-table now gives 446.1 mV).
+The model bench's runs in this table: tt and ss_hot from the CI run of commit 9fa7a04;
+ff_hot, sf_cold and fs_hot from `signoff sim signoff/swakeep.toml model
+--corner ff_hot,sf_cold,fs_hot` outside CI on commit 9fa7a04, model
+against extracted column: errors 0.84 %, 1.68 % and 2.01 %.
 
 ![Read access against corner and code](access-corners.png)
 
@@ -147,7 +147,9 @@ feed one gate (ME, WE) or the write drivers, whose bitlines have the whole
 low phase. Hold is the latest close of the input latches after the CLK pin
 over the march. Output hold is the least delay from the CLK pin's rise to
 any DOUT bit's first move over the march's reads; the specification asks
-for it at ff, where it is least: 0.351 ns at ff_hot. The march moves
+for it at ff, where it is least: 0.825 ns at ff_hot, since DOUT now holds
+until the output latch opens late (0.351 ns in the CI run of commit 1bc849d,
+when it opened with the wordline). The march moves
 every input 0.5 ns after the clock at its sources; through the bench's kit
 buffers the inputs reach the pins 0.433 to 0.463 ns after the CLK pin.
 
@@ -175,7 +177,7 @@ a sensor one band too cold:
 
 ![UGDN against temperature for each code](ugdn-temp.png)
 
-Rows judged in CI run of commit 1bc849d (extracted column, ff, 1.32 V): ugdn_band0 228.1 mV at
+Rows judged in CI run of commit 9fa7a04 (extracted column, ff, 1.32 V): ugdn_band0 228.1 mV at
 5 C, ugdn_band1 193.1 mV at 50 C, ugdn_band2 151.7 mV at 90 C, ugdn_hot 151.6 mV at
 125 C with code 3, and the worst of 20 mismatch samples there 136.1 mV (own row
 ugdn_hot_mismatch).
@@ -193,16 +195,17 @@ settles on the pins. The keeper sizing and its sweep: doc/keeper-sweep.md.
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| read energy, checkerboard word (mean over the march's reads) | 2.74 pJ (limit 3 pJ) | tt, 1.2 V, 27 C | march, CI run of commit 1bc849d, extracted column |
-| the same at the other corners | ss_hot 2.21 pJ, ff_hot 3.73 pJ, sf_cold 2.21 pJ, fs_hot 3.46 pJ | | march, CI run of commit 1bc849d, extracted column |
-| read energy, 16 ones read after 16 ones | 3.78 pJ (own row, limit 3 pJ: missed, listed) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 1bc849d, extracted column |
-| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 1bc849d, schematic bitcells |
+| read energy, checkerboard word (mean over the march's reads) | 2.66 pJ (limit 3 pJ) | tt, 1.2 V, 27 C | march, CI run of commit 9fa7a04, extracted column |
+| the same at the other corners | ss_hot 2.15 pJ, ff_hot 3.64 pJ, sf_cold 2.13 pJ, fs_hot 3.35 pJ | | march, CI run of commit 9fa7a04, extracted column |
+| read energy, 16 ones read after 16 ones | 2.93 pJ (own row, limit 3 pJ: met; 3.78 pJ in the CI run of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 9fa7a04, extracted column |
+| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 9fa7a04, schematic bitcells |
 
 Read energy is the charge from the macro's VDD over a whole read cycle times
 VDD: for the checkerboard, the mean over the march's reads (8 of 16 bits
 discharge their bitlines); for all ones, a word of 16 ones read after a word
-of 16 ones, which discharges every LBL and GBL and pulses every DOUT to 0
-and back (design notes, E2). Leakage is the bitcell's own current from VDD
+of 16 ones, which discharges every LBL and GBL; DOUT does not move, since
+the output latch opens only once the GBL has fallen (dout_pulsed 0 in that
+run; design notes, E2). Leakage is the bitcell's own current from VDD
 and from its precharged LBL; about 7 nA a bit is the floor that the kit's
 devices set at that corner (design notes, B1).
 
@@ -210,10 +213,10 @@ devices set at that corner (design notes, B1).
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 1bc849d, schematic bitcell |
-| write time, worst sample | 0.285 ns (limit 1.5 ns) | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI run of commit 1bc849d, schematic bitcell |
-| value kept after the write closes | 1080 mV, least of 50 samples | same run | write, CI run of commit 1bc849d, schematic bitcell |
-| cold speed-up, code 0 against code 3 | 1.28 % (t_hot 0.925 ns, t_cold 0.913 ns) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 1bc849d, extracted column |
+| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 9fa7a04, schematic bitcell |
+| write time, worst sample | 0.285 ns (limit 1.5 ns) | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI run of commit 9fa7a04, schematic bitcell |
+| value kept after the write closes | 1080 mV, least of 50 samples | same run | write, CI run of commit 9fa7a04, schematic bitcell |
+| cold speed-up, code 0 against code 3 | -0.09 % (t_hot 1.147 ns, t_cold 1.148 ns: the output latch's late opening sets both) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 9fa7a04, extracted column |
 
 ## The timed model
 
@@ -240,39 +243,44 @@ are the largest of the four column runs'.
 
 | term | tt | ss_hot | run, source |
 |---|---|---|---|
-| t_ctrl | 0.205 ns | 0.325 ns | decoder bench in the model bench, CI run of commit 1bc849d, schematic |
+| t_ctrl | 0.203 ns | 0.322 ns | decoder bench in the model bench, CI run of commit 9fa7a04, schematic |
 | t_dec | 0.122 ns | 0.196 ns | same |
-| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.255, 0.259, 0.261, 0.264 ns | 0.419, 0.424, 0.428, 0.433 ns | model_column, CI run of commit 1bc849d, extracted column |
-| t_out | 0.311 ns | 0.516 ns | model_column, CI run of commit 1bc849d, extracted column |
-| UGDN(0) .. UGDN(3) at the corner's temperature | 266.5, 291.2, 305.8, 345.2 mV | 205.5, 234.9, 252.2, 298.4 mV | ugdn bench, CI run of commit 1bc849d, extracted column |
-| model's read access, the corner's code | 0.896 ns | 1.470 ns | model, CI run of commit 1bc849d |
-| transistors' read access, the corner's code | 0.925 ns | 1.520 ns | access bench, CI run of commit 1bc849d, extracted column |
-| model's error (row model_access, at most 10 %) | 3.19 % | 3.26 % | CI run of commit 1bc849d |
-| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.470 ns | model, CI run of commit 1bc849d |
+| t_far_rise (RWL_EN at the row drivers to EN_FAR's rise) | 0.255 ns | 0.411 ns | same |
+| t_far_fall (CLK pin's fall to EN_FAR's fall) | 0.512 ns | 0.814 ns | same |
+| t_lat (EN_FAR's rise to LAT_EN at the columns) | 0.432 ns | 0.709 ns | same |
+| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.255, 0.258, 0.262, 0.264 ns | 0.419, 0.424, 0.429, 0.433 ns | model_column, CI run of commit 9fa7a04, extracted column |
+| t_out (LBLN to DOUT, latch open) | 0.311 ns | 0.516 ns | model_column, CI run of commit 9fa7a04, extracted column |
+| t_q (LAT_EN to DOUT, GBL settled) | 0.300 ns | 0.522 ns | model_column, CI run of commit 9fa7a04, extracted column |
+| UGDN(0) .. UGDN(3) at the corner's temperature | 266.5, 291.2, 305.8, 345.2 mV | 205.5, 234.9, 252.2, 298.4 mV | ugdn bench, CI run of commit 9fa7a04, extracted column |
+| model's read access, the corner's code | 1.190 ns | 1.964 ns | model, CI run of commit 9fa7a04 |
+| transistors' read access, the corner's code | 1.168 ns | 1.902 ns | access bench, CI run of commit 9fa7a04, extracted column |
+| model's error (row model_access, at most 10 %) | 1.85 % | 3.28 % | CI run of commit 9fa7a04 |
+| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.964 ns | model, CI run of commit 9fa7a04 |
 
 The logic bench (benches/logic_bench.sv, Icarus, row logic_bench) runs the
 model with the architecture's stage budgets as its terms: writes and reads
 of every row, reset inside reads and writes, ME low cycles, and the band
 code changed at several CLK phases with its two bits skewed in both orders;
-it checks DOUT and the code in force at every read: 0 failures in 59323 checks (CI run of commit 1bc849d).
+it checks DOUT and the code in force at every read: 0 failures in 59323 checks (CI run of commit 9fa7a04).
 
 ## The controller
 
 rtl/swakeep_ctrl.sv, synthesised by Yosys onto the kit's standard cells
 (syn/swakeep_ctrl.tcl); its netlist is what every macro bench simulates.
 Reset test (benches/logic_reset.sv, the netlist in Icarus with every other
-input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 1bc849d). Placed and routed with the kit's OpenROAD flow
+input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 9fa7a04). Placed and routed with the kit's OpenROAD flow
 (flow/, mk/flow.mk; CORNERS = slow fast, 5 % derate, the constraints and
-what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 1bc849d:
+what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 9fa7a04:
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 0.098 ns | 0.391 ns |
-| hold slack | 0.013 ns | 0.151 ns |
+| setup slack | 0.080 ns | 0.384 ns |
+| hold slack | 0.017 ns | 0.168 ns |
 | detailed-routing violations | 0 | |
 
-The flow builds no clock tree (design notes, F2): the CLK port drives 16
-loads, over the kit's fanout of 8. Latch ends that borrow time at slack
+The flow builds no clock tree (design notes, F2): the CLK port drives 13
+loads and the data latches' AND gate (u_latch_gd, an x2 cell) 16, over the
+kit's fanout of 8 (the flow's report, CI run of commit 9fa7a04). Latch ends that borrow time at slack
 exactly 0 are left out of the setup figure (flow/report.tcl).
 
 ## Crossings
@@ -303,10 +311,10 @@ every figure that the benches print, is doc/crossings.md.
 |---|---|---|
 | size | 4.0 x 209.36 um (837.4 um2; bounding box with well overhang 868.97 um2) | layout/column.tcl; signoff's column.area_um2 |
 | share | two lbl_periph 73.2 %, 16 bitcells 22.2 %, gbl_out 4.7 % | cell heights 76.6, 2.90, 9.76 um |
-| DRC (kit deck), LVS | 0 errors; match (314 devices) | signoff/column.toml, CI run of commit 1bc849d |
+| DRC (kit deck), LVS | 0 errors; match (314 devices) | signoff/column.toml, CI run of commit 9fa7a04 |
 | wiring of the extracted column | GBL 14.3 fF, LBL 6.8 fF each, WBL 11.7 fF, PRE_N 7.1 fF | `signoff extract signoff/column.toml column` on commit bd243f9's layout (unchanged since) |
-| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 1bc849d |
-| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 1bc849d |
+| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 9fa7a04 |
+| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 9fa7a04 |
 
 ## Not characterised
 

@@ -272,6 +272,10 @@ from the schematic, the extracted column or the model.
   capacitance: without leg A the code-3 read too was 3.1 % faster (0.8040 ns),
   although leg A carries about 0.1 % of the read current; each MK gate
   (0.15/2 um) loads LBLN. Out of reach by analysis and three attempts.
+- Since the late output latch (E2): the replica row's timing, not the data
+  path, sets the access at every code, and access_codes gives -0.09 %
+  (t_hot 1.147 ns, t_cold 1.148 ns; CI run of commit 9fa7a04, extracted
+  column). The row stays a stretch row, unmet and listed.
 
 ### K5. The 61 um limiters do not fit the column's pitch (layout)
 - What: legs A to C's limiters, one PMOS each of 0.15/61 um, are longer than
