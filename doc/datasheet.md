@@ -36,9 +36,9 @@ decoded before the edge and only the enables move after it. In a read the
 selected row's read wordline (RWL) opens the read stacks of its 16 cells:
 a stored 1 discharges its local bitline (LBL), the local inverter pulls the
 global bitline (GBL) low, and the output latch passes the bit to DOUT
-(DOUT = Q) once LAT_EN opens it. LAT_EN opens late: a replica row, driven
-and loaded as a real row, returns EN_FAR when its wordlines are up, and a
-kit delay cell after it covers the GBL's evaluation; so DOUT keeps the
+(DOUT = Q) once LAT_EN opens it. LAT_EN opens late: a replica row (a 17th
+row driver with 16 bitcells of load) returns EN_FAR when its wordlines are
+up, and a kit delay cell after it covers the GBL's evaluation; so DOUT keeps the
 previous word until the new one is in. In a write the row's write wordline
 (WWL) opens and the write drivers drive both write bitlines.
 
