@@ -1,16 +1,17 @@
 # Crossings (outside CI): each block's shortest bench at six corners that the
 # specification's five do not cover, the process, supply and temperature
-# extremes crossed, and passives against transistors.
+# extremes crossed, and passives against transistors; and at X7, fs_hot's own
+# conditions, which no row runs UGDN at.
 #   make crossings   writes build/crossings/crossings.toml (the project's
-#                    configuration plus the six corners X1..X6), runs every
+#                    configuration plus the corners X1..X7), runs every
 #                    bench at every crossing into build/crossings/BENCH_Xn/ (its
 #                    signoff output in BENCH_Xn.log), and tabulates the figures
 #                    in doc/crossings.md (meas/crossings.py)
 # A row's own conditions (at = ...) would move a bench off the crossing, so the
 # runs set them back to the crossing's: vdd and temp for hold_snm, temp and
 # band for ugdn, band for access. hold_snm runs 2 mismatch samples (signoff sim
-# takes --samples 0 or 2 or more); write runs without mismatch (--samples 0
-# leaves its 50-sample rows out and runs the plain bench).
+# takes --samples 0 or 2 or more); write and ugdn run without mismatch
+# (--samples 0 leaves their mismatch rows out and runs the plain bench).
 
 CROSS_OUT     := $(BUILD)/crossings
 CROSS_CFG     := $(CROSS_OUT)/crossings.toml
@@ -21,7 +22,9 @@ CROSS_X3      := ff 1.32 -40 0
 CROSS_X4      := ss 1.32 125 3
 CROSS_X5      := ss 1.08 125 3 bcs
 CROSS_X6      := ff 1.32 125 3 wcs
-CROSSINGS     := X1 X2 X3 X4 X5 X6
+# leaky NMOS against a weak PMOS keeper, hot and high: UGDN's other hot corner
+CROSS_X7      := fs 1.32 125 3
+CROSSINGS     := X1 X2 X3 X4 X5 X6 X7
 # the whole macro's access first: it takes longest
 CROSS_BENCHES := access decoder ugdn write hold_snm leakage
 # a sentence for the table on what the runs cannot show (make crossings CROSS_ABOUT='...')
@@ -38,7 +41,7 @@ cross_band = $(word 4,$(CROSS_$(1)))
 # signoff sim options of each bench at crossing $(1)
 cross_opts_hold_snm = --samples 2 --at vdd=$(call cross_vdd,$(1)) --at temp=$(call cross_temp,$(1))
 cross_opts_write    = --samples 0
-cross_opts_ugdn     = --at temp=$(call cross_temp,$(1)) --at band=$(call cross_band,$(1))
+cross_opts_ugdn     = --samples 0 --at temp=$(call cross_temp,$(1)) --at band=$(call cross_band,$(1))
 cross_opts_access   = --at band=$(call cross_band,$(1))
 
 CROSS_LOGS := $(foreach b,$(CROSS_BENCHES),$(foreach x,$(CROSSINGS),$(CROSS_OUT)/$(b)_$(x).log))
@@ -48,7 +51,7 @@ CROSS_LOGS := $(foreach b,$(CROSS_BENCHES),$(foreach x,$(CROSSINGS),$(CROSS_OUT)
 $(CROSS_CFG): mk/crossings.mk
 	@mkdir -p $(CROSS_OUT)
 	@{ printf '%s\n' \
-	    '# Written by mk/crossings.mk: the six crossings, outside CI.' \
+	    '# Written by mk/crossings.mk: the crossings, outside CI.' \
 	    'include = "signoff/swakeep.toml"' \
 	    'name = "swakeep-crossings"'; \
 	  $(foreach x,$(CROSSINGS),set -- $(CROSS_$(x)); \

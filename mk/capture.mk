@@ -1,0 +1,26 @@
+# Capture set-up and hold (outside CI): benches/capture.sp searched by
+# bisection (meas/capture.py) for ADDR, WE and DIN at the access corner and
+# the fast one, two runs at a time.
+#   make capture   writes build/capture/capture.toml (the project's
+#                  configuration plus the capture bench, which no row judges)
+#                  and build/capture/capture.txt (a line a case and corner)
+CAPTURE_OUT     := $(BUILD)/capture
+CAPTURE_CFG     := $(CAPTURE_OUT)/capture.toml
+CAPTURE_CORNERS := ss_hot ff_hot
+
+.PHONY: capture
+
+$(CAPTURE_CFG): mk/capture.mk
+	@mkdir -p $(CAPTURE_OUT)
+	@printf '%s\n' '# Written by mk/capture.mk: the capture bench, outside CI.' \
+	  'include = "signoff/swakeep.toml"' 'name = "swakeep-capture"' \
+	  '[[bench]]' 'name = "capture"' 'deck = "benches/capture.sp"' >$@.tmp
+	signoff validate $@.tmp
+	mv $@.tmp $@
+
+capture: all $(CAPTURE_CFG)
+	rm -rf $(CAPTURE_OUT)/runs
+	$(PYTHON) -m meas.capture $(CAPTURE_CFG) $(CAPTURE_CORNERS:%=--corner %) --out $(CAPTURE_OUT)/runs -j 2 \
+	  >$(CAPTURE_OUT)/capture.txt.tmp
+	mv $(CAPTURE_OUT)/capture.txt.tmp $(CAPTURE_OUT)/capture.txt
+	grep -v '^ ' $(CAPTURE_OUT)/capture.txt
