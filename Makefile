@@ -13,9 +13,9 @@ PYTHON     ?= python3
 XHOME      := $(abspath $(BUILD)/home)
 
 STIMULI    := march access access_codes read_energy_ones
-STIM_FILES := $(STIMULI:%=$(BUILD)/stim/%_stim.spice) $(BUILD)/stim/array_nodeset.spice
+STIM_FILES := $(STIMULI:%=$(BUILD)/stim/%_stim.spice)
 
-.PHONY: all cells stim test march clean
+.PHONY: all cells stim test march ci-cost clean
 all: cells ctrl bench-netlists stim layout column-netlist
 
 cells: $(CELL_NETS)
@@ -32,9 +32,6 @@ stim: $(STIM_FILES)
 $(BUILD)/stim/%_stim.spice: meas/stimulus.py
 	$(PYTHON) -m meas.stimulus $* $(BUILD)/stim
 
-$(BUILD)/stim/array_nodeset.spice: meas/stimulus.py
-	$(PYTHON) -m meas.stimulus nodeset $(BUILD)/stim
-
 # The project's own tests: the measurement and generator code's unit tests,
 # then the controller's Icarus self-check on its RTL and its netlist.
 test:
@@ -42,9 +39,27 @@ test:
 	$(MAKE) ctrl-test
 	$(MAKE) rules-test
 	$(MAKE) logic-test
+	$(MAKE) reset-write-test
 
 march: all
 	signoff sim signoff/swakeep.toml march --corner tt
+
+# A configuration for a run outside CI: the project's plus one bench that no
+# row judges. $(call bench_config,FILE,NAME,BENCH,DECK,MAKEFILE)
+define bench_config
+	@mkdir -p $(dir $(1))
+	@printf '%s\n' '# Written by $(5): bench $(3), outside CI.' 'include = "signoff/swakeep.toml"' \
+	  'name = "$(2)"' '[[bench]]' 'name = "$(3)"' 'deck = "$(4)"' >$(1).tmp
+	signoff validate $(1).tmp
+	mv $(1).tmp $(1)
+endef
+
+# The cost of every simulation of a whole CI run (its build/signoff folders),
+# one row a run, and the sum in CPU-minutes.
+CI_RUN ?= $(BUILD)/signoff
+ci-cost:
+	$(PYTHON) -m meas.ci_cost $(CI_RUN)/swakeep $(CI_RUN)/column >doc/ci-cost.md.tmp || { rm -f doc/ci-cost.md.tmp; exit 1; }
+	mv doc/ci-cost.md.tmp doc/ci-cost.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,10 +1,12 @@
 * access: read access of the whole Swakeep macro, clock pin to the last DOUT bit
-* Reset, six idle cycles (the corner's band code is agreed, DR-7), then row 15
-* (the far row) is written with 0xAAAA, so that the far column's bit 15 reads the
-* conducting value, and row 14 with its inverse; row 14 is read, then row 15:
-* every DOUT bit moves in the measured read (worst previous data). The post
-* script meas/access_post.py prints t_access_ns and the keeper code in force at
-* the measured edge, and fails unless it is the corner's {band}.
+* Row 15 (the far row) stores 0xAAAA from t = 0, so that the far column's bit
+* 15 reads the conducting value, and row 14 its inverse (.ic, no write).
+* Reset, idle cycles while the corner's band code is agreed (DR-7, DR-19), then
+* row 14 is read and row 15 is read at the 14th rising edge after RST_N rises
+* (meas/stimulus.py, AGREE_EDGES): every DOUT bit moves in the measured read
+* (worst previous data). The post script meas/access_post.py prints t_access_ns
+* and the keeper code in force at the measured edge, and fails unless it is the
+* corner's {band}.
 .include $ROOT/benches/macro_fixture.spice
 .include $ROOT/build/stim/access_stim.spice
 
@@ -12,16 +14,26 @@
 vs_band0 s_BAND0 0 {vdd*(band-2*floor(band/2))}
 vs_band1 s_BAND1 0 {vdd*floor(band/2)}
 
-.tran 20p 270n 0 1n
+* Reset and the code's agreement are a functional run: ngspice's default
+* tolerance until the reads (stim_reads1, 2 ns before the first read's edge),
+* the configuration's 1e-4 from there: at tt the access within 0.1 ps of a run
+* at 1e-4 throughout, with 39 % fewer iterations (design notes, S10)
+.option reltol=1e-3
+.tran 20p {stim_stop} 0 1n
 .control
 save v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+stop when time > $&stim_reads1
 run
+option reltol=1e-4
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -1,8 +1,10 @@
 * access_codes: read access of the whole Swakeep macro with the hot code and then the cold code
-* At the row's temperature (-40 C): reset, the band pins at code 3 until the
-* code is agreed, rows 15 and 14 written with inverse words, row 14 read, row
-* 15 read (t_hot); then the band pins move to code 0, six idle cycles let the
-* code be agreed, and the same two reads repeat (t_cold). The post script
+* At the row's temperature (-40 C), rows 15 and 14 storing inverse words from
+* t = 0 (.ic, no write): reset with the band pins at code 3 (the reset
+* code, in force at once), row 14 read, row 15 read (t_hot); then the band pins
+* move to code 0, idle cycles let it be agreed (DR-19), and the same two reads
+* repeat, the measured one at the 14th rising edge after the pins move
+* (meas/stimulus.py, AGREE_EDGES) (t_cold). The post script
 * meas/access_post.py --codes prints both, the codes in force at the measured
 * edges (it fails unless they are 3 and 0, DR-7) and speedup_pct.
 * Beside the macro, two fixtures of the same cells print the keeper current of
@@ -32,12 +34,30 @@ vrwwl rwwl 0 {vdd}
 vrrwl rrwl 0 {vdd}
 vrlbl rlbl 0 {vdd/2}
 
-.tran 20p 430n 0 1n
+* Reset and the wait for code 0 are a functional run: ngspice's default
+* tolerance there, the configuration's 1e-4 over each pair of reads (from 2 ns
+* before the first read's edge to 2 ns before the second's cycle ends; design
+* notes, S10)
+.option reltol=1e-3
+.tran 20p {stim_stop} 0 1n
 .control
 save v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3) i(vkl0) i(vkl3) i(vrlbl)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+* one stop at a time: delete takes every stop (they share their numbers with the saves)
+stop when time > $&stim_reads1
 run
+option reltol=1e-4
+delete all
+stop when time > $&stim_rest1
+resume
+option reltol=1e-3
+delete all
+stop when time > $&stim_reads2
+resume
+option reltol=1e-4
+delete all
+resume
 meas tran ik0_a find i(vkl0) at=5n
 meas tran ik3_a find i(vkl3) at=5n
 meas tran ird_a find i(vrlbl) at=5n
@@ -57,5 +77,6 @@ set wr_vecnames
 wrdata access_codes.txt v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -86,6 +86,9 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 + v(xb5.q)={vdd} v(xb5.qb)=0 v(xb6.q)={vdd} v(xb6.qb)=0 v(xb7.q)={vdd} v(xb7.qb)=0
 + v(lbl0)={vdd} v(lbln0)=0 v(gbl)={vdd} v(xgo.gbln)=0 v(xgo.x)={vdd}
 
+* no control block (a run in one would run the deck twice with its .meas):
+* acct prints ngspice's rusage lines at the end
+.option acct
 .tran 5p 40n
 
 * cycle A must leave DOUT at 0 before the measured read (checked by dout_before)

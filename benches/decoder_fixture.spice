@@ -3,10 +3,11 @@
 * transistors, every pin through a kit sg13g2_buf_4 from the deck's sources on
 * nodes s_clk, s_rst, s_me, s_we, s_a0..s_a3, s_deven (the 8 even DIN pins),
 * s_dodd (the 8 odd ones), s_b0, s_b1; EN_FAR fed back from the decoder's
-* replica row. Rows 0 and 15 carry 16 bitcell8t (their gates) and 12.8 fF of
-* wire, the others 12.8 fF and one bitcell8t; the controller's other outputs
-* drive an en_driver each (LAT_EN a kit buf_2) into an estimate of the macro
-* top's line, as at the top. The deck adds the sources and the analysis.
+* replica row. Rows 0 and 15 carry 16 bitcell8t (their gates) and the
+* extracted row lines of 16 columns, as the replica row does; the others the
+* same lines and one bitcell8t; the controller's other outputs drive an
+* en_driver each (LAT_EN a kit buf_2) into an estimate of the macro top's
+* line, as at the top. The deck adds the sources and the analysis.
 .include $ROOT/build/ctrl/swakeep_ctrl.spice
 .include $ROOT/spice/decoder.spice
 
@@ -98,39 +99,40 @@ xl11 vdd 0 wwl11 rwl11 0 vdd 0 bitcell8t
 xl12 vdd 0 wwl12 rwl12 0 vdd 0 bitcell8t
 xl13 vdd 0 wwl13 rwl13 0 vdd 0 bitcell8t
 xl14 vdd 0 wwl14 rwl14 0 vdd 0 bitcell8t
-* every row line across the 16 columns: 64 um x 0.2 fF/um
-xcw_rwl0  rwl0  0 cparasitic c=12.8f
-xcw_rwl1  rwl1  0 cparasitic c=12.8f
-xcw_rwl2  rwl2  0 cparasitic c=12.8f
-xcw_rwl3  rwl3  0 cparasitic c=12.8f
-xcw_rwl4  rwl4  0 cparasitic c=12.8f
-xcw_rwl5  rwl5  0 cparasitic c=12.8f
-xcw_rwl6  rwl6  0 cparasitic c=12.8f
-xcw_rwl7  rwl7  0 cparasitic c=12.8f
-xcw_rwl8  rwl8  0 cparasitic c=12.8f
-xcw_rwl9  rwl9  0 cparasitic c=12.8f
-xcw_rwl10 rwl10 0 cparasitic c=12.8f
-xcw_rwl11 rwl11 0 cparasitic c=12.8f
-xcw_rwl12 rwl12 0 cparasitic c=12.8f
-xcw_rwl13 rwl13 0 cparasitic c=12.8f
-xcw_rwl14 rwl14 0 cparasitic c=12.8f
-xcw_rwl15 rwl15 0 cparasitic c=12.8f
-xcw_wwl0  wwl0  0 cparasitic c=12.8f
-xcw_wwl1  wwl1  0 cparasitic c=12.8f
-xcw_wwl2  wwl2  0 cparasitic c=12.8f
-xcw_wwl3  wwl3  0 cparasitic c=12.8f
-xcw_wwl4  wwl4  0 cparasitic c=12.8f
-xcw_wwl5  wwl5  0 cparasitic c=12.8f
-xcw_wwl6  wwl6  0 cparasitic c=12.8f
-xcw_wwl7  wwl7  0 cparasitic c=12.8f
-xcw_wwl8  wwl8  0 cparasitic c=12.8f
-xcw_wwl9  wwl9  0 cparasitic c=12.8f
-xcw_wwl10 wwl10 0 cparasitic c=12.8f
-xcw_wwl11 wwl11 0 cparasitic c=12.8f
-xcw_wwl12 wwl12 0 cparasitic c=12.8f
-xcw_wwl13 wwl13 0 cparasitic c=12.8f
-xcw_wwl14 wwl14 0 cparasitic c=12.8f
-xcw_wwl15 wwl15 0 cparasitic c=12.8f
+* every row line across the 16 columns: the extracted column's drawn line, 16 x
+* 1.173 fF (RWL) and 16 x 1.421 fF (WWL), its heaviest row, as on the replica
+xcw_rwl0  rwl0  0 cparasitic c=18.77f
+xcw_rwl1  rwl1  0 cparasitic c=18.77f
+xcw_rwl2  rwl2  0 cparasitic c=18.77f
+xcw_rwl3  rwl3  0 cparasitic c=18.77f
+xcw_rwl4  rwl4  0 cparasitic c=18.77f
+xcw_rwl5  rwl5  0 cparasitic c=18.77f
+xcw_rwl6  rwl6  0 cparasitic c=18.77f
+xcw_rwl7  rwl7  0 cparasitic c=18.77f
+xcw_rwl8  rwl8  0 cparasitic c=18.77f
+xcw_rwl9  rwl9  0 cparasitic c=18.77f
+xcw_rwl10 rwl10 0 cparasitic c=18.77f
+xcw_rwl11 rwl11 0 cparasitic c=18.77f
+xcw_rwl12 rwl12 0 cparasitic c=18.77f
+xcw_rwl13 rwl13 0 cparasitic c=18.77f
+xcw_rwl14 rwl14 0 cparasitic c=18.77f
+xcw_rwl15 rwl15 0 cparasitic c=18.77f
+xcw_wwl0  wwl0  0 cparasitic c=22.73f
+xcw_wwl1  wwl1  0 cparasitic c=22.73f
+xcw_wwl2  wwl2  0 cparasitic c=22.73f
+xcw_wwl3  wwl3  0 cparasitic c=22.73f
+xcw_wwl4  wwl4  0 cparasitic c=22.73f
+xcw_wwl5  wwl5  0 cparasitic c=22.73f
+xcw_wwl6  wwl6  0 cparasitic c=22.73f
+xcw_wwl7  wwl7  0 cparasitic c=22.73f
+xcw_wwl8  wwl8  0 cparasitic c=22.73f
+xcw_wwl9  wwl9  0 cparasitic c=22.73f
+xcw_wwl10 wwl10 0 cparasitic c=22.73f
+xcw_wwl11 wwl11 0 cparasitic c=22.73f
+xcw_wwl12 wwl12 0 cparasitic c=22.73f
+xcw_wwl13 wwl13 0 cparasitic c=22.73f
+xcw_wwl14 wwl14 0 cparasitic c=22.73f
+xcw_wwl15 wwl15 0 cparasitic c=22.73f
 
 * the controller's other outputs
 * Each drives an en_driver, LAT_EN a kit buf_2, as at the macro top; the lines
@@ -210,4 +212,3 @@ xcl_dl15 d_l15 0 cparasitic c=10f
 * ss, 1.08 V, -40 C (gmin and source stepping both fail).
 .nodeset v(rwl_en)=0 v(wwl_en)=0 v(lat_en)=0 v(pre_n)=0 v(xctrl.latch_g)={vdd}
 .nodeset v(xdec.rwl_enb)=0 v(xdec.wwl_enb)=0 v(xdec.rwl_r)=0 v(xdec.wwl_r)=0 v(en_far)=0
-

@@ -24,5 +24,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata butterfly.txt v(vin) v(q) v(qb)
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -84,5 +84,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt v(rwl1) v(rwl7) v(lbln) v(lbl) v(pre_n) v(rwl0) v(ken_n1) v(ken_n2) v(ken_n3) v(xb0.q) v(xb1.q) v(xb2.q) v(xb3.q) v(xb4.q) v(xb5.q) v(xb6.q) v(xb7.q)
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -58,5 +58,6 @@ echo "keep_share0_pct = $&s0"
 echo "keep_share1_pct = $&s1"
 echo "keep_share2_pct = $&s2"
 echo "keep_share3_pct = $&s3"
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -92,6 +92,9 @@ xb15 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 .ic v(xb15.q)=0 v(xb15.qb)={vdd}
 
 .save i(vc_a) i(vc_b) i(vl_a) i(vl_b) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb) v(xb0.rn)
+* no control block (a run in one would run the deck twice with its .meas):
+* acct prints ngspice's rusage lines at the end
+.option acct
 .tran 50p {t_end}
 
 * figures

@@ -15,17 +15,24 @@
 //     RST_N's release (the reset synchroniser releases at the second);
 //   - a read: DOUT is the bench's own word for the row, never X, or X where
 //     the code in force has UGDN under 120 mV; the code in force (KEN_N at
-//     RWL_EN's rise) is a thermometer code: code 3 at the first read after
-//     reset, the band code from the fourth rising edge after the release;
-//     in a band change never weaker than both the old and the new code, and
-//     the new code from the fourth rising edge after its last bit moved (the
-//     two synchroniser stages, the agreeing sample, the update at CLK's fall);
+//     RWL_EN's rise) is a thermometer code: reset's code 3 at the reads
+//     before the 14th rising edge after the release, the band code from it
+//     (12 equal samples: DR-19);
+//   - a read in a band change (bits skewed by up to 10 cycles): the code in
+//     force never weaker than both the old and the new code; never weaker
+//     than the old code up to the 13th rising edge after the first bit moved
+//     (the 12th for a bit moved at an edge); at least the new code from the
+//     3rd edge after the last bit moved (a stronger code at once: two
+//     synchroniser stages, the update at CLK's fall); the new code from the
+//     14th (a weaker code after 12 equal samples);
 //   - no read: DOUT holds the last read's word and does not move.
 // KEN_N is also judged at each of its moves: a thermometer code, and in a band
 // change never weaker than both codes.
-// A reset asserted while a wordline is open (CLK or EN_FAR high) cuts that
-// operation: a cut read's DOUT is not judged, a cut write leaves its row
-// unknown in the bits where the old and new words differ.
+// A reset asserted at any point of an operation's high or low phase leaves
+// it whole (DR-20): a read returns its word, a write writes its word. At
+// every move of RWL_EN, WWL_EN, WEN, LAT_EN, PRE_N, A_L, D_L and KEN_N: none
+// inside CLK's high phase but LAT_EN's rise once EN_FAR has risen in a read
+// (CLK's own edges are outside it).
 `timescale 1ns / 1ps
 
 module logic_bench;
@@ -33,9 +40,10 @@ module logic_bench;
   localparam real T_HOLD   = 0.5;   // inputs change at the stated hold time (README)
   localparam real T_END    = 0.1;   // a cycle is judged this long before the next edge
   localparam real UGDN_MIN = 120.0; // the specification's limit, mV
-  localparam int  FIRST_OP_EDGE   = 3;  // rising edges after RST_N's release
-  localparam int  FIRST_CODE_EDGE = 4;
-  localparam int  IN_FORCE_EDGES  = 4;  // rising edges after a band change settles
+  localparam int  FIRST_OP_EDGE   = 3;   // rising edges after RST_N's release
+  localparam int  FIRST_CODE_EDGE = 14;
+  localparam int  STRONG_EDGES    = 3;   // rising edges after a band change settles:
+  localparam int  WEAK_EDGES      = 14;  // a stronger code, a weaker code in force
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'bx;  // driven low at 1 ps: an edge for the asynchronous reset
@@ -91,19 +99,16 @@ module logic_bench;
     return 1;
   endfunction
 
-  function automatic logic [15:0] either(input logic [15:0] a, input logic [15:0] b);
-    for (int i = 0; i < 16; i++) either[i] = (a[i] === b[i]) ? a[i] : 1'bx;
-  endfunction
-
-  // band code state, kept by band_change()
+  // band code state, kept by band_change(): rising edges after the first
+  // and the last bit moved, and the last edge at which the old code must hold
   int  code_from = 1, code_to = 1;
   bit  changing = 0;
-  real t_last = 0.0;
-  int  edges_after = 0;
+  real t_first = 0.0, t_last = 0.0;
+  int  edges_first = 0, edges_after = 0, hold_edge = 0;
 
   // reset state
   int  rel_edges = 0;  // rising edges since RST_N's release, 0 in reset
-  bit  cut = 0;
+  bit  rst_fell = 0;   // RST_N fell in this cycle
 
   // per-cycle observations, cleared after each judgement
   int  rwl_rises = 0, wwl_rises = 0, dout_moves = 0;
@@ -128,12 +133,46 @@ module logic_bench;
   always @(negedge RST_N) begin
     rel_edges = 0;
     changing = 0;
-    if (CLK === 1'b1 || u_model.en_far === 1'b1) cut = 1;
+    rst_fell = 1;
+  end
+
+  // DR-20: no move inside CLK's high phase (rising edges at 10 + k T: a
+  // phase strictly between 0 and T/2 after the edge), but LAT_EN's late rise
+  wire [27:0] mon = {u_model.rwl_en, u_model.wwl_en, u_model.wen, u_model.lat_en, u_model.pre_n,
+                     u_model.a_l, u_model.d_l, u_model.ken_n};
+  logic [27:0] mon_prev;
+  int high_moves = 0;
+  function automatic bit in_high_phase(input realtime t);
+    real ph;
+    ph = (t - T / 2) - T * $floor((t - T / 2) / T);
+    return ph > 1.0e-6 && ph < T / 2 - 1.0e-6;
+  endfunction
+  function automatic string mon_name(input int i);
+    if (i == 27) return "RWL_EN";
+    if (i == 26) return "WWL_EN";
+    if (i == 25) return "WEN";
+    if (i == 24) return "LAT_EN";
+    if (i == 23) return "PRE_N";
+    if (i >= 19) return $sformatf("A_L[%0d]", i - 19);
+    if (i >= 3)  return $sformatf("D_L[%0d]", i - 3);
+    return $sformatf("KEN_N[%0d]", i + 1);
+  endfunction
+  always @(mon) begin
+    if ($realtime > 0)
+      for (int i = 0; i < 28; i++)
+        if (mon[i] !== mon_prev[i]) begin
+          bit ok;
+          ok = !in_high_phase($realtime) ||
+               (i == 24 && mon[i] === 1'b1 && u_model.rwl_en === 1'b1 && u_model.en_far === 1'b1);
+          if (!ok) high_moves++;
+          check(ok, $sformatf("%s moved %b -> %b inside CLK's high phase", mon_name(i), mon_prev[i], mon[i]));
+        end
+    mon_prev = mon;
   end
 
   logic [15:0] last_word;
   bit  last_known = 0;
-  int  reads = 0, x_reads = 0, change_reads = 0, cut_ops = 0;
+  int  reads = 0, x_reads = 0, change_reads = 0, reset_ops = 0;
 
   function automatic int min2(input int a, b);
     return (a < b) ? a : b;
@@ -142,12 +181,13 @@ module logic_bench;
   // the checker: one pass a cycle
   bit          c_read, c_write;
   logic [3:0]  c_a;
-  logic [15:0] c_d, c_old;
-  int          c_rel, c_edges, c_from, c_to;
+  logic [15:0] c_d;
+  int          c_rel, c_edges, c_first, c_hold, c_from, c_to;
   bit          c_changing;
   initial forever begin
     @(posedge CLK);
     if (RST_N === 1'b1) rel_edges++;
+    if (changing && $realtime > t_first) edges_first++;
     if (changing && $realtime > t_last) edges_after++;
     c_read  = RST_N === 1'b1 && rel_edges >= FIRST_OP_EDGE && ME === 1'b1 && WE === 1'b0;
     c_write = RST_N === 1'b1 && rel_edges >= FIRST_OP_EDGE && ME === 1'b1 && WE === 1'b1;
@@ -155,20 +195,19 @@ module logic_bench;
     c_d = DIN;
     c_rel = rel_edges;
     c_edges = edges_after;
+    c_first = edges_first;
+    c_hold = hold_edge;
     c_changing = changing;
     c_from = code_from;
     c_to = code_to;
-    if (c_write) begin
-      c_old = mem[c_a];
-      mem[c_a] = c_d;
-    end
+    if (c_write) mem[c_a] = c_d;
     #(T - T_END);
     judge();
     rwl_rises = 0;
     wwl_rises = 0;
     dout_moves = 0;
     code_at_read = -9;
-    cut = 0;
+    rst_fell = 0;
   end
 
   task automatic judge();
@@ -177,16 +216,7 @@ module logic_bench;
     if (c_read)       op = $sformatf("read of row %0d", c_a);
     else if (c_write) op = $sformatf("write of row %0d", c_a);
     else              op = "cycle with no operation";
-    if (cut && (c_read || c_write)) begin
-      cut_ops++;
-      check(rwl_rises <= (c_read ? 1 : 0) && wwl_rises <= (c_write ? 1 : 0),
-            $sformatf("%s cut by reset: RWL_EN rose %0d times, WWL_EN %0d", op, rwl_rises, wwl_rises));
-      if (c_write) mem[c_a] = either(c_old, c_d);
-      if (c_read) last_known = 0;
-      else if (last_known)
-        check(DOUT === last_word, $sformatf("DOUT %h after a %s, held word %h", DOUT, op, last_word));
-      return;
-    end
+    if (rst_fell && (c_read || c_write)) reset_ops++;
     check(rwl_rises == (c_read ? 1 : 0) && wwl_rises == (c_write ? 1 : 0),
           $sformatf("%s: RWL_EN rose %0d times, WWL_EN %0d", op, rwl_rises, wwl_rises));
     if (!c_read) begin
@@ -201,10 +231,18 @@ module logic_bench;
     if (c_rel < FIRST_CODE_EDGE)
       check(code_at_read == 3, $sformatf("%s at rising edge %0d after reset: code %0d in force, reset's code 3 expected",
                                          op, c_rel, code_at_read));
-    else if (c_changing && c_edges < IN_FORCE_EDGES) begin
+    else if (c_changing && c_edges < WEAK_EDGES) begin
       change_reads++;
       check(code_at_read >= 0 && code_at_read >= min2(c_from, c_to),
             $sformatf("%s in the change %0d to %0d: code %0d in force, weaker than both", op, c_from, c_to, code_at_read));
+      if (c_first <= c_hold)
+        check(code_at_read >= c_from,
+              $sformatf("%s at edge %0d after the first bit of the change %0d to %0d moved: code %0d in force, weaker than the old",
+                        op, c_first, c_from, c_to, code_at_read));
+      if (c_edges >= STRONG_EDGES)
+        check(code_at_read >= c_to,
+              $sformatf("%s at edge %0d after the change %0d to %0d settled: code %0d in force, weaker than the new",
+                        op, c_edges, c_from, c_to, code_at_read));
     end else
       check(code_at_read == c_to, $sformatf("%s: code %0d in force, band code %0d expected (%0d edges after its change settled)",
                                             op, code_at_read, c_to, c_edges));
@@ -265,7 +303,7 @@ module logic_bench;
   endtask
 
   // a band code change: the first bit at `phase` after a rising edge, the
-  // other `skew` later (less than a period: the sensor's bits move together)
+  // other `skew` later (up to 10 cycles: the datasheet's largest bit skew)
   task automatic band_change(input int to, input int first, input real phase, skew);
     logic [1:0] b;
     b = to[1:0];
@@ -273,8 +311,12 @@ module logic_bench;
     #(phase);
     code_from = code_to;
     code_to = to;
+    t_first = $realtime;
     t_last = 1.0e18;
+    edges_first = 0;
     edges_after = 0;
+    // a bit moved at an edge may be taken at that edge: one edge less
+    hold_edge = (phase == 0.0) ? WEAK_EDGES - 2 : WEAK_EDGES - 1;
     changing = 1;
     BAND[first] = b[first];
     #(skew);
@@ -285,13 +327,15 @@ module logic_bench;
 
   int dr4_cases = 0;
   real phases[9] = '{0.0, T_HOLD, 2.0, 5.0, 9.999, 10.0, 10.4, 15.0, 19.999};
-  real skews[5]  = '{0.0, 0.002, 1.0, 9.7, 19.9};
+  // under a period, then 1 to 10 periods (the stated largest skew)
+  real skews[16] = '{0.0, 0.002, 1.0, 9.7, 19.9, 20.0, 40.0, 60.0, 80.0, 100.0,
+                     120.0, 140.0, 160.0, 180.0, 199.9, 200.0};
 
   // both bits at once, then traffic until the code is in force
   task automatic settle_band(input int to);
     if (code_to != to)
       fork
-        traffic(IN_FORCE_EDGES + 3);
+        traffic(WEAK_EDGES + 3);
         band_change(to, 0, T_HOLD, 0.0);
       join
   endtask
@@ -299,7 +343,7 @@ module logic_bench;
   task automatic band_case(input int from, to, first, input real phase, skew);
     settle_band(from);
     fork
-      traffic(IN_FORCE_EDGES + 5);
+      traffic(int'($ceil((phase + skew) / T)) + WEAK_EDGES + 3);
       band_change(to, first, phase, skew);
     join
   endtask
@@ -388,17 +432,17 @@ module logic_bench;
                 dr4_cases++;
               end
 
-    // reset inside a read (before and after its data, and in the low phase
-    // after it) and inside a write (high phase, closing, low phase after it),
-    // at each band code, released in the high and in the low phase
+    // reset inside a read and inside a write (DR-20): in the high phase
+    // (before EN_FAR's rise, during the access, mid phase, just before CLK's
+    // fall) and in the low phase (EN_FAR still high, mid, just before the
+    // next edge), at each band code, released in the high and in the low phase
     for (int c = 0; c < 4; c++) begin
+      real t_ins[7] = '{0.3, 2.0, 6.0, 9.9, 10.4, 15.0, 19.0};
       settle_band(c);
-      reset_case(0, 4'h2 + c, 1.0, 15.0, 2);
-      reset_case(0, 4'h6 + c, 6.0, 5.0, 2);
-      reset_case(0, 4'hA + c, 15.0, 15.0, 3);
-      reset_case(1, 4'h1 + c, 2.0, 5.0, 2);
-      reset_case(1, 4'h5 + c, 10.4, 15.0, 2);
-      reset_case(1, 4'h9 + c, 15.0, 5.0, 3);
+      foreach (t_ins[i]) begin
+        reset_case(0, 4'(2 * i + c), t_ins[i], (i % 2) ? 5.0 : 15.0, 2 + i % 2);
+        reset_case(1, 4'(2 * i + 1 + c), t_ins[i], (i % 2) ? 15.0 : 5.0, 2 + (i + 1) % 2);
+      end
       for (int r = 0; r < 16; r++) op(1, 1, r, next_word());
       read_all(1);
     end
@@ -408,11 +452,11 @@ module logic_bench;
     @(posedge CLK);
     #(T - T_END / 2);
 
-    $display("logic_bench main part: %0d reads (%0d in band changes), %0d band cases, %0d operations cut by reset",
-             reads, change_reads, dr4_cases, cut_ops);
-    if (dr4_cases != 12 * 2 * 9 * 5 || cut_ops != 16)
-      check(0, $sformatf("the main part ran %0d band cases and cut %0d operations: the sequence is not the one written",
-                         dr4_cases, cut_ops));
+    $display("logic_bench main part: %0d reads (%0d in band changes), %0d band cases, %0d operations with a reset inside, %0d moves inside CLK's high phase",
+             reads, change_reads, dr4_cases, reset_ops, high_moves);
+    if (dr4_cases != 12 * 2 * 9 * 16 || reset_ops != 4 * 7 * 2)
+      check(0, $sformatf("the main part ran %0d band cases and %0d operations with a reset inside: the sequence is not the one written",
+                         dr4_cases, reset_ops));
     begin
       int fd;
       fd = $fopen(carry, "w");
@@ -432,11 +476,11 @@ module logic_bench;
     for (int r = 0; r < 16; r++) op(1, 1, r, pattern(7, r));
     read_all(0);
     fork
-      traffic(12);
+      traffic(WEAK_EDGES + 4);
       band_change(0, 1, 5.0, 3.0);
     join
     fork
-      traffic(12);
+      traffic(WEAK_EDGES + 4);
       band_change(2, 1, 5.0, 3.0);
     join
     op(0, 0, 4'h0, 16'h0000);

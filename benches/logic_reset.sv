@@ -6,7 +6,8 @@
 //
 // Reset has taken effect at the end of the first CLK low phase in reset (the
 // first rising edge of CLK after CLK has been low with RST_N low): the input
-// latches clear while they are open, in a low phase once EN_FAR has fallen.
+// latches and KEN_N clear from the latched reset, which moves while the
+// latches are open, in a low phase once EN_FAR has fallen.
 // From then until RST_N rises, every output bit is judged at every change of
 // an output, CLK or EN_FAR, and every 0.5 ns.
 //   1. power-up: flip-flops and latches unknown, RST_N low from 1 ps, held for

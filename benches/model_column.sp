@@ -51,12 +51,14 @@ xrl12 0 0 rwl_enb 0 rl_r12 rl_w12 vdd 0 row_driver
 xrl13 0 0 rwl_enb 0 rl_r13 rl_w13 vdd 0 row_driver
 xrl14 0 0 rwl_enb 0 rl_r14 rl_w14 vdd 0 row_driver
 
-* rows 14 and 15 across the macro: 64 um of wire and the 15 other columns' cells
-* as gate loads (WWL low, Q = 1, LBL low: no read current)
-xcw_rwl14 rwl14 0 cparasitic c=12.8f
-xcw_rwl15 rwl15 0 cparasitic c=12.8f
-xcw_wwl14 wwl14 0 cparasitic c=12.8f
-xcw_wwl15 wwl15 0 cparasitic c=12.8f
+* rows 14 and 15 across the macro: the 15 other columns' cells as gate loads
+* (WWL low, Q = 1, LBL low: no read current) and their drawn row lines, 15 x
+* 1.173 fF (RWL) and 15 x 1.421 fF (WWL) from the extracted column, whose own
+* share is in xcol
+xcw_rwl14 rwl14 0 cparasitic c=17.6f
+xcw_rwl15 rwl15 0 cparasitic c=17.6f
+xcw_wwl14 wwl14 0 cparasitic c=21.3f
+xcw_wwl15 wwl15 0 cparasitic c=21.3f
 xl14_1   vdd 0 0 rwl14 0 vdd 0 bitcell8t
 xl14_2   vdd 0 0 rwl14 0 vdd 0 bitcell8t
 xl14_3   vdd 0 0 rwl14 0 vdd 0 bitcell8t
@@ -143,5 +145,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_column.txt v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l)
 + v(xcol.xgo_gbln) v(dout)
+rusage time totiter traniter tranpoints
 .endc
 .end

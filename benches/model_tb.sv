@@ -1,7 +1,8 @@
 // model_tb: the model bench's run of the timed model (rtl/swakeep_model.sv), in Icarus.
-// The access bench's sequence at 50 MHz: reset, the band code +band=C on the pins,
-// six idle cycles (the code is agreed), 0x5555 written to row 14 and 0xAAAA to
-// row 15, row 14 read, then row 15. Inputs move 1 ns after each rising edge.
+// The access bench's read at 50 MHz: reset, the band code +band=C on the pins,
+// ten idle cycles, 0x5555 written to row 14 and 0xAAAA to row 15, row 14 read,
+// then row 15 at the 15th edge after reset (a weaker code than reset's is in
+// force from the 14th). Inputs move 1 ns after each rising edge.
 // Prints, for the read of row 15 (meas/model_bench.py reads them):
 //   model_t_access_ns  CLK's rise to DOUT's last change in that cycle, from the model
 //   model_t_first_ns   CLK's rise to DOUT's first change in that cycle (none: no change; the unit tests read it)
@@ -41,7 +42,7 @@ module model_tb;
       $fatal(1, "model_tb: plusarg +band=0..3 is missing");
     BAND = band[1:0];
     #25 RST_N = 1'b1;
-    repeat (6) next(1'b0, 1'b0, 4'd0, 16'h0000);
+    repeat (10) next(1'b0, 1'b0, 4'd0, 16'h0000);
     next(1'b1, 1'b1, 4'd14, 16'h5555);
     next(1'b1, 1'b1, 4'd15, 16'hAAAA);
     next(1'b1, 1'b0, 4'd14, 16'h0000);

@@ -94,5 +94,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata ugdn.txt v(rwl1) v(rwl7) v(lbln_u) v(xcol.lbl_u) v(ken_n1) v(ken_n2) v(ken_n3) v(pre_n) v(rwl0) v(xcol.xb0.q) v(xcol.xb1.q) v(xcol.xb2.q) v(xcol.xb3.q) v(xcol.xb4.q) v(xcol.xb5.q) v(xcol.xb6.q) v(xcol.xb7.q)
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -2,9 +2,9 @@
 * The cell under test (xdut) sits on WBL/WBLB with the column's 15 other cells
 * (holding data, their WWL low) and 50 um of wire per write bitline, driven by
 * one write_driver. Its WWL comes from a row_driver (PA = PB = high, RWL_EN low,
-* WWL_EN the pulse) loaded by the row's 15 other cells' access gates and 64 um
-* of wire; the cell under test is the far one. WEN comes from an en_driver over
-* 70 um of wire; the other 15 write drivers' WEN inputs (0.9 um of gate each)
+* WWL_EN the pulse) loaded by the row's 15 other cells' access gates and the
+* extracted row line; the cell under test is the far one. WEN comes from an
+* en_driver over 70 um of wire; the other 15 write drivers' WEN inputs (0.9 um of gate each)
 * are left out to keep the bench short, so WEN falls a little faster here than
 * in the macro (which brings the bitlines down sooner after WWL: not kinder).
 * D comes from a kit buffer (standing in for the controller's latch) over 40 um.
@@ -17,30 +17,37 @@
 *   q_margin0_mv  V(QB) - V(Q) a few ns after write 0 has closed and both write bitlines are low
 *   q_margin1_mv  V(Q) - V(QB) likewise after write 1
 *   q_margin_mv   the smaller of the two (row write_kept): positive while the written value is kept
-*   t_close_ns    least delay from WWL's fall past 10 % of VDD at the far cell to WEN's 50 % fall
-*                 at the write drivers (the design's order puts it at t_close or later)
+*   t_close_ns    least delay from WWL's fall past 10 % of VDD at the far cell to the first
+*                 move of D, WBL or WBLB (10 % of VDD from its level), as the march's
+*                 row order_wwl_write measures it in the macro
+*   t_wl_off_ns, t_d_path_ns  the two delays below, as this run gives them (from each
+*                 source's 50 % point: the sources' equal edges drop out of t_close)
 
 * timing
-* t_close: WEN and D change this long after WWL is low at the far end; the
-* design's order (controller latches open only after EN_FAR falls) is 0.3 ns.
-.param t_close=0.3n
+* t_close: D moves this long after WWL is low at the far end: the least that
+* the macro shows, march.m_wwl_wbl_ns at ff_hot (0.474 ns; tt 0.714, fs_hot
+* 0.619, sf_cold 0.873 ns; ss_hot not run), signoff sim of the march at each,
+* replica loaded as a real row (DR-18)
+.param t_close=0.474n
 * t_wl_off: from the WWL_EN source's fall to WWL below 10 % of VDD at the far
-* cell (kit buffer, row_driver, 25 fF of line), and t_wen_path: from the WEN
-* source to WEN's 50 % fall at the drivers (kit buffer, en_driver), both from
-* ss, 1.08 V, -40 C, the slowest corner (0.43 ns, with 0.02 ns more for the
-* mismatch spread, and 0.27 ns). Elsewhere WWL closes sooner by more than
-* WEN's path shortens, so WEN falls t_close or more after WWL is low;
+* cell (kit buffer, row_driver, the row's line), and t_d_path: from the D
+* source to D's first move at the write driver (kit buffer), each from its
+* source's 50 % point, at ss, 1.08 V, -40 C, the slowest corner, without
+* mismatch (0.423 ns, with 0.02 ns more for the mismatch spread, and 0.090 ns).
+* D moves first and WEN (kit buffer, en_driver) falls after it, both from one
+* source edge: in the macro D_L moves first between two writes, WEN before a
+* read. Elsewhere WWL closes sooner by more than D's path shortens;
 * t_close_ns prints what each run gives.
-.param t_wl_off=0.45n t_wen_path=0.27n
+.param t_wl_off=0.44n t_d_path=0.09n
 * t_wen_on: WEN and D are set this long before WWL_EN rises (the low phase)
 .param t_wen_on=2n
 * t_wl: WWL_EN pulse; t_hold: wait after WEN's fall before the margin is read
 .param t_wl=4n t_hold=3n t_edge=100p
 .param t_on1=3n
-.param t_off1={t_on1+t_wl+t_wl_off+t_close-t_wen_path}
+.param t_off1={t_on1+t_wl+t_wl_off+t_close-t_d_path}
 .param t_m1={t_off1+t_hold}
 .param t_on2={t_m1+0.2n+t_wen_on}
-.param t_off2={t_on2+t_wl+t_wl_off+t_close-t_wen_path}
+.param t_off2={t_on2+t_wl+t_wl_off+t_close-t_d_path}
 .param t_m2={t_off2+t_hold}
 .param t_end={t_m2+0.2n}
 
@@ -52,7 +59,8 @@ vs_wle s_wle 0 pwl(0 0 {t_on1} 0 {t_on1+t_edge} {vdd} {t_on1+t_wl} {vdd} {t_on1+
 * WEN: on t_wen_on before each pulse, off at t_off1 and t_off2
 vs_wen s_wen 0 pwl(0 0 {t_on1-t_wen_on} 0 {t_on1-t_wen_on+t_edge} {vdd} {t_off1} {vdd} {t_off1+t_edge} 0
 + {t_on2-t_wen_on} 0 {t_on2-t_wen_on+t_edge} {vdd} {t_off2} {vdd} {t_off2+t_edge} 0)
-* D: 0 for the first write, 1 for the second, 0 again after it; it changes with WEN's fall
+* D: 0 for the first write, 1 for the second, 0 again after it; its source steps
+* with WEN's, and D moves first (t_d_path)
 vs_d s_d 0 pwl(0 0 {t_off1} 0 {t_off1+t_edge} {vdd} {t_off2} {vdd} {t_off2+t_edge} 0)
 * static levels: PA = PB = high, RWL_EN and the other rows' wordlines low
 vs_hi s_hi 0 {vdd}
@@ -65,9 +73,10 @@ xb_lo lo s_lo vdd 0 sg13g2_buf_1
 
 * wordline
 xrd hi hi lo wle rwl wwl vdd 0 row_driver
-* WWL and RWL across the 16 columns: 64 um x 0.2 fF/um each
-xcw_wwl wwl 0 cparasitic c=12.8f
-xcw_rwl rwl 0 cparasitic c=12.8f
+* WWL and RWL across the 16 columns: the extracted column's drawn lines, 16 x
+* 1.421 fF and 16 x 1.173 fF (its heaviest row), as on the decoder's replica
+xcw_wwl wwl 0 cparasitic c=22.73f
+xcw_rwl rwl 0 cparasitic c=18.77f
 * the row's 15 other cells (other columns: written 1 by their own bitlines)
 xr1  vdd 0 wwl rwl vdd vdd 0 bitcell8t
 xr2  vdd 0 wwl rwl vdd vdd 0 bitcell8t
@@ -132,7 +141,10 @@ xcw_wen wen 0 cparasitic c=14f
 .ic v(xr10.q)={vdd} v(xr10.qb)=0 v(xr11.q)={vdd} v(xr11.qb)=0 v(xr12.q)={vdd} v(xr12.qb)=0
 .ic v(xr13.q)={vdd} v(xr13.qb)=0 v(xr14.q)={vdd} v(xr14.qb)=0 v(xr15.q)={vdd} v(xr15.qb)=0
 
-.save v(wwl) v(wen) v(wbl) v(wblb) v(xdut.q) v(xdut.qb)
+.save v(wwl) v(wen) v(wbl) v(wblb) v(d) v(s_wle) v(s_d) v(xdut.q) v(xdut.qb)
+* no control block (a run in one would run the deck twice with its .meas):
+* acct prints ngspice's rusage lines at the end
+.option acct
 .tran 5p {t_end}
 
 * figures
@@ -155,10 +167,17 @@ xcw_wen wen 0 cparasitic c=14f
 .meas tran q_margin0_mv param='1e3*(vqb_m1-vq_m1)'
 .meas tran q_margin1_mv param='1e3*(vq_m2-vqb_m2)'
 .meas tran q_margin_mv param='min(q_margin0_mv,q_margin1_mv)'
-* the closing order actually met: WWL low at the far cell, then WEN falls
+* the closing order actually met: WWL low at the far cell, then the first move
+* of D or of the write bitline that is high (the low one moves only after D or WEN)
 .meas tran twl_low1 when v(wwl)={0.1*vdd} fall=1 td={t_on1}
-.meas tran twen_off1 when v(wen)={vdd/2} fall=1 td={t_on1}
+.meas tran td_mv1 when v(d)={0.1*vdd} rise=1 td={t_on1}
+.meas tran tbl_mv1 when v(wblb)={0.9*vdd} fall=1 td={t_on1}
 .meas tran twl_low2 when v(wwl)={0.1*vdd} fall=1 td={t_on2}
-.meas tran twen_off2 when v(wen)={vdd/2} fall=1 td={t_on2}
-.meas tran t_close_ns param='1e9*min(twen_off1-twl_low1,twen_off2-twl_low2)'
+.meas tran td_mv2 when v(d)={0.9*vdd} fall=1 td={t_on2}
+.meas tran tbl_mv2 when v(wbl)={0.9*vdd} fall=1 td={t_on2}
+.meas tran t_close_ns param='1e9*min(min(td_mv1,tbl_mv1)-twl_low1,min(td_mv2,tbl_mv2)-twl_low2)'
+.meas tran tswle1 when v(s_wle)={vdd/2} fall=1 td={t_on1}
+.meas tran tsd1 when v(s_d)={vdd/2} rise=1 td={t_on1}
+.meas tran t_wl_off_ns param='1e9*(twl_low1-tswle1)'
+.meas tran t_d_path_ns param='1e9*(td_mv1-tsd1)'
 .end

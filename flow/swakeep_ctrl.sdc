@@ -93,8 +93,8 @@ set_multicycle_path -hold -1 -through [get_pins u_lat_en/C]
 # The kit clock gates u_rst_cg (on CLK) and u_ken_cg (on clk_n = !CLK) are
 # timed by their own Liberty gating checks, set-up and hold of GATE at the
 # rise of their CLK pin: u_rst_cg's at CLK's rise, u_ken_cg's at CLK's fall
-# through the inverter, so that KEN_N's registers take a clock at CLK's fall
-# only. No exception on either.
+# through the inverter, so that KEN_N's and the run counter's registers take
+# a clock at CLK's fall only. No exception on either.
 # Data latches' gate = latch_g & WE: WE holds until the latch gate falls
 # (its stated hold). No set-up check: WE may move up to its set-up time, in
 # the gate's open phase, and then only opens the data latches late (they

@@ -2,7 +2,8 @@
 
 access (python3 -m meas.access_post): reads $SIGNOFF_DIR/access.txt and
 build/stim/access_plan.json. The plan's last read is the measured one: the
-slow word (row 15), right after a read of its inverse (worst previous data).
+slow word (row 15), right after a read of its inverse (worst previous data),
+both stored from t = 0, at the 14th rising edge after RST_N rises.
 Prints t_access_ns (CLK pin's 50 % rise to the last DOUT bit's 50 % crossing)
 and code_at_read, the keeper code in force at the measured edge (DR-7); the run
 fails unless that code is the corner's {band}.

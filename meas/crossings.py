@@ -27,7 +27,7 @@ FIGURES = {
     "ugdn": ["ugdn_mv", "ugdn_lbl_mv", "ugdn_code"],
     "decoder": ["t_setup_ns", "t_decode_ns", "t_clk_en_ns", "t_wwl_ns", "t_rwl_ns", "t_wwl_fall_ns", "t_rwl_fall_ns",
                 "t_enfar_to_pren_ns", "t_enfar_to_pren_w_ns", "t_enfar_to_open_ns", "t_hold_ns", "t_hold_w_ns",
-                "ken_code_reset", "ken_code", "t_code_cycles", "v_other_wl_max"],
+                "ken_code_reset", "ken_code", "v_other_wl_max"],
     "leakage": ["i_leak_bit_na", "i_leak_bit_q1_na", "i_leak_bit_q0_na", "i_lbl_bit_q1_na"],
     "access": ["t_access_ns", "code_at_read"],
 }

@@ -7,6 +7,11 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
   e_read_pj            mean energy from the macro's VDD over a read cycle, per 16-bit word
   m_enfar_pren_ns      least delay from EN_FAR's fall to PRE_N's fall (DR-1)
   m_enfar_latch_ns     least delay from EN_FAR's fall to the input latches' opening (DR-1)
+  m_wwl_wbl_ns         least delay, over the write cycles, from the accessed row's WWL fall
+                       through 10 % of VDD to the first move of WBL, WBLB or D_L of the far
+                       column (DR-18)
+  m_rwl_pren_ns        least delay, over the read cycles, from the accessed row's RWL fall
+                       through 10 % of VDD to PRE_N's fall through 90 % of VDD (DR-18)
   m_laten_gbl_ns       least delay from LAT_EN's fall to a discharged GBL's rise (DR-2)
   t_latch_close_ns     largest delay from the CLK pin's rise to the input latches' close
                        (the data latches' gate at the edges that start writes, the others' at every edge)
@@ -14,7 +19,7 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
   t_in_late_ns         stimulus moves every input at the stated hold time; these show it at the pins)
   t_dout_hold_ns       output hold: least delay from the CLK pin's rise to any DOUT bit's first
                        50 % crossing in a read cycle
-  code_start           keeper code in force at the first write; the run fails unless it is {band}
+  code_start           keeper code in force at the first read; the run fails unless it is {band}
 
 Exits non-zero when any figure cannot be made.
 
@@ -24,7 +29,8 @@ $SIGNOFF_DIR/read_energy_ones.txt and build/stim/read_energy_ones_plan.json
 
   e_read_ones_pj       energy from the macro's VDD over the last read cycle, as e_read_pj
   bits_ok              correct bit reads of the two reads (32); any miss fails the run
-  dout_pulsed          DOUT bits that crossed 50 % downwards in the last read (16: every DOUT pulsed)
+  dout_pulsed          DOUT bits that crossed 50 % downwards in the last read (0 since the output
+                       latch opens late: DOUT holds its ones)
   code_at_read         keeper code in force at the last read's edge; the run fails unless it is {band}
 """
 
@@ -34,7 +40,7 @@ import sys
 from pathlib import Path
 
 from meas import readout
-from meas.wave import MeasureError, crossings, read_table, vector
+from meas.wave import MeasureError, crossings, first_crossing, read_table, value_at, vector
 
 # Probed nodes, as the deck saves them (the macro instance is xm).
 CLOCK = "v(clk)"
@@ -47,6 +53,15 @@ DATA_LATCH_GATE = "v(xm.xctrl.latch_gd)"  # the data latches' gate: latch_g and 
 GBLS = {0: "v(xm.xc0.gbl)", 15: "v(xm.xc15.gbl)"}
 SUPPLY = "i(vddm)"
 KEN = ("v(xm.ken_n1)", "v(xm.ken_n2)", "v(xm.ken_n3)")
+RWL = "v(xm.rwl{row})"
+WWL = "v(xm.wwl{row})"
+# The far column from the decoder, where a real WWL closes last. The row lines
+# carry no resistance (the column is extracted with C only), so a row line is
+# one node and every column sees it close at once; column 15's write driver and
+# D_L stand for all 16, which share WEN and the latches' gate.
+FAR_WRITE = ("v(xm.wbl15)", "v(xm.wblb15)", "v(xm.d_l15)")
+# A wordline is closed, and another line has moved, at 10 % of VDD from its level.
+MOVE_SHARE = 0.1
 
 
 def figures(table, plan, vdd, band, emit=lambda name, value: None):
@@ -90,11 +105,73 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
     offsets = [readout.least_delay_ns(table, CLOCK, "rise", ADDR0, edge, vdd, [window])
                for edge, windows in toggles.items() for window in windows]
     found["t_in_early_ns"], found["t_in_late_ns"] = min(offsets), max(offsets)
-    first = edges[active[0]]
+    # the writes follow reset at once (code 3 in force); the corner's code must be in force by the first read
+    first = plan["reads"][0]["edge_ns"]
     found["code_start"] = readout.code_in_force(table, first, vdd, KEN)
     if found["code_start"] != band:
-        raise MeasureError(f"keeper code {found['code_start']} is in force at the first write, not the corner's {band}")
+        raise MeasureError(f"keeper code {found['code_start']} is in force at the first read, not the corner's {band}")
     return dict(found)
+
+
+def order_figures(table, plan, vdd):
+    """The closing order measured from the accessed real rows (DR-18), as a dict."""
+    return {"m_wwl_wbl_ns": wwl_to_write_move_ns(table, plan, vdd), "m_rwl_pren_ns": rwl_to_pren_ns(table, plan, vdd)}
+
+
+def closing_windows(plan, op):
+    """(row, start_ns, stop_ns) of each cycle of op: from 0.5 ns before CLK's fall to 0.5 ns before the next edge."""
+    period, edges = plan["period_ns"], plan["edges_ns"]
+    windows = [(plan["rows"][k], edges[k] + period / 2 - 0.5, edges[k] + period - 0.5)
+               for k, kind in enumerate(plan["ops"]) if kind == op]
+    if not windows:
+        raise MeasureError(f"the plan has no {op} cycle")
+    return windows
+
+
+def first_move(times, values, vdd, start, stop):
+    """The first time in (start, stop) where the waveform has left its level at start by MOVE_SHARE of VDD, or None."""
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the waveform")
+    origin = value_at(times, values, start)
+    step = MOVE_SHARE * vdd
+    found = [t for level, edge in ((origin + step, "rise"), (origin - step, "fall"))
+             for t in crossings(times, values, level, edge) if start < t < stop]
+    return min(found) if found else None
+
+
+def wwl_to_write_move_ns(table, plan, vdd):
+    """Least delay, over the write cycles, from the accessed row's WWL fall through 10 % of VDD
+    to the first move of any of FAR_WRITE; a move before the fall gives a negative delay.
+    A cycle where none moves (the same data written next, WEN held) has no delay; one at least must."""
+    times = table["time"]
+    lines = [vector(table, name) for name in FAR_WRITE]
+    least = None
+    for row, start_ns, stop_ns in closing_windows(plan, "write"):
+        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        closed = first_crossing(times, vector(table, WWL.format(row=row)), MOVE_SHARE * vdd, "fall", after=start, before=stop)
+        moves = [t for t in (first_move(times, line, vdd, start, stop) for line in lines) if t is not None]
+        if moves:
+            delay = (min(moves) - closed) * 1e9
+            least = delay if least is None else min(least, delay)
+    if least is None:
+        raise MeasureError("no write bitline or D_L moved after any write")
+    return least
+
+
+def rwl_to_pren_ns(table, plan, vdd):
+    """Least delay, over the read cycles, from the accessed row's RWL fall through 10 % of VDD to
+    PRE_N's fall through 90 % of VDD, its first move; PRE_N must start each window high and fall."""
+    times, pre_n = table["time"], vector(table, PRE_N)
+    least = None
+    for row, start_ns, stop_ns in closing_windows(plan, "read"):
+        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        if readout.bit_level(value_at(times, pre_n, start), vdd) != 1:
+            raise MeasureError(f"PRE_N is not high at {start_ns} ns, before the read of row {row} closes")
+        closed = first_crossing(times, vector(table, RWL.format(row=row)), MOVE_SHARE * vdd, "fall", after=start, before=stop)
+        precharge = first_crossing(times, pre_n, (1 - MOVE_SHARE) * vdd, "fall", after=start, before=stop)
+        delay = (precharge - closed) * 1e9
+        least = delay if least is None else min(least, delay)
+    return least
 
 
 def read_energy_pj(table, reads, vdd):
@@ -140,7 +217,10 @@ def main(argv):
         plan = json.loads(Path(f"build/stim/{name}_plan.json").read_text())
         table = read_table(folder / f"{name}.txt")
         if name == "march":
-            figures(table, plan, vdd, band, lambda key, value: print(f"{key} = {value:.6g}", flush=True))
+            show = lambda key, value: print(f"{key} = {value:.6g}", flush=True)
+            figures(table, plan, vdd, band, show)
+            for key, value in order_figures(table, plan, vdd).items():
+                show(key, value)
         else:
             for key, value in ones_figures(table, plan, vdd, band).items():
                 print(f"{key} = {value:.6g}")

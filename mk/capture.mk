@@ -11,12 +11,7 @@ CAPTURE_CORNERS := ss_hot ff_hot
 .PHONY: capture
 
 $(CAPTURE_CFG): mk/capture.mk
-	@mkdir -p $(CAPTURE_OUT)
-	@printf '%s\n' '# Written by mk/capture.mk: the capture bench, outside CI.' \
-	  'include = "signoff/swakeep.toml"' 'name = "swakeep-capture"' \
-	  '[[bench]]' 'name = "capture"' 'deck = "benches/capture.sp"' >$@.tmp
-	signoff validate $@.tmp
-	mv $@.tmp $@
+	$(call bench_config,$@,swakeep-capture,capture,benches/capture.sp,mk/capture.mk)
 
 capture: all $(CAPTURE_CFG)
 	rm -rf $(CAPTURE_OUT)/runs

@@ -1,7 +1,9 @@
 // swakeep_ctrl: controller of the Swakeep macro. Wordline, latch and
 // precharge enables from CLK; input latches open only after the replica
 // wordlines have closed (EN_FAR low); band code synchronised, in force at
-// CLK's fall. Reset gives code 3, no wordline, and clears A_L and D_L.
+// CLK's fall: a stronger code at once, a weaker one after 12 equal samples.
+// Reset gives code 3, no wordline, and clears A_L and D_L, all from the
+// latched reset: no output moves inside CLK's high phase.
 // Hazard: the kit cells instantiated below keep each gated enable one gate
 // from CLK; synthesis must not restructure them.
 `timescale 1ns / 1ps
@@ -49,22 +51,24 @@ module swakeep_ctrl (
   (* keep *) logic latch_g;
   (* keep *) sg13g2_nor3_2 u_latch_g (.Y(latch_g), .A(CLK), .B(EN_FAR), .C(LAT_EN));
 
-  logic me_l, we_l;
-  // ME's latch reads 0 during reset, so no wordline fires. A kit latch with
-  // its own reset: written as RTL, synthesis folds the reset into the gate
-  // and the data (gate = G | !rst_s, D = ME & rst_s), which races at reset's
-  // release while CLK is high and can let ME through for part of that phase.
-  (* keep *) sg13g2_dlhrq_1 u_me_l (.Q(me_l), .D(ME), .GATE(latch_g), .RESET_B(rst_s));
-
-  always_latch
-    if (latch_g) we_l = WE;
-
-  // The address and data latches clear in reset, from rst_s passed through a
-  // latch on latch_g: it moves only while every wordline is closed, so that a
-  // reset inside a write moves neither A_L nor D_L under the open wordline.
+  // The latched reset: rst_s through a latch on latch_g. It moves only while
+  // every wordline is closed, so that a reset inside an access lets it finish
+  // whole: ME's, the address and data latches and KEN_N clear from it.
   logic rst_l;
   always_latch
     if (latch_g) rst_l = rst_s;
+
+  logic me_l, we_l;
+  // ME's latch reads 0 during reset, so no wordline fires. A kit latch with
+  // its own reset: written as RTL, synthesis folds the reset into the gate
+  // and the data (gate = G | !rst, D = ME & rst), which races at reset's
+  // release while CLK is high and can let ME through for part of that phase.
+  // From rst_l, not rst_s (DR-20): rst_s cleared me_l at once, and a reset in
+  // a write's high phase dropped WEN with WWL_EN while WWL's far end was open.
+  (* keep *) sg13g2_dlhrq_1 u_me_l (.Q(me_l), .D(ME), .GATE(latch_g), .RESET_B(rst_l));
+
+  always_latch
+    if (latch_g) we_l = WE;
 
   for (genvar i = 0; i < 4; i++) begin : g_a_l
     (* keep *) sg13g2_dlhrq_1 u_a_l (.Q(A_L[i]), .D(ADDR[i]), .GATE(latch_g), .RESET_B(rst_l));
@@ -112,6 +116,7 @@ module swakeep_ctrl (
   // Inverted samples: s = !BAND; the reset value 00 reads as code 3. These
   // registers take RST_N directly: at its release, s2n's and s3n's inputs
   // equal their reset value, and s1n is the synchroniser's first stage.
+  // s2n is the synchronised sample, s3n the one before it.
   logic [1:0] s1n, s2n, s3n;
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
@@ -130,23 +135,42 @@ module swakeep_ctrl (
   logic [3:1] t_new;
   assign t_new = {s2n[1] | s2n[0], s2n[1], s2n[1] & s2n[0]};
 
-  logic agree;
-  assign agree = (s2n == s3n);
+  // Run of equal samples (DR-19): the two bits may be skewed by up to 10
+  // cycles (stated), so a sample passes an intermediate code for at most 10
+  // edges, 11 with a bit caught in the synchroniser's window. run = the number
+  // of successive rising edges at which s3n has shown its code, held at 11;
+  // counted at CLK's fall.
+  localparam logic [3:0] RUN_MAX = 4'd11;
+  logic [3:0] run;
+  logic same;
+  assign same = (s2n == s3n);
 
-  // Code in force, held as KEN_N, updated at CLK's fall only. Agreed: the new
-  // sample. Disagreeing: the hotter of the code in force and the new sample.
-  // Clocked only in a cycle whose next code differs (a kit clock gate on !CLK,
-  // its gate latched while CLK is high): three flip-flops fewer on the clock
-  // in a steady band (read energy).
+  // Code in force, held as KEN_N, updated at CLK's fall only. The sample has
+  // shown its code at 12 successive edges (s2n = s3n, run 11): the sample.
+  // Otherwise the stronger of the code in force and the sample (a bitwise AND
+  // of two active-low thermometer codes), so that a stronger code goes in
+  // force at once and a weaker one waits.
   logic [3:1] ken_next;
-  assign ken_next = agree ? t_new : (KEN_N & t_new);
+  assign ken_next = (same && run == RUN_MAX) ? t_new : (KEN_N & t_new);
 
+  // KEN_N and run on one kit clock gate on !CLK, its gate latched while CLK is
+  // high: clocked only while the sample moves or differs from the code in
+  // force, so that with a steady band none of the seven flip-flops sees a
+  // clock (read energy).
   logic clk_n, ken_clk;
   assign clk_n = ~CLK;
-  (* keep *) sg13g2_lgcp_1 u_ken_cg (.GCLK(ken_clk), .CLK(clk_n), .GATE(ken_next != KEN_N));
+  (* keep *) sg13g2_lgcp_1 u_ken_cg (.GCLK(ken_clk), .CLK(clk_n), .GATE(!same || t_new != KEN_N));
 
+  // Cleared from rst_s: RST_N's net stays at the kit's fanout of 8.
   always_ff @(posedge ken_clk or negedge rst_s)
-    if (!rst_s) KEN_N <= 3'b000;
+    if (!rst_s)               run <= 4'd0;
+    else if (!same)           run <= 4'd1;
+    else if (run != RUN_MAX)  run <= run + 4'd1;
+
+  // Cleared from rst_l (DR-20): a reset inside a read leaves the code in force
+  // until the read has closed.
+  always_ff @(posedge ken_clk or negedge rst_l)
+    if (!rst_l) KEN_N <= 3'b000;
     else        KEN_N <= ken_next;
 
 endmodule

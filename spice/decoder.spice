@@ -3,18 +3,20 @@
 * buffer RWL_EN and WWL_EN onto lines running past the 16 row drivers, the 16
 * row_drivers (row r takes PA(r mod 4) and PB(r div 4)), and a replica row at
 * the far end of the enable lines: a 17th row_driver with PA and PB high whose
-* RWL and WWL carry the load of a real row (16 bitcell8t as gate loads plus
-* 12.8 fF of wire each). EN_FAR = RWL_R | WWL_R, taken past the replica's 16th
-* cell: the controller's falling-edge handshake waits until a real, loaded
-* wordline has closed at its far end, not for the enable line (DR-14: write
-* drivers could otherwise pull both bitlines low while WWL is still open).
-* The real rows' 64 um wordline wires, the columns' gate loads and EN_FAR's
-* return wire to the controller are not here: the macro top adds them
-* (benches/decoder.sp adds its own).
-* Wires are the kit's cparasitic at 0.2 fF/um (Metal1-2 with neighbours), on a
-* 2.90 um row pitch and a 4 um column pitch (the drawn bitcell). The wires carry no resistance
-* (about 40 ohm for 64 um of Metal1, a few ps on 25 fF): the far end of a line
-* is its loaded node.
+* RWL and WWL carry the load of a real row (below). EN_FAR = RWL_R | WWL_R,
+* taken past the replica's 16th cell: the controller's falling-edge handshake
+* waits until a real, loaded wordline has closed at its far end, not for the
+* enable line (DR-14: write drivers could otherwise pull both bitlines low
+* while WWL is still open).
+* A real row's load is the 16 extracted columns at the macro top: per column
+* its cell's gates and the drawn row line across the column. The real rows'
+* lines, EN_FAR's return wire to the controller and the columns are not here:
+* the macro top adds them (benches/decoder.sp adds its own).
+* Estimated wires are the kit's cparasitic at 0.2 fF/um (Metal1-2 with
+* neighbours), on a 2.90 um row pitch and a 4 um column pitch (the drawn
+* bitcell). The row lines carry no resistance (the column is extracted with C
+* only; about 40 ohm for 64 um of Metal2, a few ps on 30 fF): a row line is
+* one node, its far end.
 .subckt decoder A_L0 A_L1 A_L2 A_L3 RWL_EN WWL_EN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -61,8 +63,10 @@ xrow15 PA3 PB3 RWL_ENB WWL_ENB RWL15 WWL15 VDD VSS row_driver
 * replica row at the far end of the enable lines: PA and PB tied high, so
 * its RWL_R / WWL_R pulse in every read / write cycle
 xrep VDD VDD RWL_ENB WWL_ENB RWL_R WWL_R VDD VSS row_driver
-* its 16 cells are gate loads only: WBL high and WBLB low hold Q = 1 (no
-* switching when WWL_R opens), LBL low (no read current when RWL_R opens)
+* loaded as a real row is: 16 cells, and the drawn row line's extracted
+* capacitance, with no estimated wire (DR-18)
+* the cells' gates: WBL high and WBLB low hold Q = 1 (no switching when WWL_R
+* opens), LBL low (no read current when RWL_R opens)
 xrc0  VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
 xrc1  VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
 xrc2  VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
@@ -79,9 +83,12 @@ xrc12 VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
 xrc13 VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
 xrc14 VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
 xrc15 VDD VSS WWL_R RWL_R VSS VDD VSS bitcell8t
-* RWL_R, WWL_R: 16 columns x 4 um = 64 um x 0.2 fF/um, as a real row
-xcw_rwlr RWL_R VSS cparasitic c=12.8f
-xcw_wwlr WWL_R VSS cparasitic c=12.8f
+* the row lines' wiring: the extracted column (signoff extract, Magic, C only)
+* gives each RWL 1.161 to 1.173 fF and each WWL 1.405 to 1.421 fF a column,
+* to ground and to quiet neighbours (bitlines, rails, storage nodes); 16
+* columns of the heaviest row, lumped (the line has no resistance)
+xcw_rwlr RWL_R VSS cparasitic c=18.77f
+xcw_wwlr WWL_R VSS cparasitic c=22.73f
 * far-end detector, past the 16th cell: EN_FAR high while either is high;
 * the x2 cell drives EN_FAR's return wire to the controller, which the macro
 * top adds (spice/swakeep.spice)

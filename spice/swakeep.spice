@@ -50,39 +50,8 @@ xcw_al2 A_L2 VSS cparasitic c=4f
 xcw_al3 A_L3 VSS cparasitic c=4f
 * EN_FAR back from the replica row's far end to the controller: 80 um x 0.2 fF/um
 xcw_enfar EN_FAR VSS cparasitic c=16f
-* row lines across the 16 columns: 16 x 4 um = 64 um x 0.2 fF/um each
-xcw_rwl0 RWL0 VSS cparasitic c=12.8f
-xcw_wwl0 WWL0 VSS cparasitic c=12.8f
-xcw_rwl1 RWL1 VSS cparasitic c=12.8f
-xcw_wwl1 WWL1 VSS cparasitic c=12.8f
-xcw_rwl2 RWL2 VSS cparasitic c=12.8f
-xcw_wwl2 WWL2 VSS cparasitic c=12.8f
-xcw_rwl3 RWL3 VSS cparasitic c=12.8f
-xcw_wwl3 WWL3 VSS cparasitic c=12.8f
-xcw_rwl4 RWL4 VSS cparasitic c=12.8f
-xcw_wwl4 WWL4 VSS cparasitic c=12.8f
-xcw_rwl5 RWL5 VSS cparasitic c=12.8f
-xcw_wwl5 WWL5 VSS cparasitic c=12.8f
-xcw_rwl6 RWL6 VSS cparasitic c=12.8f
-xcw_wwl6 WWL6 VSS cparasitic c=12.8f
-xcw_rwl7 RWL7 VSS cparasitic c=12.8f
-xcw_wwl7 WWL7 VSS cparasitic c=12.8f
-xcw_rwl8 RWL8 VSS cparasitic c=12.8f
-xcw_wwl8 WWL8 VSS cparasitic c=12.8f
-xcw_rwl9 RWL9 VSS cparasitic c=12.8f
-xcw_wwl9 WWL9 VSS cparasitic c=12.8f
-xcw_rwl10 RWL10 VSS cparasitic c=12.8f
-xcw_wwl10 WWL10 VSS cparasitic c=12.8f
-xcw_rwl11 RWL11 VSS cparasitic c=12.8f
-xcw_wwl11 WWL11 VSS cparasitic c=12.8f
-xcw_rwl12 RWL12 VSS cparasitic c=12.8f
-xcw_wwl12 WWL12 VSS cparasitic c=12.8f
-xcw_rwl13 RWL13 VSS cparasitic c=12.8f
-xcw_wwl13 WWL13 VSS cparasitic c=12.8f
-xcw_rwl14 RWL14 VSS cparasitic c=12.8f
-xcw_wwl14 WWL14 VSS cparasitic c=12.8f
-xcw_rwl15 RWL15 VSS cparasitic c=12.8f
-xcw_wwl15 WWL15 VSS cparasitic c=12.8f
+* row lines RWL0..15, WWL0..15: no estimated wire; each column's extracted
+* netlist holds its cell's gates and the drawn line across it (DR-18)
 * data lines from the controller's latches to the write drivers: 40 um on average x 0.2 fF/um
 xcw_dl0 D_L0 VSS cparasitic c=8f
 xcw_dl1 D_L1 VSS cparasitic c=8f

@@ -89,6 +89,13 @@ class Decks(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model_bench.with_param(text + ".param ramp_steps=1\n", "ramp_steps", 64000)
 
+    def test_failed_run_lines(self):
+        for line in ("Simulation interrupted due to error!", "doAnalyses: TRAN:  Timestep too small; time = 1e-7",
+                     "Error: unknown subckt: x1", "run simulation(s) aborted", "fatal error"):
+            self.assertTrue(model_bench.RUN_FAILED.search(f"ok\n{line}\n"), line)
+        stop = "1 : condition met: stop  when time > 3.28e-07\ndoAnalyses: pause requested\nrun simulation interrupted\n"
+        self.assertIsNone(model_bench.RUN_FAILED.search(stop + "simulation interrupted\nNo. of Data Rows : 2355\n"))
+
     def test_missing_include_fails(self):
         with self.assertRaises(MeasureError):
             model_bench.expand(".include $ROOT/none.spice\n", Path(tempfile.mkdtemp()))

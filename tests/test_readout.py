@@ -212,27 +212,90 @@ class Stimulus(unittest.TestCase):
         first, second = plan["reads"]
         self.assertEqual(first["word"] ^ second["word"], 0xFFFF)
         self.assertEqual(second["row"], 15)
+        self.assertEqual(second["cycle"], first["cycle"] + 1)
+
+    def test_access_benches_write_nothing_and_read_what_is_stored(self):
+        for name in ("access", "access_codes", "read_energy_ones"):
+            text, plan = stimulus.make(name)
+            self.assertNotIn("write", plan["ops"], name)
+            for read in plan["reads"]:
+                self.assertEqual(plan["stored"][str(read["row"])], read["word"], name)
+            state = stimulus.array_state({int(row): word for row, word in plan["stored"].items()})
+            self.assertIn(state, text, name)
+
+    def test_measured_read_waits_for_the_agreed_code(self):
+        # RST_N rises after edge 1; the 14th rising edge after it is cycle 15
+        self.assertEqual(stimulus.after_reset(stimulus.AGREE_EDGES), 15)
+        for name in ("access", "read_energy_ones"):
+            _, plan = stimulus.make(name)
+            self.assertEqual(plan["reads"][-1]["cycle"], 15, name)
+            self.assertEqual(plan["ops"][:2], ["reset", "reset"])
+            self.assertEqual(set(plan["ops"][2:plan["reads"][0]["cycle"]]), {"idle"})
+            self.assertEqual(plan["stop_ns"], plan["edges_ns"][-1] + stimulus.PERIOD_NS)
+
+    def test_march_writes_from_release_and_reads_after_agreement(self):
+        _, plan = stimulus.make("march")
+        first_write = plan["ops"].index("write")
+        # the reset synchroniser releases at the second edge after RST_N; the first write is at the third
+        self.assertEqual(first_write, stimulus.after_reset(3))
+        self.assertGreaterEqual(plan["reads"][0]["cycle"], stimulus.after_reset(stimulus.AGREE_EDGES))
+        self.assertEqual(plan["ops"].count("idle"), 3)  # two while the reset releases, one to score the last read
+        self.assertEqual(len(plan["ops"]), 69)
 
     def test_access_codes_changes_band_once(self):
         _, plan = stimulus.make("access_codes")
         self.assertEqual([code for _, code in plan["band_plan"]], [3, 0])
         self.assertEqual(len(plan["reads"]), 4)
+        switch = plan["band_plan"][1][0]
+        # the pins move a quarter period after the edge of cycle switch - 1, after the hot measured read's edge
+        self.assertEqual(plan["reads"][1]["cycle"], switch - 1)
+        # the cold measured read comes at the 14th rising edge after the move
+        self.assertEqual(plan["reads"][3]["cycle"], switch + stimulus.AGREE_EDGES - 1)
 
-    def test_nodeset_covers_every_cell_once(self):
-        text = stimulus.array_nodeset()
+    def test_tolerance_marks(self):
+        text, _ = stimulus.make("access")
+        self.assertIn(".csparam stim_reads1=2.880000e-07", text)  # 2 ns before the inverse read's edge at 290 ns
+        text, _ = stimulus.make("access_codes")
+        for line in (".csparam stim_reads1=8.800000e-08", ".csparam stim_rest1=1.280000e-07",
+                     ".csparam stim_reads2=3.680000e-07"):
+            self.assertIn(line, text)
+
+    def test_stop_time_in_the_stimulus(self):
+        text, plan = stimulus.make("access")
+        self.assertIn(f".param stim_stop={plan['stop_ns']:.4f}n", text)
+
+    def test_start_state_covers_every_cell_once(self):
+        text = stimulus.array_state()
+        self.assertEqual(text.count("\n.ic ") + 1, text.count("\n"))
+        self.assertNotIn(".nodeset", text)
         for column in (0, 15):
             for row in (0, 15):
                 self.assertEqual(text.count(f"v(xm.xc{column}.xb{row}_q)=0 "), 1)
         self.assertEqual(text.count("_q)="), 16 * 16)
         self.assertEqual(text.count(".q)="), 16)
 
+    def test_start_state_stores_the_words(self):
+        text = stimulus.array_state({15: 0x8001})
+        self.assertIn("v(xm.xc0.xb15_q)={vdd} v(xm.xc0.xb15_qb)=0", text)
+        self.assertIn("v(xm.xc15.xb15_q)={vdd} v(xm.xc15.xb15_qb)=0", text)
+        self.assertIn("v(xm.xc1.xb15_q)=0 v(xm.xc1.xb15_qb)={vdd}", text)
+        self.assertIn("v(xm.xc0.xb14_q)=0 v(xm.xc0.xb14_qb)={vdd}", text)
+        self.assertEqual(text.count("_q)={vdd}"), 2)
+
+    def test_bad_stored_word_fails(self):
+        with self.assertRaises(stimulus.PlanError):
+            stimulus.build("x", stimulus.cycles([]), None, {16: 1})
+
+    def test_operation_in_reset_fails(self):
+        with self.assertRaises(stimulus.PlanError):
+            stimulus.build("x", stimulus.cycles([("read", 0, 0)], [{"op": "reset"}] * 2), None)
+
     def test_ones_reads_ones_after_ones(self):
         _, plan = stimulus.make("read_energy_ones")
         first, second = plan["reads"]
         self.assertEqual((first["word"], second["word"]), (0xFFFF, 0xFFFF))
         self.assertNotEqual(first["row"], second["row"])
-        written = [row for row, op in zip(plan["rows"], plan["ops"]) if op == "write"]
-        self.assertEqual(sorted(written), sorted([first["row"], second["row"]]))
+        self.assertEqual(sorted(int(row) for row in plan["stored"]), sorted([first["row"], second["row"]]))
         self.assertEqual(second["edge_ns"], first["end_ns"])
 
     def test_unknown_bench_fails(self):

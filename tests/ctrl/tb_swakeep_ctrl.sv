@@ -7,32 +7,44 @@
 //
 // Checked, with every failure printed as "FAIL time: what":
 //   - reset: no enable fires while the internal reset is held (ME = 1 during
-//     reset), KEN_N = 000 (code 3) until the first agreed code, which comes
-//     at the third falling edge after RST_N's release; no output unknown
-//     after the first low phase; a reset asserted inside a read ends it.
+//     reset), KEN_N = 000 (code 3) from the first low phase until the band's
+//     code (weaker), which comes at the 13th falling edge after RST_N's
+//     release; no output unknown after the first low phase; a reset asserted
+//     at several points of a read's and a write's high and low phases lets
+//     that access finish (DR-20): its enables high to CLK's fall, its address
+//     and data held, KEN_N unmoved; all cleared once EN_FAR has fallen.
 //   - cycles: back-to-back writes to adjacent rows, then reads of both, then
 //     an idle cycle, with every input changed 1 ns after the rising edge:
 //     the right enables in the high phase, the latched values held through
 //     the high phase and past CLK's fall until EN_FAR falls, the next values
 //     only after; LAT_EN still low just after the edge, before EN_FAR rises,
 //     and one LAT_EN pulse in a read, none otherwise.
-//   - always: the latches open only while CLK, EN_FAR and LAT_EN are low;
+//   - always: no output moves inside CLK's high phase (DR-20), but LAT_EN's
+//     rise once EN_FAR has risen in a read (the edges at CLK's rise and fall
+//     are outside it); the latches open only while CLK, EN_FAR and LAT_EN are low;
 //     PRE_N = CLK | EN_FAR | LAT_EN; the enables only in CLK's high phase,
 //     never RWL_EN and WWL_EN together; LAT_EN (the output latch, opened
 //     late) high only while RWL_EN is, rising only after EN_FAR has risen in
 //     that high phase, falling only at CLK's fall (or in reset); latched
 //     values move only while the latches are open; KEN_N moves only at CLK's
 //     fall (or in reset) and is always a thermometer code.
-//   - band (DR-4): for every ordered pair of distinct codes, both orders of
-//     the two bits, four skews under one period and eight phases of CLK,
-//     KEN_N is never weaker than both the old and the new code, and the new
-//     code is in force six cycles later. The cases must include sampled
-//     intermediate codes, or the check fails.
+//   - band (DR-4, DR-19): for every ordered pair of distinct codes, both
+//     orders of the two bits, skews of under one period and of 1 to 10
+//     periods, and eight phases of CLK, with a read at every edge: KEN_N at
+//     every read and at every move never weaker than both the old and the new
+//     code; never weaker than the old code at the 13th edge after the first
+//     bit moved (12 for a move at an edge); at least the new code from the 3rd
+//     edge after the last bit moved; the new code itself from the 14th. The
+//     cases must include sampled intermediate codes, or the check fails.
 // The last line is "ctrl-test: N failures".
 `timescale 1ns / 1ps
 
 module tb_swakeep_ctrl;
   localparam real T = 20.0;  // 50 MHz
+  // rising edges after BAND's last bit moved (or RST_N rose) to the first read
+  // with the code in force: a stronger code, a weaker one (12 equal samples)
+  localparam int STRONG_EDGES = 3;
+  localparam int WEAK_EDGES   = 14;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'bx;  // driven low at 1 ps: an edge for the asynchronous reset
@@ -123,13 +135,40 @@ module tb_swakeep_ctrl;
     if (dut.rst_s === 1'b1 && ($realtime - t_fall) > 0.01)
       fail("LAT_EN fell away from CLK's fall");
 
-  always @(posedge RWL_EN or posedge WWL_EN or posedge LAT_EN)
+  // (LAT_EN may still rise in the high phase in which reset falls: that read
+  // finishes; it is high only while RWL_EN is, checked above.)
+  always @(posedge RWL_EN or posedge WWL_EN)
     if (dut.rst_s !== 1'b1 || $realtime <= t_rst_s_rise)
-      fail("an enable fired in reset or in the cycle of reset's release");
+      fail("a wordline enable fired in reset or in the cycle of reset's release");
 
   always @(A_L or D_L or dut.we_l or WEN)
-    if (settled && dut.rst_s === 1'b1 && dut.latch_g !== 1'b1)
-      fail("a latched value moved while the latches were closed");
+    if (settled && dut.latch_g !== 1'b1)
+      fail($sformatf("a latched value moved while the latches were closed: A_L %h D_L %h WEN %b", A_L, D_L, WEN));
+
+  // No output moves inside CLK's high phase (DR-20): rising edges at
+  // 10 + k T, so a time whose phase after the edge is strictly between 0 and
+  // T/2 is inside it. LAT_EN's rise once EN_FAR has risen in a read is the
+  // one designed move there.
+  function automatic bit in_high_phase(input realtime t);
+    real ph;
+    ph = (t - 10.0) - T * $floor((t - 10.0) / T);
+    return ph > 1.0e-6 && ph < T / 2 - 1.0e-6;
+  endfunction
+
+  wire [27:0] mon = {RWL_EN, WWL_EN, WEN, LAT_EN, PRE_N, A_L, D_L, KEN_N};
+  logic [27:0] mon_prev;
+  int high_moves = 0;
+  always @(mon) begin
+    if (settled && in_high_phase($realtime))
+      for (int i = 0; i < 28; i++)
+        if (mon[i] !== mon_prev[i] &&
+            !(i == 24 && mon[i] === 1'b1 && RWL_EN === 1'b1 && EN_FAR === 1'b1)) begin
+          high_moves++;
+          fail($sformatf("output bit %0d of {RWL_EN WWL_EN WEN LAT_EN PRE_N A_L D_L KEN_N} moved %b -> %b inside CLK's high phase",
+                         i, mon_prev[i], mon[i]));
+        end
+    mon_prev = mon;
+  end
 
   always @(KEN_N) begin
     if (RST_N === 1'b1 && dut.rst_s === 1'b1 && ($realtime - t_fall) > 0.01)
@@ -142,6 +181,34 @@ module tb_swakeep_ctrl;
     if (band_floor >= 0 && code_of(KEN_N) < band_floor)
       fail($sformatf("KEN_N code %0d weaker than both old and new codes (floor %0d)",
                      code_of(KEN_N), band_floor));
+
+  // band case state, set by band_case(): rising edges after the first and the
+  // last bit moved (-1 before the last has moved)
+  int  c_old = 0, c_new = 0, e_first = 0, e_last = -1, hold_edges = 13;
+  real t_first = 1.0e18, t_last = 1.0e18;
+  int  case_reads = 0;
+  always @(posedge CLK) if (band_floor >= 0) begin
+    if ($realtime > t_first) e_first++;
+    if ($realtime > t_last) e_last++;
+  end
+
+  // the code in force at every read of a band case
+  always @(posedge RWL_EN) if (band_floor >= 0) #0.001 begin
+    int c;
+    c = code_of(KEN_N);
+    case_reads++;
+    if (c < band_floor)
+      fail($sformatf("read in %0d -> %0d: code %0d in force, weaker than both", c_old, c_new, c));
+    if (e_first <= hold_edges && c < c_old)
+      fail($sformatf("read at edge %0d after the first bit of %0d -> %0d: code %0d in force, weaker than the old",
+                     e_first, c_old, c_new, c));
+    if (e_last >= STRONG_EDGES && c < c_new)
+      fail($sformatf("read at edge %0d after the last bit of %0d -> %0d: code %0d in force, weaker than the new",
+                     e_last, c_old, c_new, c));
+    if (e_last >= WEAK_EDGES && c != c_new)
+      fail($sformatf("read at edge %0d after the last bit of %0d -> %0d: code %0d in force, not the new",
+                     e_last, c_old, c_new, c));
+  end
 
   always @(posedge CLK) #1
     // (reduction XOR: Icarus' $isunknown misreads a concatenation of nets)
@@ -203,31 +270,83 @@ module tb_swakeep_ctrl;
     in_case = 0;
     band_floor = -1;
     BAND = old_c[1:0];
-    repeat (6) @(negedge CLK);
+    repeat (WEAK_EDGES + 1) @(negedge CLK);
     #1 if (code_of(KEN_N) != old_c)
       fail($sformatf("code %0d not in force before the case (KEN_N %b)", old_c, KEN_N));
     b_old = old_c[1:0];
     b_new = new_c[1:0];
-    band_floor = (old_c < new_c) ? old_c : new_c;
-    in_case = 1;
+    c_old = old_c;
+    c_new = new_c;
+    e_first = 0;
+    e_last = -1;
+    t_last = 1.0e18;
     @(posedge CLK);
     #(phase);
+    // a bit moved at an edge may be taken at that edge: one edge less
+    hold_edges = (phase == 0.0) ? WEAK_EDGES - 2 : WEAK_EDGES - 1;
+    t_first = $realtime;
+    band_floor = (old_c < new_c) ? old_c : new_c;
+    in_case = 1;
     if (first == 0) begin
       BAND[0] = new_c[0]; #(skew); BAND[1] = new_c[1];
     end else begin
       BAND[1] = new_c[1]; #(skew); BAND[0] = new_c[0];
     end
-    repeat (6) @(negedge CLK);
+    t_last = $realtime;
+    e_last = 0;
+    repeat (WEAK_EDGES + 1) @(negedge CLK);
     #1 if (code_of(KEN_N) != new_c)
       fail($sformatf("code %0d -> %0d (bit %0d first, skew %0.3f, phase %0.3f): code %0d in force",
                      old_c, new_c, first, skew, phase, code_of(KEN_N)));
     in_case = 0;
     band_floor = -1;
+    t_first = 1.0e18;
+    t_last = 1.0e18;
     cases++;
   endtask
 
-  real skews[4]  = '{0.002, 3.0, 10.0, 19.5};
+  // under one period, then 1 to 10 periods (the stated largest skew)
+  real skews[14] = '{0.002, 3.0, 10.0, 19.5, 20.0, 40.0, 60.0, 80.0, 100.0, 120.0, 140.0, 160.0, 180.0, 200.0};
   real phases[8] = '{0.001, 0.5, 5.0, 9.999, 10.0, 10.001, 15.0, 19.999};
+
+  // A reset at t_in after the edge of a read (we = 0) or write of row a: the
+  // access finishes whole (DR-20). Reset held two edges, released in a low
+  // phase; the first access after it at the third rising edge.
+  task automatic reset_case(input logic we, input logic [3:0] a, input logic [15:0] d, input real t_in);
+    logic [2:0] k0;
+    @(posedge CLK);
+    #1 present(1, we, a, d);
+    @(posedge CLK);
+    #0.2 present(1, ~we, ~a, ~d);
+    #(t_in - 0.2);
+    k0 = KEN_N;
+    RST_N = 1'b0;
+    if (t_in < T / 2) begin
+      #(T / 2 - t_in - 0.01);  // just before CLK's fall
+      if (we ? (WWL_EN !== 1'b1 || WEN !== 1'b1) : RWL_EN !== 1'b1)
+        fail($sformatf("reset at %0.2f ns cut the %s's enables (RWL_EN %b WWL_EN %b WEN %b)",
+                       t_in, we ? "write" : "read", RWL_EN, WWL_EN, WEN));
+      if (!we && LAT_EN !== 1'b1) fail($sformatf("reset at %0.2f ns: the read's LAT_EN not high", t_in));
+      if (A_L !== a || (we && D_L !== d) || KEN_N !== k0)
+        fail($sformatf("reset at %0.2f ns moved A_L %h D_L %h or KEN_N %b inside the access", t_in, A_L, D_L, KEN_N));
+      #0.02;
+    end
+    // once EN_FAR has fallen: cleared
+    @(negedge EN_FAR or posedge CLK);
+    #0.5;
+    if (CLK === 1'b0 && (KEN_N !== 3'b000 || A_L !== 4'h0 || D_L !== 16'h0000 || WEN !== 1'b0 || dut.me_l !== 1'b0))
+      fail($sformatf("reset at %0.2f ns: not cleared after EN_FAR fell (KEN_N %b A_L %h D_L %h WEN %b)",
+                     t_in, KEN_N, A_L, D_L, WEN));
+    repeat (2) @(posedge CLK);
+    #5;
+    if ({RWL_EN, WWL_EN, WEN} !== 3'b000) fail("an enable is high in reset");
+    #8 RST_N = 1'b1;  // in the low phase
+    repeat (2) @(posedge CLK);
+    #5 if ({RWL_EN, WWL_EN} !== 2'b00) fail("an access at the second edge after reset's release");
+    @(posedge CLK);
+    #5 if (RWL_EN !== we || WWL_EN !== ~we) fail("no access at the third edge after reset's release");
+    present(0, 0, 4'h0, 16'h0000);
+  endtask
 
   // sequence
   int falls_after_release;
@@ -236,23 +355,23 @@ module tb_swakeep_ctrl;
     present(1, 0, 4'h3, 16'h0000);
     BAND = 2'b01;
     #0.001 RST_N = 1'b0;
-    #0.001 if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b in reset, expected 000", KEN_N));
-    #(3 * T - 5.002);          // 55 ns: in the low phase
+    #2 if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b in reset's first low phase, expected 000", KEN_N));
+    #(3 * T - 7.001);          // 55 ns: in the low phase
     settled = 1;
     if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b in reset, expected 000", KEN_N));
     if ({RWL_EN, WWL_EN, LAT_EN, WEN} !== 4'b0000) fail("an enable is high in reset");
     #10 RST_N = 1'b1;          // 65 ns: released in the low phase
     falls_after_release = 0;
-    while (code_of(KEN_N) != 1 && falls_after_release < 10) begin
+    while (code_of(KEN_N) != 1 && falls_after_release < 2 * WEAK_EDGES) begin
       @(negedge CLK);
       falls_after_release++;
       #0.001;
       if (code_of(KEN_N) != 1 && KEN_N !== 3'b000)
-        fail($sformatf("KEN_N = %b before the first agreed code", KEN_N));
+        fail($sformatf("KEN_N = %b before the band's code", KEN_N));
     end
-    $display("first agreed code at falling edge %0d after RST_N's release", falls_after_release);
-    if (falls_after_release != 3)
-      fail($sformatf("first agreed code at falling edge %0d, designed for 3", falls_after_release));
+    $display("band's code in force at falling edge %0d after RST_N's release", falls_after_release);
+    if (falls_after_release != WEAK_EDGES - 1)
+      fail($sformatf("band's code in force at falling edge %0d, designed for %0d", falls_after_release, WEAK_EDGES - 1));
 
     // Back-to-back writes to adjacent rows (DR-1), reads of both, idle.
     present(1, 1, 4'hF, 16'h5555);
@@ -263,25 +382,34 @@ module tb_swakeep_ctrl;
     cycle(0, 1, 4'h0, 16'h0000, 1, 1, 4'h1, 16'hC3C3);
     cycle(1, 1, 4'h1, 16'hC3C3, 0, 0, 4'h0, 16'h0000);
 
-    // Band cases (DR-4).
+    // Band cases (DR-4, DR-19), a read at every edge.
+    present(1, 0, 4'h5, 16'h0000);
     for (int o = 0; o < 4; o++)
       for (int n = 0; n < 4; n++)
         if (o != n)
           for (int f = 0; f < 2; f++)
-            for (int s = 0; s < 4; s++)
-              for (int p = 0; p < 8; p++)
+            foreach (skews[s])
+              foreach (phases[p])
                 band_case(o, n, f, skews[s], phases[p]);
-    $display("band cases: %0d, intermediate codes sampled: %0d", cases, intermediates);
+    $display("band cases: %0d, reads in them: %0d, intermediate codes sampled: %0d", cases, case_reads, intermediates);
     if (intermediates == 0) fail("no band case sampled an intermediate code");
+    if (cases != 12 * 2 * 14 * 8 || case_reads < cases * 15) fail("the band cases are not the ones written");
 
-    // A reset asserted inside a read ends it and selects code 3 at once.
-    present(1, 0, 4'h5, 16'h0000);
-    @(posedge CLK);
-    #3 RST_N = 1'b0;
-    #0.01;
-    if (KEN_N !== 3'b000) fail($sformatf("KEN_N = %b just after reset asserted", KEN_N));
-    if (RWL_EN !== 1'b0 || LAT_EN !== 1'b0) fail("read enable still high after reset asserted");
-    #(2 * T);
+    // Reset inside a read and a write (DR-20), in the high phase (before
+    // EN_FAR's rise, mid, just before the fall) and the low phase (EN_FAR
+    // still high, mid, just before the next edge), with the band at code 1.
+    BAND = 2'b01;
+    repeat (WEAK_EDGES + 1) @(negedge CLK);
+    present(0, 0, 4'h0, 16'h0000);
+    begin
+      real t_ins[6] = '{0.3, 5.0, 9.9, 10.4, 15.0, 19.0};
+      foreach (t_ins[i]) begin
+        reset_case(0, 4'h6, 16'h0000, t_ins[i]);
+        reset_case(1, 4'h9, 16'hA5C3, t_ins[i]);
+        repeat (WEAK_EDGES) @(posedge CLK);
+      end
+    end
+    $display("inside CLK's high phase: %0d output moves", high_moves);
 
     $display("ctrl-test: %0d failures", errors);
     $finish;
