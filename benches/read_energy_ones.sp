@@ -1,8 +1,8 @@
 * read_energy_ones: read energy of the whole Swakeep macro with the worst data
 * Rows 14 and 15 store 0xFFFF from t = 0 (.ic, no write). Reset, idle
-* cycles while the band code is agreed (DR-19), then both rows are read, row 15
-* last, at the 14th rising edge after RST_N rises (meas/stimulus.py,
-* AGREE_EDGES): a word of 16 ones after a word of 16 ones, so the measured read
+* cycles while the band code is agreed (DR-19), then both rows are read with
+* the corner's code in force, row 14 at the 14th rising edge after RST_N rises
+* (meas/stimulus.py, AGREE_EDGES), row 15 at the 15th: a word of 16 ones after a word of 16 ones, so the measured read
 * discharges 16 local bitlines and all 16 GBLs (DOUT holds its ones: the output
 * latch opens late, E2). The march's checkerboard discharges half of them. The stimulus
 * comes from meas/stimulus.py (read_energy_ones); the post script

@@ -282,7 +282,10 @@ def make(name):
     if name == "access":
         return build(name, ended(cycles(access_ops(), first_read=measured - 1)), None, access_words())
     if name == "read_energy_ones":
-        return build(name, ended(cycles(ones_ops(), first_read=measured - 1)), None, ones_words())
+        # both reads with the corner's code: a first read with code 3 leaves the limiters of the
+        # legs that the code then turns off to recharge from VDD in the measured read (design
+        # notes, E3)
+        return build(name, ended(cycles(ones_ops(), first_read=measured)), None, ones_words())
     if name == "access_codes":
         # code 3, the reset code, is in force at once: the hot reads follow reset. The band
         # pins move to code 0 in the cycle of the hot measured read; the first rising edge

@@ -226,9 +226,9 @@ class Stimulus(unittest.TestCase):
     def test_measured_read_waits_for_the_agreed_code(self):
         # RST_N rises after edge 1; the 14th rising edge after it is cycle 15
         self.assertEqual(stimulus.after_reset(stimulus.AGREE_EDGES), 15)
-        for name in ("access", "read_energy_ones"):
+        for name, last in (("access", 15), ("read_energy_ones", 16)):
             _, plan = stimulus.make(name)
-            self.assertEqual(plan["reads"][-1]["cycle"], 15, name)
+            self.assertEqual(plan["reads"][-1]["cycle"], last, name)
             self.assertEqual(plan["ops"][:2], ["reset", "reset"])
             self.assertEqual(set(plan["ops"][2:plan["reads"][0]["cycle"]]), {"idle"})
             self.assertEqual(plan["stop_ns"], plan["edges_ns"][-1] + stimulus.PERIOD_NS)
