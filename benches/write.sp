@@ -25,9 +25,9 @@
 
 * timing
 * t_close: D moves this long after WWL is low at the far end: the least that
-* the macro shows, march.m_wwl_wbl_ns at ff_hot (0.474 ns; tt 0.714, fs_hot
-* 0.619, sf_cold 0.873 ns; ss_hot not run), signoff sim of the march at each,
-* replica loaded as a real row (DR-18)
+* the macro shows, march.m_wwl_wbl_ns at ff_hot (0.474 ns; tt 0.710, ss_hot
+* 1.129, fs_hot 0.619, sf_cold 0.873 ns), the march of the CI run of commit
+* cadff25, replica loaded as a real row (DR-18)
 .param t_close=0.474n
 * t_wl_off: from the WWL_EN source's fall to WWL below 10 % of VDD at the far
 * cell (kit buffer, row_driver, the row's line), and t_d_path: from the D

@@ -4,7 +4,8 @@ Swakeep: review table
 Both reviews of the plan in one table. DR-1 to DR-13 come from the design
 review of the architecture (serious findings DR-1 to DR-9, minor DR-10 to
 DR-13); DR-14 to DR-17 from the second review, which read the plan and the
-specification against the first circuit. Each row gives the failing case,
+specification against the first circuit; DR-18 to DR-21 from the review of
+the built macro. Each row gives the failing case,
 its severity, the fix (or why none), the test or run that covers it, and
 where it stands. A figure names its run and whether it comes from the
 schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
@@ -28,8 +29,9 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - The march changes every input at the stated hold time, opposite data
        in adjacent rows, every corner; own rows ``order_enfar_pren``,
        ``order_enfar_latch``.
-     - met at all five corners (least 0.253 and 0.110 ns at ff_hot, CI run
-       of commit 9fa7a04, extracted column)
+     - met at all five corners (least 0.253 and 0.109 ns at ff_hot, CI run
+       of commit 1aff2e3, extracted column); measured from the real rows
+       too since DR-18
    * - DR-2
      - Output latch closes on the edge that starts the GBL precharge.
      - serious
@@ -37,7 +39,7 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        opens late from the replica row (design notes, E2), still falls with
        CLK.
      - March, both patterns; own row ``order_laten_gbl``.
-     - met (least 0.623 ns, ff_hot, CI run of commit 9fa7a04, extracted
+     - met (least 0.630 ns, ff_hot, CI run of commit 1aff2e3, extracted
        column)
    * - DR-3
      - Read stack gated by QB gave DOUT = not Q.
@@ -49,20 +51,22 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
    * - DR-4
      - Band code synchronised bit by bit passes through a weaker code.
      - serious
-     - Agreement register; the hotter code holds meanwhile.
-     - ``make ctrl-test``: 768 skewed cases in both orders and at several CLK
-       phases, RTL and synthesised netlist; the logic bench
-       (benches/logic_bench.sv, row ``logic_bench``) around the timed model:
-       1080 skewed cases in both orders at several CLK phases, checking DOUT
-       and the code in force at every read.
-     - self-check passes; logic bench met: 0 failures in 59323 checks (CI run of commit 9fa7a04)
+     - Agreement register; the hotter code holds meanwhile (since DR-19: a
+       weaker code only after 12 equal samples).
+     - ``make ctrl-test``: 2,688 skewed cases (skews under a period and of
+       1 to 10 periods, both orders, 8 CLK phases), RTL and synthesised
+       netlist; the logic bench (benches/logic_bench.sv, row
+       ``logic_bench``) around the timed model: 3,456 skewed cases at 9
+       phases, checking DOUT and the code in force at every read.
+     - self-check passes; logic bench met: 0 failures in 2044705 checks,
+       with the skews of DR-19 (CI run of commit 1aff2e3)
    * - DR-5
      - Planted keeper fault changed nothing at code 3.
      - serious
      - Leg D's enable tied to VDD instead.
      - ``[[fault]]`` tests/faults/legd_enable_vdd.patch (schematic and
        drawing) fails ``ugdn_hot``.
-     - caught: 92.4 mV at ff_hot (CI run of commit 9fa7a04, extracted
+     - caught: 92.4 mV at ff_hot (CI run of commit 1aff2e3, extracted
        column). The model's own row is its read access at ss_hot
        (``model_access_hot``), which the read-stack fault
        (tests/faults/read_stack_keeper_l.patch) fails: 4.307 ns at ss_hot; the same
@@ -72,7 +76,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - serious
      - Hold measured at every corner and stated (0.5 ns).
      - Own row ``hold_time`` on the march.
-     - met (latest close 0.337 ns, ss_hot, CI run of commit 9fa7a04)
+     - met (latest close 0.337 ns, ss_hot, CI run of commit 1aff2e3); the
+       capture itself: ``make capture`` (lesser finding, below)
    * - DR-7
      - Short benches read before the agreed code is in force.
      - serious
@@ -88,8 +93,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        three recorded attempts.
      - ``make keeper-sweep``; access_codes prints keeper and read currents;
        attempts 1 to 3 in doc/design-notes.md, K4.
-     - stretch row unmet, out of reach: -0.09 % (extracted column, CI run
-       of commit 9fa7a04, with the late output latch), bound 4.48 %
+     - stretch row unmet, out of reach: -0.11 % (extracted column, CI run
+       of commit 1aff2e3, with the late output latch), bound 4.48 %
        (signoff/pending)
    * - DR-9
      - The 64-row bank does not fit the GBL and enable budgets.
@@ -121,16 +126,17 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - minor
      - Read energy measured from the macro's supply over whole read cycles.
      - Row ``read_energy`` on the march; own row ``read_energy_ones``.
-     - met: 2.66 pJ at tt, the worst word 2.93 pJ with the late output
-       latch (design notes E2, attempt 3; CI run of commit 9fa7a04,
-       extracted column)
+     - met: 2.65 pJ at tt, the worst word 2.92 pJ with the late output
+       latch (design notes E2, E3; CI run of commit 1aff2e3, extracted
+       column)
    * - DR-14
      - Write drivers pull both write bitlines low under a still-open WWL.
      - serious
      - WEN is the latched ME and WE; EN_FAR from a loaded replica row.
      - Write bench in the macro's closing order; own row ``write_kept``.
      - met: 1080 mV in all 50 samples (ss, 1.08 V, -40 C, schematic
-       bitcell, CI run of commit 9fa7a04)
+       bitcell, closing 0.474 ns after WWL, the macro's least since DR-18;
+       CI run of commit 1aff2e3)
    * - DR-15
      - No configuration gates the column's DRC and LVS; access could pass
        on a schematic column with estimated wires.
@@ -141,8 +147,8 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - ``signoff run signoff/column.toml``; read_access_hot, the ugdn rows
        and function_corners in ``signoff run signoff/swakeep.toml``.
      - column: DRC 0, LVS match, ugdn_column met at tt, ss_hot, ff_hot;
-       read_access_hot 1.902 ns on the extracted column (CI run of commit
-       9fa7a04)
+       read_access_hot 1.930 ns on the extracted column (CI run of commit
+       1aff2e3)
    * - DR-16
      - Raising U* oversizes the keepers and slows the hot read.
      - serious
@@ -154,4 +160,65 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - serious
      - Measured at every corner; the largest plus margin stated.
      - Own row ``hold_time``; the decoder bench's t_hold_ns.
-     - met (0.337 ns, ss_hot, CI run of commit 9fa7a04)
+     - met (0.337 ns, ss_hot, CI run of commit 1aff2e3)
+   * - DR-18
+     - The replica row is lighter than every real row (schematic cells and
+       an estimated wire against 16 extracted columns and the same estimate
+       counted again), so EN_FAR can fall before a real wordline has closed;
+       the order rows were measured from EN_FAR.
+     - serious
+     - The real rows lose the double-counted estimate; the replica keeps
+       its 16 cells and carries the extracted row lines' capacitance,
+       18.77 fF (RWL) and 22.73 fF (WWL) over 16 columns (design notes,
+       C10). The write bench closes with the macro's least delay.
+     - Own rows ``order_wwl_write`` (the accessed row's WWL at 10 % to the
+       first move of WBL, WBLB or D_L) and ``order_rwl_pren`` (its RWL at
+       10 % to PRE_N's fall) on the march at every corner, beside the EN_FAR
+       rows; ``write_kept`` with t_close = 0.474 ns.
+     - met at all five corners: order_wwl_write least 0.474 ns and
+       order_rwl_pren least 0.262 ns, both at ff_hot; write_kept 1080 mV in
+       all 50 samples (CI run of commit 1aff2e3; extracted column, the
+       write bench's bitcell schematic)
+   * - DR-19
+     - Band bits skewed by more than two cycles put a colder code in force.
+     - serious
+     - A stronger code at once; a weaker one only after 12 equal samples,
+       more than the stated 10-cycle skew (design notes, C11).
+     - ``make ctrl-test`` (RTL and netlist) and the logic bench (row
+       ``logic_bench``): the bits skewed by 1 to 10 cycles in both orders at
+       several phases, every ordered pair of codes; at every read the code
+       in force is never weaker than both the code before and after.
+     - met: ``make ctrl-test`` 0 failures on RTL and netlist (2,688 band
+       cases); logic_bench 0 failures in 2,044,705 checks (CI run of commit
+       1aff2e3)
+   * - DR-20
+     - Reset inside a write drops WEN under an open wordline.
+     - serious
+     - me_l and KEN_N cleared from the latched reset rst_l, as A_L and D_L
+       are (design notes, C12).
+     - The logic bench checks that no enable, A_L, D_L or KEN_N moves
+       inside CLK's high phase across resets at seven phases of reads and
+       writes; ``make reset-write``: reset inside a write at tt, whole
+       macro, the word and its two neighbours read back.
+     - met: logic_bench as above; ``make reset-write``: reset 2.03 ns into
+       a write of row 7, which reads back its new word in 16 of 16 bits,
+       rows 6 and 8 theirs (tt, extracted column, work tree of commit
+       cadff25)
+   * - DR-21
+     - The cold codes are stronger than their bands need.
+     - serious
+     - Left to the keeper's redesign (the next piece of work), which sizes
+       codes 0 and 1 toward 150 mV.
+     - The four ugdn rows and the keeper sweep.
+     - open: code 0 holds 228.1 mV at 5 C and code 1 193.1 mV at 50 C
+       against 150 mV aimed at (CI run of commit 1aff2e3, extracted column)
+   * - lesser
+     - The hold row is the CLK-to-latch-gate delay, not a capture; UGDN at
+       fs, 1.32 V, 125 C has no run; no wire resistance is extracted.
+     - minor
+     - A capture bench; the crossing X7; none for the resistance.
+     - ``make capture`` (ADDR, WE, DIN by bisection at ss_hot and ff_hot);
+       ``make crossings`` at X7.
+     - capture: least margin 0.153 ns (DIN hold, ss_hot) against the stated
+       0.5 ns, schematic, ``make capture`` on commit 72b5a6e; UGDN at X7
+       195.5 mV, extracted column, on commit 72b5a6e; resistance open

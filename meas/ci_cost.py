@@ -239,6 +239,16 @@ def simulation(folder):
     return row
 
 
+def layout_only(fault):
+    """True when a fault's rerun was limited to layout checks (signoff's --only =drc or =lvs), which
+    simulate nothing; its command line (run.log.cmd) must say so."""
+    command = fault / "run.log.cmd"
+    if not command.is_file():
+        return False
+    match = re.search(r"--only\s+=?(\S+)", command.read_text())
+    return bool(match) and set(match.group(1).lstrip("=").split(",")) <= {"drc", "lvs"}
+
+
 def simulations(config):
     """[(bench, run, folder)] of one configuration's run folder, in name order."""
     config = Path(config)
@@ -252,6 +262,8 @@ def simulations(config):
         for fault in sorted(faults.iterdir()):
             if fault.is_dir():
                 if not (fault / "run" / "spec").is_dir():
+                    if layout_only(fault):
+                        continue
                     raise CostError(f"{fault}: no run/spec folder")
                 roots.append((f"fault {fault.name}: ", fault / "run" / "spec"))
     for prefix, root in roots:

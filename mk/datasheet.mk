@@ -60,7 +60,7 @@ $(MODEL_OUT)/access-corners.dat: $(wildcard $(MODEL_OUT)/spec/model/*/command.lo
 
 datasheet-plots: gnuplot-installed layout-png
 	@test -s $(CI_RUN)/spec/march/tt/march.txt || { echo "no typical march in $(CI_RUN): run .ci/run or point CI_RUN at a run folder"; exit 1; }
-	gnuplot -e "data='$(CI_RUN)/spec/march/tt/march.txt'; t0=489; t1=511; out='doc/read-cycle-tt.png'; \
+	gnuplot -e "data='$(CI_RUN)/spec/march/tt/march.txt'; t0=409; t1=431; out='doc/read-cycle-tt.png'; \
 	  heading='First read of the typical march (row 0, 0xAAAA), tt, extracted column'" plot/read_cycle.gp
 	gnuplot -e "data='$(UGDN_TEMP_OUT)/ugdn-temp.dat'; out='doc/ugdn-temp.png'; \
 	  heading='UGDN of each band code, ff, 1.32 V, extracted column (make ugdn-temp)'" plot/ugdn_temp.gp

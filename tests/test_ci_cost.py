@@ -127,6 +127,18 @@ class Refused(CaseTree):
         shutil.rmtree(self.run / "faults/planted/run")
         self.assertRefused("planted: no run/spec folder")
 
+    def test_layout_fault_simulates_nothing(self):
+        shutil.rmtree(self.run / "faults/planted/run")
+        (self.run / "faults/planted/run.log.cmd").write_text(
+            "cd /x && signoff run signoff/column.toml --only =lvs --out /x/run -j 8 --seed 0 --items=\n")
+        self.assertNotIn("planted", ci_cost.table([self.run]))
+
+    def test_spec_fault_without_run_still_fails(self):
+        shutil.rmtree(self.run / "faults/planted/run")
+        (self.run / "faults/planted/run.log.cmd").write_text(
+            "cd /x && signoff run signoff/swakeep.toml --only =spec --out /x/run -j 8 --seed 0 --items=ugdn_hot\n")
+        self.assertRefused("planted: no run/spec folder")
+
     def test_log_changed_before_its_birth(self):
         self.rewrite(self.run / "spec/bench_a/tt/run.log", -60)
         self.assertRefused("before its birth")

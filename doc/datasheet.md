@@ -16,7 +16,8 @@ Every figure names its run and its source:
 - **extracted column**: the bench simulated the drawn column (layout/*.tcl)
   from Magic's extraction with capacitance, in all 16 places of the macro;
   decoder, controller, write drivers and line drivers are schematic with
-  estimated wires.
+  estimated wires; the row lines carry the extracted column's row-line
+  capacitance, the replica row's lumped at the heaviest row's.
 - **schematic**: the xschem leaf cells and the SPICE levels above them with
   estimated wires.
 - **model**: rtl/swakeep_model.sv, the timed SystemVerilog model, in Icarus,
@@ -37,7 +38,8 @@ selected row's read wordline (RWL) opens the read stacks of its 16 cells:
 a stored 1 discharges its local bitline (LBL), the local inverter pulls the
 global bitline (GBL) low, and the output latch passes the bit to DOUT
 (DOUT = Q) once LAT_EN opens it. LAT_EN opens late: a replica row (a 17th
-row driver with 16 bitcells of load) returns EN_FAR when its wordlines are
+row driver with 16 bitcells and the extracted columns' row-line
+capacitance, as a real row is loaded) returns EN_FAR when its wordlines are
 up, and a kit delay cell after it covers the GBL's evaluation; so DOUT keeps the
 previous word until the new one is in. In a write the row's write wordline
 (WWL) opens and the write drivers drive both write bitlines.
@@ -75,7 +77,7 @@ move.
 ![A read cycle](read-cycle-tt.png)
 
 The read above is the first read of the typical march (row 0, word 0xAAAA),
-from the tt march of the CI run of commit 9fa7a04 on the extracted column
+from the tt march of the CI run of commit 1aff2e3 on the extracted column
 (`make datasheet-plots`). Column 15 reads 1: its GBL discharges, LAT_EN
 opens after EN_FAR's rise and the delay cell, and DOUT15 rises; column 0
 reads 0. At CLK's fall LAT_EN closes first, EN_FAR falls when the replica
@@ -86,20 +88,28 @@ wordlines close, and only then PRE_N falls and the GBL is precharged.
 | pin | dir | function |
 |---|---|---|
 | CLK | in | 50 MHz; one operation a cycle, started by the rising edge; CLK high is the access phase |
-| RST_N | in | asynchronous reset of the controller, released synchronously at the second rising edge after RST_N rises; no wordline opens in reset; reset selects keeper code 3 and clears the address and data latches |
+| RST_N | in | asynchronous reset of the controller, released synchronously at the second rising edge after RST_N rises; no wordline opens in reset; reset selects keeper code 3 and clears the enable, address and data latches, in the first low phase of CLK after the replica row has closed: an access in whose high phase RST_N falls finishes whole. CLK must run (or stay low) for reset to take effect. Keep RST_N's fall out of the window from 0.6 ns before to 0.5 ns after CLK's rise (the inputs' set-up and hold; not characterised inside it) |
 | ME | in | macro enable: with ME low the cycle neither reads nor writes, and DOUT holds |
 | WE | in | write (1) or read (0) |
 | ADDR[3:0] | in | row address |
 | DIN[15:0] | in | write data |
 | DOUT[15:0] | out | read data, DOUT = the stored bit; held until the next read's edge |
-| BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous; in force about three cycles after it settles |
+| BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous, its two bits skewed by at most 10 CLK cycles; a stronger (hotter) code is in force for reads from the third rising edge after it settles, a weaker one from the 14th |
 | VDD, VSS | | one supply, 1.08 to 1.32 V |
 
 The first operation after reset is taken at the third rising edge after
-RST_N rises. A new band code is taken only when two successive synchronised
-samples agree, and while they disagree the hotter of the old and the new code
-holds; KEN_N, the code in force, changes only at CLK's fall, never inside a
-read.
+RST_N rises, with code 3 in force; a weaker code on BAND is in force for
+reads from the 14th. A stronger code than the one in force goes in force at
+the next CLK fall after it is sampled; a weaker one only once the
+synchronised sample has shown it at 12 successive rising edges, more than
+the stated 10-cycle skew of BAND's bits (one edge for the sampling phase,
+one for the synchroniser). So a skewed change never puts in force a code
+weaker than both the old and the new one. KEN_N, the code in force, changes
+only at CLK's fall, never inside a read. Counts from the edge after the
+event, with the event outside the flip-flops' set-up and hold window (one
+edge more inside it); the logic bench and the controller's self-check
+(`make ctrl-test`, RTL and netlist) check them with the bits skewed by 1 to
+10 cycles in both orders.
 
 ## Timing
 
@@ -108,46 +118,76 @@ specification's (read access) or the ones stated here (set-up, hold).
 
 | parameter | stated | tt | ss_hot | ff_hot | sf_cold | fs_hot | run, source |
 |---|---|---|---|---|---|---|---|
-| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 9fa7a04, extracted column (512 of 512 bits) |
-| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.432 ns | 0.192 ns | 0.296 ns | 0.266 ns | decoder bench, CI run of commit 9fa7a04, schematic |
-| hold of every input after CLK's rise | 0.5 ns | 0.217 ns | 0.337 ns | 0.164 ns | 0.282 ns | 0.192 ns | march, CI run of commit 9fa7a04, extracted column |
-| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 1.168 ns | 1.902 ns | 0.828 ns | 1.478 ns | 1.035 ns | model bench's access run, model bench (runs below), extracted column |
-| read access, code 0 | | 1.190 ns | 1.964 ns | no read (UGDN 24 mV) | 1.503 ns | no read (UGDN 85 mV) | model bench, model bench (runs below), model |
-| read access, code 1 | | 1.190 ns | 1.964 ns | no read (UGDN 70 mV) | 1.503 ns | 1.056 ns | model bench, model bench (runs below), model |
-| read access, code 2 | | 1.190 ns | 1.964 ns | no read (UGDN 92 mV) | 1.503 ns | 1.056 ns | model bench, model bench (runs below), model |
-| read access, code 3 | | 1.190 ns | 1.964 ns | 0.835 ns | 1.503 ns | 1.056 ns | model bench, model bench (runs below), model |
-| output hold: least delay from CLK's rise to a DOUT change | | 1.150 ns | 1.895 ns | 0.825 ns | 1.479 ns | 1.015 ns | march, CI run of commit 9fa7a04, extracted column |
+| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 1aff2e3, extracted column (512 of 512 bits) |
+| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.432 ns | 0.192 ns | 0.296 ns | 0.266 ns | decoder bench, CI run of commit 1aff2e3, schematic |
+| hold of every input after CLK's rise | 0.5 ns | 0.217 ns | 0.337 ns | 0.164 ns | 0.283 ns | 0.192 ns | march, CI run of commit 1aff2e3, extracted column |
+| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 1.183 ns | 1.930 ns | (0.828 ns) | (1.478 ns) | (1.035 ns) | model bench's access run, extracted column; in brackets: commit 9fa7a04, before the replica's load (below) |
+| read access, every code (0 to 3) | | 1.203 ns | 1.984 ns | (0.835 ns, code 3; codes 0 to 2: no read, UGDN 24, 70, 92 mV) | (1.503 ns) | (1.056 ns, codes 1 to 3; code 0: no read, UGDN 85 mV) | model bench, model; in brackets as above |
+| output hold: least delay from CLK's rise to a DOUT change | | 1.166 ns | 1.899 ns | 0.833 ns | 1.504 ns | 1.024 ns | march, CI run of commit 1aff2e3, extracted column |
 
 Read access is the CLK pin's 50 % rise to the last DOUT bit's 50 % crossing,
 for the slowest word (row 15, 0xAAAA) read after its inverse. The transistor
 figure is the access bench's whole macro with the corner's code, run inside
-the model bench (in CI at tt and ss_hot, the rest outside CI; the access
-bench's own run in CI at ss_hot, row read_access_hot, gave 1.902 ns). The
-figures for each code are the model's at that corner (equations under "The
-timed model"), each term from its block run there. At every corner run the
-output latch's late opening, not the data path, sets the access, so every
-code gives the same figure: the keeper code no longer moves the access (the
-data path with code 0 is 0.009 ns quicker than with code 3 at tt and
-0.014 ns at ss_hot, model bench, CI run of commit 9fa7a04, and is hidden). Where a code's UGDN is under
-120 mV at the corner, the model refuses the read (DOUT unknown) and the
-table says so. The model's read for the corner's code is held to the
-transistors in row model_access (at most 10 % apart at tt and ss_hot).
+the model bench (CI, at tt and ss_hot; the access bench's own run at ss_hot,
+row read_access_hot, gave 1.930 ns). The figures for each code are the
+model's at that corner (equations under "The timed model"), each term from
+its block run there. At every corner run the output latch's late opening,
+not the data path, sets the access, so every code gives the same figure: the
+keeper code does not move the access (the data path with code 0 is 0.009 ns
+quicker than with code 3 at tt and 0.014 ns at ss_hot, model bench, CI run
+of commit 1aff2e3, and is hidden). Where a code's UGDN is under 120 mV at
+the corner, the model refuses the read (DOUT unknown) and the table says so.
+The model's read for the corner's code is held to the transistors in row
+model_access (at most 10 % apart at tt and ss_hot: 1.72 % and 2.83 %).
 
-The model bench's runs in this table: tt and ss_hot from the CI run of commit 9fa7a04;
-ff_hot, sf_cold and fs_hot from `signoff sim signoff/swakeep.toml model
---corner ff_hot,sf_cold,fs_hot` outside CI on commit 9fa7a04, model
-against extracted column: errors 0.84 %, 1.68 % and 2.01 %.
+The figures in brackets are from `signoff sim signoff/swakeep.toml model
+--corner ff_hot,sf_cold,fs_hot` outside CI on commit 9fa7a04 (model against
+extracted column: errors 0.84 %, 1.68 % and 2.01 %), before the replica row
+got the real rows' load (design notes, C10), which made the access at
+ss_hot 0.028 ns slower (1.902 to 1.930 ns); they were not run again. The
+plot below is from the same runs of commit 9fa7a04.
 
 ![Read access against corner and code](access-corners.png)
 
-Set-up is measured on the address: the decode of a new row (pin to the
-predecoders' outputs, new row up and old down) less the CLK pin's delay to
-the wordline enables. ME, WE and DIN are not measured apart: their latches
-feed one gate (ME, WE) or the write drivers, whose bitlines have the whole
-low phase. Hold is the latest close of the input latches after the CLK pin
-over the march. Output hold is the least delay from the CLK pin's rise to
+The rows setup_time and hold_time bound the stated times from the inside:
+set-up is the decode of a new row (pin to the predecoders' outputs, new row
+up and old down) less the CLK pin's delay to the wordline enables; hold is
+the latest close of the input latches after the CLK pin over the march.
+
+Capture set-up and hold (`make capture`: benches/capture.sp, the
+synthesised controller and the decoder as transistors, as in the decoder
+bench; meas/capture.py searches by bisection, to 0.02 ns, between an input
+moved 0.2 ns on the wrong side of the edge, which must fail, and the stated
+time, which must pass). The first operation after reset writes row 15 (a
+read for the WE cases so marked) with one input moved before CLK's rise
+(set-up) or after it (hold), at the pin's source, through the bench's kit
+buffer as CLK. A run passes when the intended wordline of row 15 reaches
+90 % of VDD and its other wordline and every other row's stay under 10 %;
+for DIN, when the latched D_L0 is at 90 % before WWL15 reaches 50 % (set-up)
+and holds until WWL15 has fallen to 10 % (hold). ADDR moves between rows 0
+and 15 (all four bits), DIN all 16 bits. The least passing time and its
+margin to the stated time, schematic, `make capture` on commit 72b5a6e
+(the controller and replica row before this page's last changes):
+
+| input | edge | ss_hot | margin | ff_hot | margin |
+|---|---|---|---|---|---|
+| ADDR, write | set-up (stated 0.6 ns) | 0.025 ns | 0.575 ns | 0.013 ns | 0.588 ns |
+| ADDR, write | hold (stated 0.5 ns) | 0.139 ns | 0.361 ns | 0.073 ns | 0.427 ns |
+| WE, 0 to 1, write | set-up | 0.100 ns | 0.500 ns | 0.037 ns | 0.562 ns |
+| WE, 1 to 0, write | hold | 0.150 ns | 0.350 ns | 0.073 ns | 0.427 ns |
+| WE, 1 to 0, read | set-up | 0.125 ns | 0.475 ns | 0.050 ns | 0.550 ns |
+| WE, 0 to 1, read | hold | 0.019 ns | 0.481 ns | 0.019 ns | 0.481 ns |
+| DIN | set-up | -0.087 ns | 0.688 ns | -0.050 ns | 0.650 ns |
+| DIN | hold | 0.347 ns | 0.153 ns | 0.172 ns | 0.328 ns |
+
+A negative time is an input that may arrive after the edge. DIN's hold is
+the least margin: the 16 data latches close through their AND gate after
+the address latches. ME is not moved: its latch shares the address latches'
+gate and its path to the enables is WE's.
+
+Output hold is the least delay from the CLK pin's rise to
 any DOUT bit's first move over the march's reads; the specification asks
-for it at ff, where it is least: 0.825 ns at ff_hot, since DOUT now holds
+for it at ff, where it is least: 0.833 ns at ff_hot, since DOUT now holds
 until the output latch opens late (0.351 ns in the CI run of commit 1bc849d,
 when it opened with the wordline). The march moves
 every input 0.5 ns after the clock at its sources; through the bench's kit
@@ -177,7 +217,7 @@ a sensor one band too cold:
 
 ![UGDN against temperature for each code](ugdn-temp.png)
 
-Rows judged in CI run of commit 9fa7a04 (extracted column, ff, 1.32 V): ugdn_band0 228.1 mV at
+Rows judged in the CI run of commit 1aff2e3 (extracted column, ff, 1.32 V): ugdn_band0 228.1 mV at
 5 C, ugdn_band1 193.1 mV at 50 C, ugdn_band2 151.7 mV at 90 C, ugdn_hot 151.6 mV at
 125 C with code 3, and the worst of 20 mismatch samples there 136.1 mV (own row
 ugdn_hot_mismatch).
@@ -187,25 +227,28 @@ band too cold still holds the limit with code 0 at 50 C and code 1 at
 90 C, but not with code 2 at 130 C. At 130 C code 0's leg A no longer holds
 the LBL at all (no UGDN: the only crossing is the trivial one near 0 V), and
 at -40 C with code 3 the run stopped (ngspice: timestep too small at node
-wbl; design notes, S4). Reset selects code 3; a new code is in force at the
-third falling edge after reset and about three cycles after a change
-settles on the pins. The keeper sizing and its sweep: doc/keeper-sweep.md.
+wbl; design notes, S4). Reset selects code 3; a weaker code is in force
+for reads from the 14th rising edge after reset or after it settles on the
+pins, a stronger one from the third (Pins). The keeper sizing and its sweep: doc/keeper-sweep.md.
 
 ## Energy and leakage
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| read energy, checkerboard word (mean over the march's reads) | 2.66 pJ (limit 3 pJ) | tt, 1.2 V, 27 C | march, CI run of commit 9fa7a04, extracted column |
-| the same at the other corners | ss_hot 2.15 pJ, ff_hot 3.64 pJ, sf_cold 2.13 pJ, fs_hot 3.35 pJ | | march, CI run of commit 9fa7a04, extracted column |
-| read energy, 16 ones read after 16 ones | 2.93 pJ (own row, limit 3 pJ: met; 3.78 pJ in the CI run of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 9fa7a04, extracted column |
-| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 9fa7a04, schematic bitcells |
+| read energy, checkerboard word (mean over the march's reads) | 2.65 pJ (limit 3 pJ) | tt, 1.2 V, 27 C | march, CI run of commit 1aff2e3, extracted column |
+| the same at the other corners | ss_hot 2.14 pJ, ff_hot 3.63 pJ, sf_cold 2.12 pJ, fs_hot 3.34 pJ | | march, CI run of commit 1aff2e3, extracted column |
+| read energy, 16 ones read after 16 ones, both reads with the corner's code | 2.92 pJ (own row, limit 3 pJ: met; 3.78 pJ in the CI run of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 1aff2e3, extracted column |
+| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 1aff2e3, schematic bitcells |
 
 Read energy is the charge from the macro's VDD over a whole read cycle times
 VDD: for the checkerboard, the mean over the march's reads (8 of 16 bits
 discharge their bitlines); for all ones, a word of 16 ones read after a word
 of 16 ones, which discharges every LBL and GBL; DOUT does not move, since
 the output latch opens only once the GBL has fallen (dout_pulsed 0 in that
-run; design notes, E2). Leakage is the bitcell's own current from VDD
+run; design notes, E2). The first read after a band change that turns legs
+off costs more: the legs' limiters, drawn down in the read before, recharge
+from VDD (3.02 pJ for the second read of ones with the first at code 3,
+CI run of commit cadff25; design notes, E3). Leakage is the bitcell's own current from VDD
 and from its precharged LBL; about 7 nA a bit is the floor that the kit's
 devices set at that corner (design notes, B1).
 
@@ -213,10 +256,10 @@ devices set at that corner (design notes, B1).
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 9fa7a04, schematic bitcell |
-| write time, worst sample | 0.285 ns (limit 1.5 ns) | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI run of commit 9fa7a04, schematic bitcell |
-| value kept after the write closes | 1080 mV, least of 50 samples | same run | write, CI run of commit 9fa7a04, schematic bitcell |
-| cold speed-up, code 0 against code 3 | -0.09 % (t_hot 1.147 ns, t_cold 1.148 ns: the output latch's late opening sets both) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 9fa7a04, extracted column |
+| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 1aff2e3, schematic bitcell |
+| write time, worst sample | 0.310 ns (limit 1.5 ns; 0.285 ns before the row lines carried the extracted capacitance) | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI run of commit 1aff2e3, schematic bitcell |
+| value kept after the write closes, the write bitlines moving 0.474 ns after WWL has closed (the macro's least, order_wwl_write) | 1080 mV, least of 50 samples | same run | write, CI run of commit 1aff2e3, schematic bitcell |
+| cold speed-up, code 0 against code 3 | -0.11 % (t_hot 1.161 ns, t_cold 1.163 ns: the output latch's late opening sets both) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 1aff2e3, extracted column |
 
 ## The timed model
 
@@ -243,44 +286,44 @@ are the largest of the four column runs'.
 
 | term | tt | ss_hot | run, source |
 |---|---|---|---|
-| t_ctrl | 0.203 ns | 0.322 ns | decoder bench in the model bench, CI run of commit 9fa7a04, schematic |
-| t_dec | 0.122 ns | 0.196 ns | same |
-| t_far_rise (RWL_EN at the row drivers to EN_FAR's rise) | 0.255 ns | 0.411 ns | same |
-| t_far_fall (CLK pin's fall to EN_FAR's fall) | 0.512 ns | 0.814 ns | same |
-| t_lat (EN_FAR's rise to LAT_EN at the columns) | 0.432 ns | 0.709 ns | same |
-| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.255, 0.258, 0.262, 0.264 ns | 0.419, 0.424, 0.429, 0.433 ns | model_column, CI run of commit 9fa7a04, extracted column |
-| t_out (LBLN to DOUT, latch open) | 0.311 ns | 0.516 ns | model_column, CI run of commit 9fa7a04, extracted column |
-| t_q (LAT_EN to DOUT, GBL settled) | 0.300 ns | 0.522 ns | model_column, CI run of commit 9fa7a04, extracted column |
-| UGDN(0) .. UGDN(3) at the corner's temperature | 266.5, 291.2, 305.8, 345.2 mV | 205.5, 234.9, 252.2, 298.4 mV | ugdn bench, CI run of commit 9fa7a04, extracted column |
-| model's read access, the corner's code | 1.190 ns | 1.964 ns | model, CI run of commit 9fa7a04 |
-| transistors' read access, the corner's code | 1.168 ns | 1.902 ns | access bench, CI run of commit 9fa7a04, extracted column |
-| model's error (row model_access, at most 10 %) | 1.85 % | 3.28 % | CI run of commit 9fa7a04 |
-| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.964 ns | model, CI run of commit 9fa7a04 |
+| t_ctrl | 0.203 ns | 0.322 ns | decoder bench in the model bench, CI run of commit 1aff2e3, schematic |
+| t_dec | 0.131 ns | 0.211 ns | same |
+| t_far_rise (RWL_EN at the row drivers to EN_FAR's rise) | 0.268 ns | 0.434 ns | same |
+| t_far_fall (CLK pin's fall to EN_FAR's fall) | 0.524 ns | 0.837 ns | same |
+| t_lat (EN_FAR's rise to LAT_EN at the columns) | 0.433 ns | 0.706 ns | same |
+| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.260, 0.264, 0.267, 0.270 ns | 0.428, 0.433, 0.438, 0.442 ns | model_column, CI run of commit 1aff2e3, extracted column |
+| t_out (LBLN to DOUT, latch open) | 0.311 ns | 0.515 ns | model_column, CI run of commit 1aff2e3, extracted column |
+| t_q (LAT_EN to DOUT, GBL settled) | 0.300 ns | 0.522 ns | model_column, CI run of commit 1aff2e3, extracted column |
+| UGDN(0) .. UGDN(3) at the corner's temperature | 266.5, 291.2, 305.8, 345.2 mV | 205.5, 234.9, 252.2, 298.4 mV | ugdn bench, CI run of commit 1aff2e3, extracted column |
+| model's read access, the corner's code | 1.203 ns | 1.984 ns | model, CI run of commit 1aff2e3 |
+| transistors' read access, the corner's code | 1.183 ns | 1.930 ns | access bench, CI run of commit 1aff2e3, extracted column |
+| model's error (row model_access, at most 10 %) | 1.72 % | 2.83 % | CI run of commit 1aff2e3 |
+| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.984 ns | model, CI run of commit 1aff2e3 |
 
 The logic bench (benches/logic_bench.sv, Icarus, row logic_bench) runs the
 model with the architecture's stage budgets as its terms: writes and reads
 of every row, reset inside reads and writes, ME low cycles, and the band
 code changed at several CLK phases with its two bits skewed in both orders;
-it checks DOUT and the code in force at every read: 0 failures in 59323 checks (CI run of commit 9fa7a04).
+it checks DOUT and the code in force at every read, and that no enable, A_L, D_L or KEN_N moves inside CLK's high phase: 0 failures in 2044705 checks (CI run of commit 1aff2e3).
 
 ## The controller
 
 rtl/swakeep_ctrl.sv, synthesised by Yosys onto the kit's standard cells
 (syn/swakeep_ctrl.tcl); its netlist is what every macro bench simulates.
 Reset test (benches/logic_reset.sv, the netlist in Icarus with every other
-input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 9fa7a04). Placed and routed with the kit's OpenROAD flow
+input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 1aff2e3). 85 cells, 1848.9 um2 (Yosys). Placed and routed with the kit's OpenROAD flow
 (flow/, mk/flow.mk; CORNERS = slow fast, 5 % derate, the constraints and
-what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 9fa7a04:
+what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 1aff2e3:
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 0.080 ns | 0.384 ns |
-| hold slack | 0.017 ns | 0.168 ns |
+| setup slack | 0.099 ns | 0.393 ns |
+| hold slack | 0.024 ns | 0.163 ns |
 | detailed-routing violations | 0 | |
 
 The flow builds no clock tree (design notes, F2): the CLK port drives 13
 loads and the data latches' AND gate (u_latch_gd, an x2 cell) 16, over the
-kit's fanout of 8 (the flow's report, CI run of commit 9fa7a04). Latch ends that borrow time at slack
+kit's fanout of 8 (the flow's report, CI run of commit 1aff2e3). Latch ends that borrow time at slack
 exactly 0 are left out of the setup figure (flow/report.tcl).
 
 ## Crossings
@@ -303,6 +346,12 @@ every figure that the benches print, is doc/crossings.md.
 | hold SNM, two mismatch samples, mV (at least 120) | 488.8, 489.0 | 361.3, 363.9 | 488.4, 488.8 | 493.2, 496.9 | 430.4, 432.9 | 413.8, 417.8 |
 | leakage a bit, nA (stretch: at most 2) | 0.0016 | 6.92 (miss) | 0.074 | 0.177 | 0.149 | 7.81 (miss) |
 
+X7, fs_hot's own conditions (fast NMOS, slow PMOS, 1.32 V, 125 C) with code
+3, where no row runs UGDN: 195.5 mV (at least 120 mV), the crossings' ugdn
+run alone (`make build/crossings/ugdn_X7.log`, without mismatch) on commit
+72b5a6e, extracted column. The other benches were not run at X7, and the
+table above and doc/crossings.md were not made again since commit f8aaf8f.
+
 ## The column
 
 ![The column's layout, turned on its side, foot at the left](column-layout.png)
@@ -311,12 +360,14 @@ every figure that the benches print, is doc/crossings.md.
 |---|---|---|
 | size | 4.0 x 209.36 um (837.4 um2; bounding box with well overhang 868.97 um2) | layout/column.tcl; signoff's column.area_um2 |
 | share | two lbl_periph 73.2 %, 16 bitcells 22.2 %, gbl_out 4.7 % | cell heights 76.6, 2.90, 9.76 um |
-| DRC (kit deck), LVS | 0 errors; match (314 devices) | signoff/column.toml, CI run of commit 9fa7a04 |
+| DRC (kit deck), LVS | 0 errors; match (314 devices) | signoff/column.toml, CI run of commit 1aff2e3 |
 | wiring of the extracted column | GBL 14.3 fF, LBL 6.8 fF each, WBL 11.7 fF, PRE_N 7.1 fF | `signoff extract signoff/column.toml column` on commit bd243f9's layout (unchanged since) |
-| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 9fa7a04 |
-| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 9fa7a04 |
+| row lines of the extracted column, a column | RWL 1.161 to 1.173 fF, WWL 1.405 to 1.421 fF (18.77 and 22.73 fF over 16 columns for the heaviest row, the replica row's load) | `signoff extract signoff/swakeep.toml column` on the same layout |
+| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 1aff2e3 |
+| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 1aff2e3 |
 
 ## Not characterised
 
 The 64-row bank (only its read path, `make bank60`, on the schematic); the
-set-up of ME, WE and DIN apart from the address's.
+capture of ME apart from the address's and WE's; RST_N's fall inside the
+inputs' set-up and hold window.

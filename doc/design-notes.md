@@ -102,6 +102,19 @@ from the schematic, the extracted column or the model.
   same run then finished with UGDN 384.20 mV (scratch run of the model
   bench's deck, extracted column); with trap in place of gear at 32000 steps
   it gave 384.20 mV too. The model bench's UGDN runs take about twice as long.
+- Tried again (ugdn bench at ff_hot, its 4 rows and 20 samples, and the
+  model bench's 8 UGDN runs, scratch runs outside CI): every variant gave
+  the same figures where it finished (within 0.02 mV; worst sample
+  136.12 mV), but each had a run that stopped: gear with the ramp in 8000
+  steps stopped one mismatch sample at ff_hot, trap with 8000 the tt run of
+  code 1, gear with 32000 the sf_cold run of code 0 (as above); trap with
+  32000 passed the two cases tried. Every stop comes at the onset of the
+  keeper's flip (LBLN about 0.24 V, rising), steps of 1e-20 s do not
+  converge, and the node named is always a write bitline held low by its
+  buffer; which run stops moves with both the step count and the method,
+  so neither is a fix. The mechanism is not found: the ugdn bench keeps
+  gear with 32000 steps and the model bench 64000, twice as fine, which the
+  cost review asked to remove (doc/ci-cost.md).
 
 ### S7. The model column's rows lost their start state at fs_hot
 - What: the model bench at fs_hot (fast NMOS, slow PMOS, 1.32 V, 125 C)
@@ -131,6 +144,31 @@ from the schematic, the extracted column or the model.
   ss_hot; the latch's path sets the access at both (ss_hot: 1.642 ns after
   t_ctrl against 1.145 ns for the data path), so every code gives the same
   model access there.
+
+### S9. The array's start state did not hold
+- What: with the words stored at t = 0 by `.nodeset` (the access benches now
+  write nothing), the access bench at tt read 0x0000 twice: at t = 0 every
+  cell sat at 0.545 V on both Q and QB. The march's logs of the CI run of
+  commit db59b4a show the same at tt, ss_hot, ff_hot and fs_hot (0.50 to
+  0.55 V; only sf_cold started at 0 V); the march writes every row before it
+  reads, so its figures were not touched.
+- Cause: the whole macro's operating point falls back to gmin stepping,
+  which drops the nodeset, and a cell balanced at mid-rail is a DC solution.
+- Fix: the start state is an `.ic` (meas/stimulus.py), which holds the
+  cells through the operating point and frees them at t = 0 (as S7 did for
+  the model column). VDDM draws 0.10 uA at t = 0 instead of about 1 mA, and
+  the reads return 0x5555, then 0xAAAA.
+
+### S10. The access benches' wait for the band code
+- What: with the words stored and no write, the access bench still cost
+  more: 15,081 Newton iterations at tt against 12,353 before, since a
+  weaker code now waits 12 samples (C11) and an idle cycle costs about 135
+  time points at reltol 1e-4 (a read about 270).
+- Fix: reset and the wait run at ngspice's default reltol 1e-3, the reads
+  at the configuration's 1e-4 from 2 ns before the first read's edge (the
+  deck stops and resumes the run). access, tt, band 3: 9,178 iterations,
+  t_access 1.16794 ns against 1.16786 ns at 1e-4 throughout (scratch runs
+  outside CI, extracted column).
 
 ## Bitcell and write driver
 
@@ -204,9 +242,10 @@ from the schematic, the extracted column or the model.
   of the plan (DR-14) showed that the write drivers could then pull
   both write bitlines low while a loaded WWL was still open. EN_FAR is now
   the OR (a kit `sg13g2_or2_2`) of a replica row's RWL and WWL at their far
-  end: a 17th row_driver, always selected, loaded by 16 bitcells and the
-  row's 12.8 fF of wire. decoder bench (schematic): EN_FAR falls 0.12 to
-  0.29 ns after row 15's wordline at tt, ss (-40 C and 125 C) and ff_hot.
+  end: a 17th row_driver, always selected, loaded by 16 bitcells and, then,
+  an estimated 12.8 fF of wire (now the extracted row line's capacitance:
+  C10). decoder bench (schematic): EN_FAR falls 0.12 to 0.29 ns after row
+  15's wordline at tt, ss (-40 C and 125 C) and ff_hot.
 
 ## Local bitline periphery and keeper
 
@@ -432,6 +471,25 @@ from the schematic, the extracted column or the model.
   speed-up (stretch, already out of reach) shrinks with it; access at
   ss_hot rose from 1.520 to 1.902 ns, against 4.0 ns.
 
+### E3. Read energy with the worst data missed again: 3.02 pJ after a band change
+- What: read_energy_ones 3.024 pJ at tt against at most 3 pJ (CI run of
+  commit cadff25, extracted column); 2.93 pJ in the CI run of 9fa7a04.
+- Cause: the bench's first read of ones came at the 13th edge after reset,
+  one edge before the corner's code 1 goes in force (C11), so it ran with
+  code 3: legs C and D fought the discharge and drew their limiters' nodes
+  down, and once the code turned them off, those nodes recharged from VDD
+  through the long limiters during the measured read. Energy over the
+  measured cycle's high phase: 1.497 pJ against 1.399 pJ in a run with both
+  reads at code 1 (scratch run of the access-bench cut, before C11); the
+  idle cycles before cost 0.58 against 0.43 pJ in their high phase, the run
+  counter's and KEN_N's flip-flops clocked while the code waits.
+- Fix: the bench reads both rows with the corner's code in force (one cycle
+  more: the first read at the 14th edge). read_energy_ones 2.918 pJ (CI run
+  of commit 1aff2e3, extracted column).
+- What it says of the macro: the first read after a band change that turns
+  legs off costs about 0.1 pJ more; the specification's read energy is that
+  of a read in a steady band.
+
 ### C8. The data latches closed late (hold margin)
 - What: with the data latches' gate on an `sg13g2_and2_1` (E1, fix 2), the
   march's latest latch close after the CLK pin was 0.371 ns at ss_hot (CI run
@@ -459,6 +517,68 @@ from the schematic, the extracted column or the model.
   tried: the clear on the latches' data (ADDR & rst_s) gave 0.538 ns; the
   internal reset straight on the kit latches (0.431 ns) clears A_L at once
   when reset comes inside a write, while its wordline is still open.
+
+### C10. The replica row was lighter than every real row (DR-18)
+- What: a real row carried the 16 extracted columns, which already hold the
+  drawn row line, and 12.8 fF of estimated wire at the macro top on top of
+  it; the replica carried 16 schematic bitcells and 12.8 fF. EN_FAR could
+  fall before a real wordline had closed, and the order rows, measured from
+  EN_FAR, could not show it.
+- Cause: the estimate stayed at the top after the column was drawn and
+  extracted, and the replica kept it.
+- The extracted column (`signoff extract`, Magic, C only) gives a row line
+  1.161 to 1.173 fF (RWL) and 1.405 to 1.421 fF (WWL) a column, to ground
+  and to quiet neighbours, 18.77 and 22.73 fF over 16 columns for the
+  heaviest row; a real row had carried 31.6 and 35.5 fF. The drawn bitcell
+  extracted alone gives 1.139 and 1.265 fF: it lacks the column's wires over
+  it, so it was not taken as the replica's cells.
+- Fix: no estimate on the real rows; the replica keeps its 16 cells and
+  gets 18.77 and 22.73 fF lumped (no resistance is extracted, so a line is
+  one node); no transistor added. The decoder, write and model_column
+  benches carry the same lines. New own rows order_wwl_write and
+  order_rwl_pren measure from the accessed real row in the march; the write
+  bench's closing delay t_close is the macro's least, 0.474 ns at ff_hot
+  (march outside CI, extracted column), measured as the new row is (WWL at
+  10 % to the first move of D, WBL or WBLB). Read access at ss_hot rose
+  from 1.902 to 1.928 ns (access bench outside CI): EN_FAR and LAT_EN come
+  later.
+- The replica's two capacitances are typed in from the extraction; no check
+  compares them with it if the layout changes (open item, README).
+
+### C11. A skewed band change put a colder code in force (DR-19)
+- What: with bit 0 leading by 3 cycles, 01 to 10 was sampled 00 at three
+  edges and code 0 went in force at 45 C. The tests skewed the bits by less
+  than one period. On the new tests the controller before the fix gives
+  12,395 self-check failures (720 reads weaker than both codes) and 25,316
+  logic-bench failures.
+- Cause: two agreeing samples put any code in force, the skewed change's
+  intermediate code too.
+- Fix: a stronger code goes in force at the next CLK fall; a weaker one only
+  after the synchronised sample has shown it at 12 successive rising edges
+  (the stated 10-cycle skew, one edge for the sampling phase and one for
+  the synchroniser's metastability). The 4-bit run counter sits behind the
+  KEN_N register's clock gate u_ken_cg, which opens only while the sample
+  moves or differs from the code in force: with a steady band none of the
+  seven flip-flops sees a clock. read_energy_ones at tt with band 3:
+  2.9161 pJ against 2.9094 pJ before (scratch runs); a first version with
+  the counter on its own clock gate on CLK gave 2.927 pJ. Copies of the RTL
+  that weaken after 11 or after 13 samples fail both benches (617 and
+  1,048 self-check failures).
+- Cost: the whole-macro benches wait for the weaker code 14 edges after
+  RST_N rises, not 5 (S10).
+
+### C12. A reset inside a write dropped WEN under an open wordline (DR-20)
+- What: RST_N falling in a write's high phase cleared me_l at once, so WEN
+  and WWL_EN fell inside the phase while WWL's far end was still open; KEN_N
+  also jumped to code 3 inside a read.
+- Cause: me_l and KEN_N were cleared from rst_s, not from the latched reset
+  rst_l that A_L and D_L use.
+- Fix: both cleared from rst_l. An access whose high phase the reset falls
+  in finishes at CLK's fall, and everything clears once EN_FAR has fallen.
+  Copies with me_l or KEN_N on rst_s fail the self-check (24, 9) and the
+  logic bench (68, 54). `make reset-write` (whole macro at tt): reset falls
+  2.03 ns into a write of 0xAAAA to row 7; row 7 reads back the new word
+  whole and rows 6 and 8 their words.
 
 ## Controller flow
 
@@ -528,3 +648,12 @@ from the schematic, the extracted column or the model.
   CLK's rise and before its fall, and falls after CLK's fall and before the
   next rise. Slack (make flow, slow / fast): set-up 8.69 / 8.87 ns, hold
   0.47 / 0.34 ns.
+
+### F7. The flow's timer crashed on the constraints' second load
+- What: after the run counter joined u_ken_cg (C11), `repair_timing` after
+  CTS crashed every time (signal 11, or ORD-2018, in
+  enqueueRefPinInputDelays).
+- Cause: flow/post_cts.tcl sourced the SDC a second time in the same
+  session, setting EN_FAR's reference-pin input delays twice.
+- Fix: post_cts.tcl only propagates the clocks; the final slacks still come
+  from flow/report.tcl, which sources the SDC afresh.
