@@ -41,10 +41,10 @@ T {MNI: 0.15/1 um, weak on purpose
 (sets the trip); LBLN falls in precharge.} 2160 -20 0 0 0.2 0.2 {}
 T {MNPD: 2 um over the footer MNF: one read's pull-down
 of a 60 fF GBL (DR-9) against the GBL keeper.} 2660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MLA[0:22] l=2.65u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD,AS[1:22]}
-C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=AS[1:22],A1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MLA l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=A1}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MEA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l5 lab=A1}
@@ -56,10 +56,10 @@ C {lab_pin.sym} 120 -130 0 1 {name=l9 lab=A2}
 C {lab_pin.sym} 80 -100 0 0 {name=l10 lab=LBLN}
 C {lab_pin.sym} 120 -70 0 1 {name=l11 lab=LBL}
 C {lab_pin.sym} 120 -100 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MLB[0:22] l=2.65u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 1 {name=l13 lab=VDD,BS[1:22]}
-C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 620 -270 0 1 {name=l15 lab=BS[1:22],B1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MLB l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=VBP}
+C {lab_pin.sym} 620 -270 0 1 {name=l15 lab=B1}
 C {lab_pin.sym} 620 -300 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MEB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l17 lab=B1}
@@ -71,10 +71,10 @@ C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=B2}
 C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=LBLN}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=LBL}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MLC[0:22] l=2.65u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -330 0 1 {name=l25 lab=VDD,CS[1:22]}
-C {lab_pin.sym} 1080 -300 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 1120 -270 0 1 {name=l27 lab=CS[1:22],C1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MLC l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -330 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 1080 -300 0 0 {name=l26 lab=VBP}
+C {lab_pin.sym} 1120 -270 0 1 {name=l27 lab=C1}
 C {lab_pin.sym} 1120 -300 0 1 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MEC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l29 lab=C1}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l33 lab=C2}
 C {lab_pin.sym} 1080 -100 0 0 {name=l34 lab=LBLN}
 C {lab_pin.sym} 1120 -70 0 1 {name=l35 lab=LBL}
 C {lab_pin.sym} 1120 -100 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MLD[0:2] l=2.65u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 1 {name=l37 lab=VDD,DS[1:2]}
-C {lab_pin.sym} 1580 -300 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1620 -270 0 1 {name=l39 lab=DS[1:2],D1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MLD l=1u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l38 lab=VBP}
+C {lab_pin.sym} 1620 -270 0 1 {name=l39 lab=D1}
 C {lab_pin.sym} 1620 -300 0 1 {name=l40 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MED l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l41 lab=D1}
@@ -134,7 +134,8 @@ C {iopin.sym} -200 -270 0 0 {name=p2 lab=PRE_N}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=KEN_N1}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=KEN_N2}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=KEN_N3}
-C {iopin.sym} -200 -150 0 0 {name=p6 lab=LBLN}
+C {iopin.sym} -200 -150 0 0 {name=p10 lab=VBP}
+C {iopin.sym} -200 -135 0 0 {name=p6 lab=LBLN}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=GBL}
 C {iopin.sym} -200 -90 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -200 -60 0 0 {name=p9 lab=VSS}

@@ -4,7 +4,7 @@
 * the macro simulates this column's extracted netlist.
 .subckt column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL WBLB PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT LBLN_U LBLN_L VDD VSS
++ WBL WBLB PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT LBLN_U LBLN_L VDD VSS
 * upper local bitline, rows 0-7
 xb0  WBL WBLB WWL0  RWL0  LBL_U VDD VSS bitcell8t
 xb1  WBL WBLB WWL1  RWL1  LBL_U VDD VSS bitcell8t
@@ -23,8 +23,9 @@ xb12 WBL WBLB WWL12 RWL12 LBL_L VDD VSS bitcell8t
 xb13 WBL WBLB WWL13 RWL13 LBL_L VDD VSS bitcell8t
 xb14 WBL WBLB WWL14 RWL14 LBL_L VDD VSS bitcell8t
 xb15 WBL WBLB WWL15 RWL15 LBL_L VDD VSS bitcell8t
-* lbl_periph at the top of LBL_U and at the foot of LBL_L, both on GBL
-xpu LBL_U PRE_N KEN_N1 KEN_N2 KEN_N3 LBLN_U GBL VDD VSS lbl_periph
-xpl LBL_L PRE_N KEN_N1 KEN_N2 KEN_N3 LBLN_L GBL VDD VSS lbl_periph
+* lbl_periph at the top of LBL_U and at the foot of LBL_L, both on GBL, their
+* limiters on the macro's bias line VBP (kbias)
+xpu LBL_U PRE_N KEN_N1 KEN_N2 KEN_N3 VBP LBLN_U GBL VDD VSS lbl_periph
+xpl LBL_L PRE_N KEN_N1 KEN_N2 KEN_N3 VBP LBLN_L GBL VDD VSS lbl_periph
 xgo GBL PRE_N LAT_EN DOUT VDD VSS gbl_out
 .ends column

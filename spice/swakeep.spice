@@ -31,6 +31,8 @@ xdwen  WEN_C    WEN    VDD VSS en_driver
 xdken1 KEN_C1   KEN_N1 VDD VSS en_driver
 xdken2 KEN_C2   KEN_N2 VDD VSS en_driver
 xdken3 KEN_C3   KEN_N3 VDD VSS en_driver
+* the keepers' bias line: one reference branch for the 16 columns' limiters
+xkb VBP VDD VSS kbias
 * from the drivers at the macro's side into the periphery rows (each column's
 * share of the row lines is in its extracted netlist): PRE_N and KEN_N join
 * their pieces in gbl_out's row, the lower and the upper periphery's rows by
@@ -43,6 +45,8 @@ xcw_wen   WEN    VSS cparasitic c=14f
 xcw_ken1  KEN_N1 VSS cparasitic c=29.2f
 xcw_ken2  KEN_N2 VSS cparasitic c=29.2f
 xcw_ken3  KEN_N3 VSS cparasitic c=29.2f
+* VBP: the same run as KEN_N, between VDD shields
+xcw_vbp   VBP    VDD cparasitic c=29.2f
 * controller to decoder: 4 address lines of 20 um x 0.2 fF/um
 xcw_al0 A_L0 VSS cparasitic c=4f
 xcw_al1 A_L1 VSS cparasitic c=4f
@@ -89,50 +93,50 @@ xw15 D_L15 WEN WBL15 WBLB15 VDD VSS write_driver
 * 16 columns; column b holds bit b of every word
 xc0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL0 WBLB0 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT0 LBLN_U0 LBLN_L0 VDD VSS column
++ WBL0 WBLB0 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT0 LBLN_U0 LBLN_L0 VDD VSS column
 xc1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL1 WBLB1 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT1 LBLN_U1 LBLN_L1 VDD VSS column
++ WBL1 WBLB1 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT1 LBLN_U1 LBLN_L1 VDD VSS column
 xc2 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL2 WBLB2 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT2 LBLN_U2 LBLN_L2 VDD VSS column
++ WBL2 WBLB2 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT2 LBLN_U2 LBLN_L2 VDD VSS column
 xc3 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL3 WBLB3 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT3 LBLN_U3 LBLN_L3 VDD VSS column
++ WBL3 WBLB3 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT3 LBLN_U3 LBLN_L3 VDD VSS column
 xc4 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL4 WBLB4 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT4 LBLN_U4 LBLN_L4 VDD VSS column
++ WBL4 WBLB4 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT4 LBLN_U4 LBLN_L4 VDD VSS column
 xc5 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL5 WBLB5 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT5 LBLN_U5 LBLN_L5 VDD VSS column
++ WBL5 WBLB5 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT5 LBLN_U5 LBLN_L5 VDD VSS column
 xc6 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL6 WBLB6 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT6 LBLN_U6 LBLN_L6 VDD VSS column
++ WBL6 WBLB6 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT6 LBLN_U6 LBLN_L6 VDD VSS column
 xc7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL7 WBLB7 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT7 LBLN_U7 LBLN_L7 VDD VSS column
++ WBL7 WBLB7 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT7 LBLN_U7 LBLN_L7 VDD VSS column
 xc8 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL8 WBLB8 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT8 LBLN_U8 LBLN_L8 VDD VSS column
++ WBL8 WBLB8 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT8 LBLN_U8 LBLN_L8 VDD VSS column
 xc9 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL9 WBLB9 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT9 LBLN_U9 LBLN_L9 VDD VSS column
++ WBL9 WBLB9 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT9 LBLN_U9 LBLN_L9 VDD VSS column
 xc10 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL10 WBLB10 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT10 LBLN_U10 LBLN_L10 VDD VSS column
++ WBL10 WBLB10 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT10 LBLN_U10 LBLN_L10 VDD VSS column
 xc11 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL11 WBLB11 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT11 LBLN_U11 LBLN_L11 VDD VSS column
++ WBL11 WBLB11 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT11 LBLN_U11 LBLN_L11 VDD VSS column
 xc12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL12 WBLB12 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT12 LBLN_U12 LBLN_L12 VDD VSS column
++ WBL12 WBLB12 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT12 LBLN_U12 LBLN_L12 VDD VSS column
 xc13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL13 WBLB13 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT13 LBLN_U13 LBLN_L13 VDD VSS column
++ WBL13 WBLB13 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT13 LBLN_U13 LBLN_L13 VDD VSS column
 xc14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL14 WBLB14 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT14 LBLN_U14 LBLN_L14 VDD VSS column
++ WBL14 WBLB14 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT14 LBLN_U14 LBLN_L14 VDD VSS column
 xc15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL15 WBLB15 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 DOUT15 LBLN_U15 LBLN_L15 VDD VSS column
++ WBL15 WBLB15 PRE_N LAT_EN KEN_N1 KEN_N2 KEN_N3 VBP DOUT15 LBLN_U15 LBLN_L15 VDD VSS column
 .ends swakeep
