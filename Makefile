@@ -55,10 +55,11 @@ define bench_config
 endef
 
 # The cost of every simulation of a whole CI run (its build/signoff folders),
-# one row a run, and the sum in CPU-minutes.
+# one row a run, the sum in CPU-minutes, and the macro's MOS by block.
 CI_RUN ?= $(BUILD)/signoff
 ci-cost:
-	$(PYTHON) -m meas.ci_cost $(CI_RUN)/swakeep $(CI_RUN)/column >doc/ci-cost.md.tmp || { rm -f doc/ci-cost.md.tmp; exit 1; }
+	$(PYTHON) -m meas.ci_cost --blocks $(firstword $(wildcard $(CI_RUN)/swakeep/spec/access/*/run.sp)) swakeep \
+	  $(CI_RUN)/swakeep $(CI_RUN)/column >doc/ci-cost.md.tmp || { rm -f doc/ci-cost.md.tmp; exit 1; }
 	mv doc/ci-cost.md.tmp doc/ci-cost.md
 
 clean:

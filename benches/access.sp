@@ -14,21 +14,15 @@
 vs_band0 s_BAND0 0 {vdd*(band-2*floor(band/2))}
 vs_band1 s_BAND1 0 {vdd*floor(band/2)}
 
-* Reset and the code's agreement are a functional run: ngspice's default
-* tolerance until the reads (stim_reads1, 2 ns before the first read's edge),
-* the configuration's 1e-4 from there: at tt the access within 0.1 ps of a run
-* at 1e-4 throughout, with 39 % fewer iterations (design notes, S10)
-.option reltol=1e-3
+* The whole run at the configuration's 1e-4: ngspice's default tolerance in
+* the reset and the code's wait stopped on 'timestep too small' at a CLK edge
+* (tt, code 1, design notes S10)
 .tran 20p {stim_stop} 0 1n
 .control
 save v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-stop when time > $&stim_reads1
 run
-option reltol=1e-4
-delete all
-resume
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(clk) v(xm.ken_n1) v(xm.ken_n2) v(xm.ken_n3)

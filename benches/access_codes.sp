@@ -11,13 +11,17 @@
 * codes 0 and 3 and the read stack's current, each with its LBL held at VDD/2
 * (DR-8): the keeper with LBLN held low (its held state), the read stack with
 * Q = 1 and RWL high. These fixtures are ideal sources on bench nodes, outside
-* the macro.
+* the macro; the keepers' VBP comes from a kbias of their own, loaded as in the
+* macro (the two fixtures and 30 idle peripheries' limiters: 32).
 .include $ROOT/benches/macro_fixture.spice
 .include $ROOT/build/stim/access_codes_stim.spice
+.include $ROOT/build/bench/vbp_load.spice
 
 * keeper current of codes 0 and 3: LBL at VDD/2, LBLN low, PRE_N off, GBL high
-xkp0 kl0 kpre kken0 kken0 kken0 kln0 kgbl vddb 0 lbl_periph
-xkp3 kl3 kpre kken3 kken3 kken3 kln3 kgbl vddb 0 lbl_periph
+xkp0 kl0 kpre kken0 kken0 kken0 kvbp kln0 kgbl vddb 0 lbl_periph
+xkp3 kl3 kpre kken3 kken3 kken3 kvbp kln3 kgbl vddb 0 lbl_periph
+xkbf kvbp vddb 0 kbias
+xkbfl kvbp vddb vbp_load
 vkl0 kl0 0 {vdd/2}
 vkl3 kl3 0 {vdd/2}
 vkln0 kln0 0 0

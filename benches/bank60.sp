@@ -11,6 +11,7 @@
 *  30 ns    cycle B: read row 0 (a 1): the measured read, DOUT rises
 * Prints the delays from RWL0 50 % to LBL0 50 % (falling), LBLN0 50 %, GBL 50 %
 * (falling) and DOUT 50 % (rising), and each stage's own delay.
+.include $ROOT/build/bench/vbp_load.spice
 vdd vdd 0 {vdd}
 
 * bench sources, 100 ps edges
@@ -54,15 +55,15 @@ xb5 wbl wblb wwlr rwllo lbl0 vdd 0 bitcell8t
 xb6 wbl wblb wwlr rwllo lbl0 vdd 0 bitcell8t
 xb7 wbl wblb wwlr rwllo lbl0 vdd 0 bitcell8t
 xcw_lbl0 lbl0 0 cparasitic c=5f
-xp0 lbl0 pre_n ken_n1 ken_n2 ken_n3 lbln0 gbl vdd 0 lbl_periph
+xp0 lbl0 pre_n ken_n1 ken_n2 ken_n3 vbp lbln0 gbl vdd 0 lbl_periph
 * seven idle local bitlines, 25 um of wire each (their cells' RWLs are low)
-xp1 lbl1 pre_n ken_n1 ken_n2 ken_n3 lbln1 gbl vdd 0 lbl_periph
-xp2 lbl2 pre_n ken_n1 ken_n2 ken_n3 lbln2 gbl vdd 0 lbl_periph
-xp3 lbl3 pre_n ken_n1 ken_n2 ken_n3 lbln3 gbl vdd 0 lbl_periph
-xp4 lbl4 pre_n ken_n1 ken_n2 ken_n3 lbln4 gbl vdd 0 lbl_periph
-xp5 lbl5 pre_n ken_n1 ken_n2 ken_n3 lbln5 gbl vdd 0 lbl_periph
-xp6 lbl6 pre_n ken_n1 ken_n2 ken_n3 lbln6 gbl vdd 0 lbl_periph
-xp7 lbl7 pre_n ken_n1 ken_n2 ken_n3 lbln7 gbl vdd 0 lbl_periph
+xp1 lbl1 pre_n ken_n1 ken_n2 ken_n3 vbp lbln1 gbl vdd 0 lbl_periph
+xp2 lbl2 pre_n ken_n1 ken_n2 ken_n3 vbp lbln2 gbl vdd 0 lbl_periph
+xp3 lbl3 pre_n ken_n1 ken_n2 ken_n3 vbp lbln3 gbl vdd 0 lbl_periph
+xp4 lbl4 pre_n ken_n1 ken_n2 ken_n3 vbp lbln4 gbl vdd 0 lbl_periph
+xp5 lbl5 pre_n ken_n1 ken_n2 ken_n3 vbp lbln5 gbl vdd 0 lbl_periph
+xp6 lbl6 pre_n ken_n1 ken_n2 ken_n3 vbp lbln6 gbl vdd 0 lbl_periph
+xp7 lbl7 pre_n ken_n1 ken_n2 ken_n3 vbp lbln7 gbl vdd 0 lbl_periph
 xcw_lbl1 lbl1 0 cparasitic c=5f
 xcw_lbl2 lbl2 0 cparasitic c=5f
 xcw_lbl3 lbl3 0 cparasitic c=5f
@@ -70,6 +71,11 @@ xcw_lbl4 lbl4 0 cparasitic c=5f
 xcw_lbl5 lbl5 0 cparasitic c=5f
 xcw_lbl6 lbl6 0 cparasitic c=5f
 xcw_lbl7 lbl7 0 cparasitic c=5f
+* VBP: kbias with the macro's load beyond this bench's eight peripheries (30
+* idle ones' limiters and the wire, mk/vbp_load.mk); a bank's own bias plan is
+* not set yet
+xkb vbp vdd 0 kbias
+xvbpl vbp vdd vbp_load
 * LBLN inside each periphery: 5 um x 0.2 fF/um
 xcw_lbln0 lbln0 0 cparasitic c=1f
 * the global bitline: 300 um x 0.2 fF/um = 60 fF, and its output end

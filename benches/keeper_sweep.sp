@@ -1,18 +1,25 @@
-* keeper_sweep: UGDN of one local bitline against the strength of one keeper leg
+* keeper_sweep: UGDN of one local bitline against the strength of one whole keeper code
 * The local bitline of the ugdn bench (eight bitcell8t, 25 um of wire) with
-* build/keeper/lbl_periph_swept.spice: lbl_periph's own netlist with leg A's
-* limiter, the 23 segments MLA[0:22], set to W = {wsw} and L = {lsw} in all
-* (make keeper-sweep writes it from
-* build/xschem/lbl_periph.spice, so the precharge, MEA, MKA, the local inverter
-* and the pull-down are the cell's). The enables follow {band} as in the ugdn
-* bench; make keeper-sweep runs band = 0: KEN_N1..3 high, leg A alone.
+* lbl_periph as drawn and the macro's bias branch: build/keeper/kbias_swept.spice
+* is kbias's own netlist with MNR's length divided by {kref}, so that kref
+* scales the reference current, and with it every leg of the code together on
+* the shared gate VBP (DR-25). make keeper-sweep writes it from
+* build/xschem/kbias.spice. VBP is loaded as in the macro: a second lbl_periph
+* (the column's other end, here the meter below) and vbp_load: the other 15
+* columns' limiter gates and the line's wire (build/bench/vbp_load.spice).
+* The enables follow {band} as in the ugdn bench.
+* The meter: a second lbl_periph on the same VBP and code with LBL held at
+* VDD/2 and LBLN at 0 (keeper fully on, as in benches/keeper_sweep_share.sp);
+* the current its LBL source takes is the code's keeper current.
 * The stimulus and the UGDN definition are those of benches/ugdn.sp: real
 * writes (row 0 <- 0, rows 1-7 <- 1), precharge, RWL0 high, then Vn ramped on
-* the seven other RWLs at the ugdn bench's rate (0.5 V in 400 us); the post
-* script (meas/keeper_sweep.py) takes the rising crossing of V(LBLN) through Vn.
-.include $ROOT/build/keeper/lbl_periph_swept.spice
+* the seven other RWLs at the ugdn bench's rate (here 0.6 V in 480 us); the post
+* script (meas/keeper_sweep.py) takes the rising crossing of V(LBLN) through Vn
+* and the keeper current at the ramp's start.
+.include $ROOT/build/keeper/kbias_swept.spice
+.include $ROOT/build/bench/vbp_load.spice
 
-.param wsw=0.15u lsw=61u
+.param kref=1
 .param tramp=480u vnmax=0.6 nstep=38400
 .param t0ramp=14n
 
@@ -61,8 +68,16 @@ xb7 wbl wblb wwlh rwl7 lbl vdd 0 bitcell8t
 xcw_lbl lbl 0 cparasitic c=5f
 xcw_wbl wbl 0 cparasitic c=10f
 xcw_wblb wblb 0 cparasitic c=10f
-xp lbl pre_n ken_n1 ken_n2 ken_n3 lbln gbl vdd 0 lbl_periph_swept
+xp lbl pre_n ken_n1 ken_n2 ken_n3 vbp lbln gbl vdd 0 lbl_periph
 xcw_lbln lbln 0 cparasitic c=1f
+
+* bias branch and VBP's load as in the macro
+xkb vbp vdd 0 kbias_swept
+xld vbp vdd vbp_load
+* the meter (its precharge and pull-down held off)
+vlm lm 0 {vdd/2}
+vlnm lnm 0 0
+xm lm vdd ken_n1 ken_n2 ken_n3 vbp lnm vdd vdd 0 lbl_periph
 * GBL held precharged by the column's own end
 xcw_gbl gbl 0 cparasitic c=11f
 xgo gbl pre_n 0 dout vdd 0 gbl_out
@@ -75,15 +90,15 @@ xgo gbl pre_n 0 dout vdd 0 gbl_out
 
 * steps of at most 1/38400 of the ramp (16 uV of Vn): with the folded limiter
 * runs stopped at the flip on a time step too small at 1/9600 and at 1/19200
-* (design notes, K5)
+* (design notes, K5); with kbias, code 1 at 50 C and kref = 0.6 still stopped so
 .tran 10p {t0ramp + tramp} 0 {tramp/nstep}
 
 .control
-save v(rwl1) v(rwl7) v(lbln) v(lbl) v(pre_n) v(rwl0) v(ken_n1) v(ken_n2) v(ken_n3) v(xb0.q) v(xb1.q) v(xb2.q) v(xb3.q) v(xb4.q) v(xb5.q) v(xb6.q) v(xb7.q)
+save i(vlm) v(vbp) v(rwl1) v(rwl7) v(lbln) v(lbl) v(pre_n) v(rwl0) v(ken_n1) v(ken_n2) v(ken_n3) v(xb0.q) v(xb1.q) v(xb2.q) v(xb3.q) v(xb4.q) v(xb5.q) v(xb6.q) v(xb7.q)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt v(rwl1) v(rwl7) v(lbln) v(lbl) v(pre_n) v(rwl0) v(ken_n1) v(ken_n2) v(ken_n3) v(xb0.q) v(xb1.q) v(xb2.q) v(xb3.q) v(xb4.q) v(xb5.q) v(xb6.q) v(xb7.q)
+wrdata sweep.txt i(vlm) v(vbp) v(rwl1) v(rwl7) v(lbln) v(lbl) v(pre_n) v(rwl0) v(ken_n1) v(ken_n2) v(ken_n3) v(xb0.q) v(xb1.q) v(xb2.q) v(xb3.q) v(xb4.q) v(xb5.q) v(xb6.q) v(xb7.q)
 rusage time totiter traniter tranpoints
 .endc
 .end

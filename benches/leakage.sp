@@ -6,7 +6,9 @@
 * bitlines low (WEN low), and each LBL is held at VDD as its precharge holds it.
 * Each column's cells have their own VDD source (vc_a, vc_b) and each column's
 * LBLs their own supply (vl_a, vl_b); the write drivers and the bench's buffers
-* draw from vdd, which is not counted.
+* draw from vdd, which is not counted. The macro's one kbias, loaded by its 32
+* peripheries' limiters and the wire (mk/vbp_load.mk), has its own VDD source
+* (vkb); its current is shared by the macro's 256 bits (DR-23).
 * The bistable nodes start from .ic and the transient runs past the settling of
 * every node (the read stack's middle nodes settle on leakage currents); the
 * currents are averaged over the last 10 ns. Prints, as name = number, per bit:
@@ -14,13 +16,20 @@
 *   i_leak_bit_q0_na   the same, all cells storing 0
 *   i_leak_bit_na      the worse of the two (row leakage)
 *   i_lbl_bit_q1_na    the LBL supply's share of i_leak_bit_q1_na (the read port's own leakage)
+*   i_kbias_bit_na     kbias's share, I(vkb) / 256, in both of the first two
+*   i_kbias_ua         kbias's supply current
 .param t_avg0=10n t_end=20n
+.include $ROOT/build/bench/vbp_load.spice
 
 vdd vdd 0 {vdd}
 vc_a vc_a 0 {vdd}
 vc_b vc_b 0 {vdd}
 vl_a vl_a 0 {vdd}
 vl_b vl_b 0 {vdd}
+vkb vkb 0 {vdd}
+xkb vbp vkb 0 kbias
+xvbpl vbp vkb vbp_load
+xvbpc vbp vkb vbp_col
 * static pins through kit buffers: WEN, D and every wordline low
 vs_lo s_lo 0 0
 xb_lo lo s_lo vdd 0 sg13g2_buf_1
@@ -91,7 +100,7 @@ xb15 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 .ic v(xb12.q)=0 v(xb12.qb)={vdd} v(xb13.q)=0 v(xb13.qb)={vdd} v(xb14.q)=0 v(xb14.qb)={vdd}
 .ic v(xb15.q)=0 v(xb15.qb)={vdd}
 
-.save i(vc_a) i(vc_b) i(vl_a) i(vl_b) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb) v(xb0.rn)
+.save i(vc_a) i(vc_b) i(vl_a) i(vl_b) i(vkb) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb) v(xb0.rn)
 * no control block (a run in one would run the deck twice with its .meas):
 * acct prints ngspice's rusage lines at the end
 .option acct
@@ -102,8 +111,11 @@ xb15 wbl_b wblb_b lo lo lbllb vc_b 0 bitcell8t
 .meas tran il_a avg i(vl_a) from={t_avg0} to={t_end}
 .meas tran ic_b avg i(vc_b) from={t_avg0} to={t_end}
 .meas tran il_b avg i(vl_b) from={t_avg0} to={t_end}
-.meas tran i_leak_bit_q1_na param='-1e9*(ic_a+il_a)/16'
-.meas tran i_leak_bit_q0_na param='-1e9*(ic_b+il_b)/16'
+.meas tran ikb avg i(vkb) from={t_avg0} to={t_end}
+.meas tran i_kbias_ua param='-1e6*ikb'
+.meas tran i_kbias_bit_na param='-1e9*ikb/256'
+.meas tran i_leak_bit_q1_na param='-1e9*(ic_a+il_a)/16+i_kbias_bit_na'
+.meas tran i_leak_bit_q0_na param='-1e9*(ic_b+il_b)/16+i_kbias_bit_na'
 .meas tran i_leak_bit_na param='max(i_leak_bit_q1_na,i_leak_bit_q0_na)'
 .meas tran i_lbl_bit_q1_na param='-1e9*il_a/16'
 * the stored values at the end: each must still be held (a flipped cell is no idle state)

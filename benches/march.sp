@@ -8,7 +8,8 @@
 * adjacent rows get opposite data (DR-1, DR-6). The stimulus and its plan come
 * from meas/stimulus.py (make stim); the post script meas/march_post.py scores
 * DOUT at each read cycle's end against the word written (DR-3) and prints the
-* read energy and the falling-edge margins (DR-1, DR-2).
+* read energy and the falling-edge margins (DR-1, DR-2), and the keepers' bias
+* line's movement in the access phases (VBP at the macro instance, DR-23).
 .include $ROOT/benches/macro_fixture.spice
 .include $ROOT/build/stim/march_stim.spice
 
@@ -30,7 +31,7 @@ save v(clk) v(a0) v(xm.en_far) v(xm.pre_n) v(xm.lat_en) v(xm.xctrl.latch_g) v(xm
 + v(xm.rwl8) v(xm.rwl9) v(xm.rwl10) v(xm.rwl11) v(xm.rwl12) v(xm.rwl13) v(xm.rwl14) v(xm.rwl15)
 + v(xm.wwl0) v(xm.wwl1) v(xm.wwl2) v(xm.wwl3) v(xm.wwl4) v(xm.wwl5) v(xm.wwl6) v(xm.wwl7)
 + v(xm.wwl8) v(xm.wwl9) v(xm.wwl10) v(xm.wwl11) v(xm.wwl12) v(xm.wwl13) v(xm.wwl14) v(xm.wwl15)
-+ v(xm.wbl15) v(xm.wblb15) v(xm.d_l15)
++ v(xm.wbl15) v(xm.wblb15) v(xm.d_l15) v(xm.vbp)
 run
 set wr_singlescale
 set wr_vecnames
@@ -42,7 +43,7 @@ wrdata march.txt v(clk) v(a0) v(xm.en_far) v(xm.pre_n) v(xm.lat_en) v(xm.xctrl.l
 + v(xm.rwl8) v(xm.rwl9) v(xm.rwl10) v(xm.rwl11) v(xm.rwl12) v(xm.rwl13) v(xm.rwl14) v(xm.rwl15)
 + v(xm.wwl0) v(xm.wwl1) v(xm.wwl2) v(xm.wwl3) v(xm.wwl4) v(xm.wwl5) v(xm.wwl6) v(xm.wwl7)
 + v(xm.wwl8) v(xm.wwl9) v(xm.wwl10) v(xm.wwl11) v(xm.wwl12) v(xm.wwl13) v(xm.wwl14) v(xm.wwl15)
-+ v(xm.wbl15) v(xm.wblb15) v(xm.d_l15)
++ v(xm.wbl15) v(xm.wblb15) v(xm.d_l15) v(xm.vbp)
 rusage time totiter traniter tranpoints
 .endc
 .end

@@ -14,6 +14,9 @@
 * 10 ns high phase, so that a slow read is still timed. meas/model_bench.py
 * reads model_column.txt: t_q = LAT_EN rise to DOUT (B and C), t_lbl = RWL15
 * rise to LBLN_L rise, t_out = LBLN_L rise to DOUT rise (D), 50 % each.
+* Inner nets are named as in the schematic (xcol.xb15.q); meas/model_bench.py
+* gives them the extracted column's names when the column is extracted.
+.include $ROOT/build/bench/vbp_load.spice
 
 vdd vdd 0 {vdd}
 
@@ -108,7 +111,10 @@ xcl_ken3 ken_n3 0 cparasitic c=149f
 * the column: rows 0-13 idle, write bitlines low as in a read
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl14 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl14 wwl15
-+ 0 0 pre_n lat_en ken_n1 ken_n2 ken_n3 dout lbln_u lbln_l vdd 0 column
++ 0 0 pre_n lat_en ken_n1 ken_n2 ken_n3 vbp dout lbln_u lbln_l vdd 0 column
+* VBP: the macro's kbias, the 15 other columns' limiters and the wire (mk/vbp_load.mk)
+xkb vbp vdd 0 kbias
+xvbpl vbp vdd vbp_load
 
 * DOUT load: 20 fF of wire and a kit flip-flop's D input (clock held low, own supply)
 vff vff 0 {vdd}
@@ -118,16 +124,16 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 * start state: row 15 holds 1, the others 0; bitlines precharged, DOUT latched 0.
 * .ic, not .nodeset: at fs_hot a nodeset left rows 14 and 15 at 0.51 V in the
 * operating point, and both then fell to 0 (design notes, S7)
-.ic v(xcol.xb15_q)={vdd} v(xcol.xb15_qb)=0 v(xcol.xb14_q)=0 v(xcol.xb14_qb)={vdd}
-+ v(xcol.xb13_q)=0 v(xcol.xb13_qb)={vdd} v(xcol.xb12_q)=0 v(xcol.xb12_qb)={vdd}
-+ v(xcol.xb11_q)=0 v(xcol.xb11_qb)={vdd} v(xcol.xb10_q)=0 v(xcol.xb10_qb)={vdd}
-+ v(xcol.xb9_q)=0 v(xcol.xb9_qb)={vdd} v(xcol.xb8_q)=0 v(xcol.xb8_qb)={vdd}
-+ v(xcol.xb7_q)=0 v(xcol.xb7_qb)={vdd} v(xcol.xb6_q)=0 v(xcol.xb6_qb)={vdd}
-+ v(xcol.xb5_q)=0 v(xcol.xb5_qb)={vdd} v(xcol.xb4_q)=0 v(xcol.xb4_qb)={vdd}
-+ v(xcol.xb3_q)=0 v(xcol.xb3_qb)={vdd} v(xcol.xb2_q)=0 v(xcol.xb2_qb)={vdd}
-+ v(xcol.xb1_q)=0 v(xcol.xb1_qb)={vdd} v(xcol.xb0_q)=0 v(xcol.xb0_qb)={vdd}
+.ic v(xcol.xb15.q)={vdd} v(xcol.xb15.qb)=0 v(xcol.xb14.q)=0 v(xcol.xb14.qb)={vdd}
++ v(xcol.xb13.q)=0 v(xcol.xb13.qb)={vdd} v(xcol.xb12.q)=0 v(xcol.xb12.qb)={vdd}
++ v(xcol.xb11.q)=0 v(xcol.xb11.qb)={vdd} v(xcol.xb10.q)=0 v(xcol.xb10.qb)={vdd}
++ v(xcol.xb9.q)=0 v(xcol.xb9.qb)={vdd} v(xcol.xb8.q)=0 v(xcol.xb8.qb)={vdd}
++ v(xcol.xb7.q)=0 v(xcol.xb7.qb)={vdd} v(xcol.xb6.q)=0 v(xcol.xb6.qb)={vdd}
++ v(xcol.xb5.q)=0 v(xcol.xb5.qb)={vdd} v(xcol.xb4.q)=0 v(xcol.xb4.qb)={vdd}
++ v(xcol.xb3.q)=0 v(xcol.xb3.qb)={vdd} v(xcol.xb2.q)=0 v(xcol.xb2.qb)={vdd}
++ v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd} v(xcol.xb0.q)=0 v(xcol.xb0.qb)={vdd}
 + v(xcol.lbl_u)={vdd} v(lbln_u)=0 v(xcol.lbl_l)={vdd} v(lbln_l)=0
-+ v(xcol.gbl)={vdd} v(xcol.xgo_gbln)=0 v(xcol.xgo_x)=0
++ v(xcol.gbl)={vdd} v(xcol.xgo.gbln)=0 v(xcol.xgo.x)=0
 .ic v(xl14_1.q)={vdd} v(xl14_1.qb)=0 v(xl14_2.q)={vdd} v(xl14_2.qb)=0 v(xl14_3.q)={vdd} v(xl14_3.qb)=0 v(xl14_4.q)={vdd} v(xl14_4.qb)=0
 .ic v(xl14_5.q)={vdd} v(xl14_5.qb)=0 v(xl14_6.q)={vdd} v(xl14_6.qb)=0 v(xl14_7.q)={vdd} v(xl14_7.qb)=0 v(xl14_8.q)={vdd} v(xl14_8.qb)=0
 .ic v(xl14_9.q)={vdd} v(xl14_9.qb)=0 v(xl14_10.q)={vdd} v(xl14_10.qb)=0 v(xl14_11.q)={vdd} v(xl14_11.qb)=0 v(xl14_12.q)={vdd} v(xl14_12.qb)=0
@@ -139,12 +145,12 @@ xffd ffq 0 dout vff vff 0 sg13g2_dfrbpq_1
 
 .tran 10p 100n 0 0.1n
 .control
-save v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(xcol.xgo_gbln) v(dout)
+save v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l) v(xcol.xgo.gbln) v(dout)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata model_column.txt v(rwl14) v(rwl15) v(pre_n) v(lat_en) v(ken_n1) v(ken_n2) v(ken_n3) v(lbln_l)
-+ v(xcol.xgo_gbln) v(dout)
++ v(xcol.xgo.gbln) v(dout)
 rusage time totiter traniter tranpoints
 .endc
 .end

@@ -18,6 +18,9 @@
 * kit buffers whose VSS pin is the ramp Vn: a wordline driver whose ground
 * carries the noise, so each RWL sits at Vn through an on NMOS.
 * column: the drawn column, extracted, which signoff supplies
+* VBP: the macro's kbias, loaded by the 15 other columns' limiters and the wire
+* (build/bench/vbp_load.spice, written from lbl_periph's netlist by mk/vbp_load.mk)
+.include $ROOT/build/bench/vbp_load.spice
 
 .param tramp=400u vnmax=0.5
 .param ramp_steps=32000
@@ -62,7 +65,9 @@ xbrwl7 rwl7 0 vdd vnoise sg13g2_buf_4
 * the column: rows 8-15 (LBL_L) keep their RWLs low; WWL1-15 written together
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwllo rwllo rwllo rwllo rwllo rwllo rwllo rwllo
 + wwl0 wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh wwlh
-+ wbl wblb pre_n lat_en ken_n1 ken_n2 ken_n3 dout lbln_u lbln_l vdd 0 column
++ wbl wblb pre_n lat_en ken_n1 ken_n2 ken_n3 vbp dout lbln_u lbln_l vdd 0 column
+xkb vbp vdd 0 kbias
+xvbpl vbp vdd vbp_load
 
 * DOUT load: 20 fF of wire and a kit flip-flop's D input (clock held low, own supply)
 vff vff 0 {vdd}

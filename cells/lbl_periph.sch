@@ -6,28 +6,30 @@ S {}
 E {}
 T {lbl_periph: local-bitline end of one 8-cell LBL. Precharge, keeper legs A-D (thermometer code: A always, B, C, D with KEN_N1..3 low),} 0 -560 0 0 0.3 0.3 {}
 T {high-skew static inverter LBL -> LBLN, and the GBL pull-down. Pin labels stand on every device terminal; nets join by name.} 0 -525 0 0 0.3 0.3 {}
-T {Each leg, VDD to LBL: ML (long always-on limiter, sets the leg's current), ME (enable), MK (keeper, gated by LBLN). The length sits in ML, on the supply side:} 0 -480 0 0 0.2 0.2 {}
-T {a 63 um channel on LBL and LBLN (as MK) put its channel charge on both: LBLN 50 % came 2.1 ns after RWL at ss, 1.08 V, 125 C; with the length here, 0.4 ns.} 0 -460 0 0 0.2 0.2 {}
-T {Iso-UGDN sizing (doc/keeper-sweep.md), U* = 150 mV at ff, 1.32 V: code 3 at 125 C, code 2 at 90 C. Codes 1 and 0 hold more (A = B = C: least channel for code 2).} 0 -440 0 0 0.2 0.2 {}
-T {MLA: 23 x 0.15/2.65 um in series (60.95 um),
-one third of code 2's keeper (A+B+C meets
-150 mV at 90 C); folded to the 4 um pitch.} 160 -320 0 0 0.2 0.2 {}
+T {Each leg, VDD to LBL: ML (limiter, gate on kbias's VBP, sets the leg's current), ME (enable), MK (keeper, gated by LBLN). The limiter sits on the supply side:} 0 -480 0 0 0.2 0.2 {}
+T {a 63 um channel on LBL and LBLN (as MK) put its channel charge on both: LBLN 50 % came 2.1 ns after RWL at ss, 1.08 V, 125 C; with the length on the supply side, 0.4 ns.} 0 -460 0 0 0.2 0.2 {}
+T {Sized by whole code with kbias (DR-25, doc/keeper-sweep.md), ff, 1.32 V: codes 3 (125 C) and 2 (90 C) hold about 153 mV. A and B are the envelope's weakest, D its strongest: codes 1 and 0 hold more.} 0 -440 0 0 0.2 0.2 {}
+T {MLA: 0.15/2.5 um, the envelope's weakest
+(0.375 um2): code 0 as near 150 mV at 5 C
+as a ratio of about 9 to D allows.} 160 -320 0 0 0.2 0.2 {}
 T {MEA: enable tied on (gate VSS),
 as B-D for one leg shape.} 160 -220 0 0 0.2 0.2 {}
 T {MKA: 0.15/2 um: small gate charge on
 LBL and LBLN, long enough to keep A1's
 charge off LBL during a read.} 160 -120 0 0 0.2 0.2 {}
-T {MLB: 23 x 0.15/2.65 um, as MLA.} 660 -320 0 0 0.2 0.2 {}
+T {MLB: 0.15/2.5 um, as MLA (code 1).} 660 -320 0 0 0.2 0.2 {}
 T {MEB: minimum; gate KEN_N1
 (on for code >= 1).} 660 -220 0 0 0.2 0.2 {}
 T {MKB: 0.15/2 um, as MKA.} 660 -120 0 0 0.2 0.2 {}
-T {MLC: 23 x 0.15/2.65 um, as MLA.} 1160 -320 0 0 0.2 0.2 {}
+T {MLC: 0.25/1.4 um: code 2 (A-C) holds
+150 mV at 90 C; the least gate area
+(0.35 um2) for it: less charge on VBP.} 1160 -320 0 0 0.2 0.2 {}
 T {MEC: minimum; gate KEN_N2
 (on for code >= 2).} 1160 -220 0 0 0.2 0.2 {}
 T {MKC: 0.15/2 um, as MKA.} 1160 -120 0 0 0.2 0.2 {}
-T {MLD: 3 x 0.15/2.65 um (7.95 um), the
-segment of A-C: code 3 (A-D) meets 150 mV
-at 125 C; D is about 2/3 of it.} 1660 -320 0 0 0.2 0.2 {}
+T {MLD: 0.5/0.6 um, the envelope's strongest
+(0.30 um2): code 3 (A-D) holds 150 mV at
+125 C; D carries about 2/3 of it.} 1660 -320 0 0 0.2 0.2 {}
 T {MED: minimum; gate KEN_N3
 (on for code 3).} 1660 -220 0 0 0.2 0.2 {}
 T {MKD: 0.15/2 um, as MKA.} 1660 -120 0 0 0.2 0.2 {}
@@ -41,7 +43,7 @@ T {MNI: 0.15/1 um, weak on purpose
 (sets the trip); LBLN falls in precharge.} 2160 -20 0 0 0.2 0.2 {}
 T {MNPD: 2 um over the footer MNF: one read's pull-down
 of a 60 fF GBL (DR-9) against the GBL keeper.} 2660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MLA l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MLA l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=A1}
@@ -56,7 +58,7 @@ C {lab_pin.sym} 120 -130 0 1 {name=l9 lab=A2}
 C {lab_pin.sym} 80 -100 0 0 {name=l10 lab=LBLN}
 C {lab_pin.sym} 120 -70 0 1 {name=l11 lab=LBL}
 C {lab_pin.sym} 120 -100 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MLB l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MLB l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 620 -270 0 1 {name=l15 lab=B1}
@@ -71,7 +73,7 @@ C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=B2}
 C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=LBLN}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=LBL}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MLC l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MLC l=1.4u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1080 -300 0 0 {name=l26 lab=VBP}
 C {lab_pin.sym} 1120 -270 0 1 {name=l27 lab=C1}
@@ -86,7 +88,7 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l33 lab=C2}
 C {lab_pin.sym} 1080 -100 0 0 {name=l34 lab=LBLN}
 C {lab_pin.sym} 1120 -70 0 1 {name=l35 lab=LBL}
 C {lab_pin.sym} 1120 -100 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MLD l=1u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MLD l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 1620 -270 0 1 {name=l39 lab=D1}

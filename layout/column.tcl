@@ -16,11 +16,11 @@ proc stack {x y} {
   foreach l {via1 via2 via3} { r $l [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
   foreach l {metal2 metal3} { r $l [expr {$x-0.25}] [expr {$y-0.15}] [expr {$x+0.25}] [expr {$y+0.15}] }
 }
-set W 4.0; set Hc 2.90; set Hp 76.6; set Hg 9.76
+set W 4.0; set Hc 2.90; set Hp 14.355; set Hg 9.76
 set xl 3.25; set xg 0.645
 set xdd 1.095; set xss 1.545
-# the periphery's row lines: PRE_N, KEN_N1..3
-set ypre 63.76; set yken {64.99 64.58 64.17}
+# the periphery's row lines (PRE_N, KEN_N1..3, VBP) and its top band's foot
+set ypre 5.89; set yken {5.07 4.66 4.25}; set yvbp 0.61; set tp 6.665
 
 place gbl_out xgo 0 0 0
 place lbl_periph xpl $Hg 0 0
@@ -43,7 +43,7 @@ r metal3 [expr {$xl-0.1}] [expr {$ya-2.0}] [expr {$xl+0.1}] [expr {$yb(15)+1.76}
 
 # GBL on Metal5, where no other line runs, from gbl_out's Metal4 past the
 # lower periphery's stub and the array to the upper one's
-foreach y [list [expr {$Hg-0.45}] [expr {$Hg+75.5}] [expr {$yt+1.5}]] {
+foreach y [list [expr {$Hg-0.45}] [expr {$Hg+$Hp-1.1}] [expr {$yt+1.5}]] {
   r via4 [expr {$xg-0.1}] [expr {$y-0.1}] [expr {$xg+0.1}] [expr {$y+0.1}]
 }
 r metal5 [expr {$xg-0.15}] [expr {$Hg-0.65}] [expr {$xg+0.15}] [expr {$yt+1.7}]
@@ -68,10 +68,10 @@ r metal3 0.2 $ya 0.4 $yt
 r metal3 2.48 $ya 2.68 $yt
 lab WBL metal3 0.2 [expr {$ya+1.3}] 0.4 [expr {$ya+1.5}]
 lab WBLB metal3 2.48 [expr {$ya+1.3}] 2.68 [expr {$ya+1.5}]
-# PRE_N and KEN_N1..3 in both periphery rows, PRE_N in gbl_out's row too:
-# the macro joins the pieces once, at its side (joined ports), so that no
-# column carries a 200 um strap of each
-foreach n {PRE_N KEN_N1 KEN_N2 KEN_N3} y [concat $ypre $yken] {
+# PRE_N, KEN_N1..3 and VBP in both periphery rows, PRE_N in gbl_out's row
+# too: the macro joins the pieces once, at its side (joined ports), so that
+# no column carries a strap of each
+foreach n {PRE_N KEN_N1 KEN_N2 KEN_N3 VBP} y [concat $ypre $yken $yvbp] {
   foreach a [list [expr {$Hg + $y}] [expr {$ytop - $y}]] {
     r metal3 0 [expr {$a-0.1}] $W [expr {$a+0.1}]
     lab $n metal3 3.6 [expr {$a-0.08}] 3.8 [expr {$a+0.08}]
@@ -82,10 +82,12 @@ r metal3 0 2.9 $W 3.1
 lab LAT_EN metal3 3.6 2.92 3.8 3.08
 r metal2 3.305 0 3.505 0.5
 lab DOUT metal2 3.305 0.05 3.505 0.25
-r metal2 3.71 [expr {$Hg+71.0}] 3.91 [expr {$Hg+71.2}]
-lab LBLN_L metal2 3.71 [expr {$Hg+71.0}] 3.91 [expr {$Hg+71.2}]
-r metal2 3.71 [expr {$ytop-71.2}] 3.91 [expr {$ytop-71.0}]
-lab LBLN_U metal2 3.71 [expr {$ytop-71.2}] 3.91 [expr {$ytop-71.0}]
+set a [expr {$Hg+$tp+2.09}]
+r metal2 3.71 $a 3.91 [expr {$a+0.2}]
+lab LBLN_L metal2 3.71 $a 3.91 [expr {$a+0.2}]
+set a [expr {$ytop-$tp-2.29}]
+r metal2 3.71 $a 3.91 [expr {$a+0.2}]
+lab LBLN_U metal2 3.71 $a 3.91 [expr {$a+0.2}]
 lab VDD metal4 [expr {$xdd-0.1}] 40.0 [expr {$xdd+0.1}] 40.2
 lab VSS metal4 [expr {$xss-0.1}] 40.0 [expr {$xss+0.1}] 40.2
 puts "SIZE $W x $ytop"

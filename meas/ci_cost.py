@@ -1,6 +1,6 @@
 """The cost of every ngspice simulation in one CI run, as a Markdown table.
 
-    python3 -m meas.ci_cost build/signoff/swakeep build/signoff/column > doc/ci-cost.md
+    python3 -m meas.ci_cost [--blocks DECK TOP] build/signoff/swakeep build/signoff/column > doc/ci-cost.md
 
 Each argument is a configuration's folder of a signoff run. A simulation is a
 folder that holds run.sp and run.log: spec/BENCH/RUN/ (RUN is the corner,
@@ -20,6 +20,9 @@ same under faults/FAULT/run/. One row a simulation:
   hierarchy and every file that it includes. The kit's model libraries
   (.lib) are read only for the names that they define: their subcircuits
   are leaves, and a MOS leaf counts one.
+
+With --blocks DECK TOP, a last table counts the MOS of subcircuit TOP in
+DECK by the blocks that it instantiates.
 
 The sum is in CPU-minutes: each run has one thread, so a run's wall time is
 the core's time it takes; the analysis time's sum is printed beside it. A
@@ -199,7 +202,19 @@ class Netlist:
             memo[name] = sum(count(target, stack | {name}) for target in self.subckts[name])
             return memo[name]
 
+        self.memo = memo
         return sum(count(target, frozenset()) for target in self.top)
+
+    def blocks(self, name):
+        """[(block, instances, MOS each)] of the instances inside subcircuit NAME, in name order."""
+        name = name.lower()
+        if name not in self.subckts:
+            raise CostError(f"subcircuit {name} is not defined")
+        self.mos()
+        found = {}
+        for target in self.subckts[name]:
+            found[target] = found.get(target, 0) + 1
+        return [(target, n, 1 if target in KIT_MOS else self.memo.get(target, 0)) for target, n in sorted(found.items())]
 
 
 def instance_target(words, path):
@@ -218,6 +233,19 @@ def mos_count(deck):
     netlist = Netlist()
     netlist.read(deck)
     return netlist.mos()
+
+
+def block_table(deck, top):
+    """Markdown rows of the MOS count of subcircuit TOP by block, from one simulated deck."""
+    netlist = Netlist()
+    netlist.read(deck)
+    rows = netlist.blocks(top)
+    if not any(each for _, _, each in rows):
+        raise CostError(f"{deck}: subcircuit {top} holds no MOS")
+    out = ["| block | instances | MOS each | MOS |", "|---|---:|---:|---:|"]
+    out += [f"| {block} | {n} | {each} | {n * each} |" for block, n, each in rows if each]
+    out.append(f"| all | | | {sum(n * each for _, n, each in rows)} |")
+    return out
 
 
 def simulation(folder):
@@ -276,8 +304,9 @@ def simulations(config):
     return found
 
 
-def table(configs):
-    """The Markdown text: a generated notice, one row a simulation, the sums."""
+def table(configs, macro=None):
+    """The Markdown text: a generated notice, one row a simulation, the sums; with MACRO = (deck,
+    top), the MOS of subcircuit top in that deck by block."""
     rows = []
     for config in configs:
         name = Path(config).name
@@ -313,15 +342,22 @@ def table(configs):
         entry[1] += row["wall_s"] / 60
     for (name, bench), (count, minutes) in sorted(benches.items(), key=lambda item: -item[1][1]):
         out.append(f"| {name} | {bench} | {count} | {minutes:.1f} |")
+    if macro:
+        deck, top = macro
+        out += ["", f"MOS of {top} by block, in the deck of {'/'.join(Path(deck).parts[-4:])}:", ""]
+        out += block_table(deck, top)
     return "\n".join(out) + "\n"
 
 
 def main(argv):
-    if len(argv) < 2:
-        print("usage: python3 -m meas.ci_cost CONFIG_FOLDER...", file=sys.stderr)
+    args, macro = argv[1:], None
+    if len(args) >= 3 and args[0] == "--blocks":
+        macro, args = (args[1], args[2]), args[3:]
+    if not args:
+        print("usage: python3 -m meas.ci_cost [--blocks DECK TOP] CONFIG_FOLDER...", file=sys.stderr)
         return 2
     try:
-        text = table(argv[1:])
+        text = table(args, macro)
     except CostError as error:
         print(f"ci_cost: error: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 """The column's layout as a small PNG: $PYTHON_EXE meas/column_png.py GDS LYP PNG
 
-The column (4 um by 209 um) is turned on its side, foot at the left, and cut
-into four bands stacked top to bottom, each drawn with the kit's layer
+The column (4 um by 85 um) is turned on its side, foot at the left, and cut
+into two bands stacked top to bottom, each drawn with the kit's layer
 colours (LYP); a 10 um scale bar sits under the last band.
 """
 
@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-BANDS = 4
+BANDS = 2
 GAP_UM = 2.0
 WIDTH_PX = 900
 

@@ -1,17 +1,20 @@
-"""The keeper sweep: UGDN of one local bitline against one keeper leg's size.
+"""The keeper sweep: UGDN of one local bitline against the strength of a whole keeper code.
 
     python3 -m meas.keeper_sweep post
         post script of the keeper_sweep bench: UGDN of the run in $SIGNOFF_DIR
         (sweep.txt) with the checks of meas/ugdn_post.py, printed as
-        sweep_ugdn_mv, and the run's point (temperature, W, L, UGDN) written to
-        point.json beside it.
+        sweep_ugdn_mv, the code's keeper current at the ramp's start (the
+        meter's LBL source, i(vlm)) as sweep_keep_na, and the run's point
+        (code, temperature, kref, keeper current, UGDN) written to point.json
+        beside it.
     python3 -m meas.keeper_sweep table DOC DAT FOLDER...
         gathers every point.json under the folders and writes the sweep's table
-        between the markers of DOC and its plot as ImageMagick draw commands to
-        MVG (the make target renders it to doc/keeper-sweep.png).
+        between the markers of DOC and its plot data to DAT (blocks of
+        "keeper current, UGDN" a code, for plot/keeper_sweep.gp).
 
-Sizes come from the run's own $SIGNOFF_WSW and $SIGNOFF_LSW (set by
-`signoff sim ... --at wsw=...,lsw=...`); a run without them fails.
+The factor on the reference current comes from the run's own $SIGNOFF_KREF
+(`signoff sim ... --at kref=...`) and the code from $SIGNOFF_BAND; a run
+without them fails.
 """
 
 import json
@@ -21,9 +24,13 @@ import sys
 from pathlib import Path
 
 from meas.ugdn_post import environment_number, measure
-from meas.wave import MeasureError
+from meas.wave import MeasureError, read_table, value_at, vector
+
+# the bench's t0ramp: the ramp starts, the writes and the precharge are over
+RAMP_START_S = 14e-9
 
 SWEEP_NAMES = {
+    "keep": "i(vlm)",
     "vn": "v(rwl1)",
     "vn_other": "v(rwl7)",
     "lbln": "v(lbln)",
@@ -36,37 +43,17 @@ SWEEP_NAMES = {
 BEGIN = "<!-- keeper-sweep table: begin (written by make keeper-sweep) -->"
 END = "<!-- keeper-sweep table: end -->"
 
-SCALE = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
-
-
-def micrometres(text):
-    """A SPICE length such as 61u, 0.5u, 500n or 2e-6 in micrometres."""
-    word = str(text).strip().lower()
-    if word.endswith("meg"):
-        raise MeasureError(f"length {text!r} is not a device length")
-    try:
-        if word and word[-1] in SCALE:
-            value = float(word[:-1]) * SCALE[word[-1]]
-        else:
-            value = float(word) * 1e6
-    except ValueError:
-        raise MeasureError(f"length {text!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise MeasureError(f"length {text!r} is not a positive length")
-    return value
-
-
 def weakest_meeting(points, target_mv):
-    """Longest channel L (um) whose UGDN still meets target_mv, from (L, UGDN) pairs.
+    """Largest x whose UGDN still meets target_mv, from (x, UGDN) pairs, UGDN falling as x grows.
 
-    UGDN falls as L grows; between the last point that meets the target and the
-    first that misses it, L is interpolated in log L. Fails when no point meets
-    the target or none misses it (the answer would lie outside the sweep), or
-    when two points share one L.
+    Between the last point that meets the target and the first that misses it,
+    x is interpolated in log x. Fails when no point meets the target or none
+    misses it (the answer would lie outside the sweep), or when two points
+    share one x.
     """
     ordered = sorted(points)
-    if len(ordered) < 2 or len({length for length, _ in ordered}) != len(ordered):
-        raise MeasureError("the sweep needs two or more distinct lengths")
+    if len(ordered) < 2 or len({x for x, _ in ordered}) != len(ordered):
+        raise MeasureError("the sweep needs two or more distinct points")
     if ordered[0][1] < target_mv:
         raise MeasureError(f"the strongest leg in the sweep misses {target_mv} mV")
     if ordered[-1][1] >= target_mv:
@@ -78,32 +65,45 @@ def weakest_meeting(points, target_mv):
     raise MeasureError(f"UGDN does not fall through {target_mv} mV in one step")
 
 
+def keeper_current_na(path, when):
+    """The meter's keeper current (nA) at time `when` from the sweep's table; it must be positive."""
+    table = read_table(path)
+    times = table[next(iter(table))]
+    current = value_at(times, vector(table, SWEEP_NAMES["keep"]), when) * 1e9
+    if not current > 0:
+        raise MeasureError(f"the meter's keeper current at {when:g} s is {current:g} nA, not a current into LBL")
+    return current
+
+
 def post():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("$SIGNOFF_DIR is not set")
     vdd = environment_number("SIGNOFF_VDD")
     temp = environment_number("SIGNOFF_TEMP")
-    sizes = {}
-    for name in ("WSW", "LSW"):
-        text = os.environ.get(f"SIGNOFF_{name}")
-        if text is None:
-            raise MeasureError(f"$SIGNOFF_{name} is not set: pass --at {name.lower()}=...")
-        sizes[name] = micrometres(text)
+    if os.environ.get("SIGNOFF_KREF") is None:
+        raise MeasureError("$SIGNOFF_KREF is not set: pass --at kref=...")
+    kref = environment_number("SIGNOFF_KREF")
+    if not (math.isfinite(kref) and kref > 0):
+        raise MeasureError(f"kref = {kref:g} is not a positive factor")
     band = environment_number("SIGNOFF_BAND")
+    path = Path(folder) / "sweep.txt"
     point = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp,
-             "w_um": sizes["WSW"], "l_um": sizes["LSW"]}
+             "code": round(band), "kref": kref}
     try:
-        ugdn_mv, lbl_mv, code = measure(Path(folder) / "sweep.txt", vdd, band, names=SWEEP_NAMES)
+        keep_na = keeper_current_na(path, RAMP_START_S)
+        point["keep_na"] = round(keep_na, 3)
+        ugdn_mv, lbl_mv, code = measure(path, vdd, band, names=SWEEP_NAMES)
     except MeasureError as error:
         # the table shows this point's reason; the run itself still fails
         point.update(ugdn_mv=None, failed=str(error))
         (Path(folder) / "point.json").write_text(json.dumps(point) + "\n")
         raise
-    point.update(ugdn_mv=round(ugdn_mv, 2), lbl_mv=round(lbl_mv, 1), code=code)
+    point.update(ugdn_mv=round(ugdn_mv, 2), lbl_mv=round(lbl_mv, 1))
     (Path(folder) / "point.json").write_text(json.dumps(point) + "\n")
     print(f"sweep_ugdn_mv = {ugdn_mv:.2f}")
     print(f"sweep_lbl_mv = {lbl_mv:.1f}")
+    print(f"sweep_keep_na = {keep_na:.3f}")
 
 
 def gather(folders):
@@ -123,66 +123,85 @@ def gather(folders):
                 raise MeasureError(f"{run}: no point.json: the run or its post script failed before measuring")
             try:
                 point = json.loads(path.read_text())
-                entry = {key: point[key] for key in ("corner", "vdd", "temp", "w_um", "l_um", "ugdn_mv")}
-            except (ValueError, KeyError, TypeError) as error:
+                entry = {key: point[key] for key in ("corner", "vdd", "temp", "code", "kref", "ugdn_mv")}
+                entry["keep_na"] = point.get("keep_na")
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
                 raise MeasureError(f"{path}: not a sweep point ({error})") from None
             if entry["ugdn_mv"] is None:
                 if not point.get("failed"):
                     raise MeasureError(f"{path}: no UGDN and no reason")
                 entry["failed"] = point["failed"]
+            elif not (isinstance(entry["keep_na"], (int, float)) and entry["keep_na"] > 0):
+                raise MeasureError(f"{path}: a UGDN without the code's keeper current")
             points.append(entry)
     return points
 
 
-def table_text(points, target_mv=150.0):
-    temps = sorted({p["temp"] for p in points})
-    sizes = sorted({(p["w_um"], p["l_um"]) for p in points}, key=lambda s: (s[0] / s[1]))
-    value = {(p["w_um"], p["l_um"], p["temp"]): p["ugdn_mv"] for p in points}
-    reasons = sorted({p["failed"] for p in points if p["ugdn_mv"] is None})
+def weakest_current(points, target_mv):
+    """Least keeper current (nA) whose UGDN still meets target_mv, from (current, UGDN) pairs.
+
+    UGDN rises with the keeper current; between the weakest point that meets
+    the target and the strongest below the target it is interpolated in log
+    current. Fails when no point meets the target or every point does (the
+    answer would lie outside the sweep), or when two points share a current.
+    """
+    by_resistance = [(1.0 / current, ugdn_mv) for current, ugdn_mv in points]
+    return 1.0 / weakest_meeting(by_resistance, target_mv)
+
+
+# UGDN's target and the band tops plus 5 C at which each code is sized (DR-25)
+TARGET_MV = 150.0
+CODE_TEMP = {0: 5.0, 1: 50.0, 2: 90.0, 3: 125.0}
+
+
+def table_text(points, target_mv=TARGET_MV):
     corners = sorted({(p["corner"], p["vdd"]) for p in points})
-    lines = [f"UGDN (mV) of leg A alone (code 0) against its limiter MLA's W/L, "
-             f"corner {', '.join(f'{c} at {v:g} V' for c, v in corners)}; "
-             f"MEA 0.15/0.13 um and MKA 0.15/2 um in series as in lbl_periph.", ""]
-    lines.append("| MLA W (um) | MLA L (um) | " + " | ".join(f"{t:g} C" for t in temps) + " |")
-    lines.append("|---:|---:|" + "---:|" * len(temps))
-    def cell(key):
-        if key not in value:
-            return "not run"
-        if value[key] is None:
-            return "none (see below)"
-        return f"{value[key]:.1f}"
-    for w, l in reversed(sizes):
-        lines.append(f"| {w:g} | {l:g} | " + " | ".join(cell((w, l, t)) for t in temps) + " |")
+    reasons = sorted({p["failed"] for p in points if p["ugdn_mv"] is None})
+    lines = ["UGDN (mV) of one local bitline against the strength of each whole keeper code "
+             "(legs and the bias branch kbias together, a factor kref on kbias's reference current), "
+             f"corner {', '.join(f'{c} at {v:g} V' for c, v in corners)}. "
+             "Keeper current: the code's, LBL at VDD/2 and LBLN at 0.", ""]
+    lines.append("| code | temperature | kref | keeper current (nA) | UGDN (mV) |")
+    lines.append("|---:|---:|---:|---:|---:|")
+    ordered = sorted(points, key=lambda p: (p["code"], p["temp"], p["kref"]))
+    for p in ordered:
+        keep = "-" if p["keep_na"] is None else f"{p['keep_na']:.1f}"
+        ugdn = "none (see below)" if p["ugdn_mv"] is None else f"{p['ugdn_mv']:.1f}"
+        lines.append(f"| {p['code']} | {p['temp']:g} C | {p['kref']:g} | {keep} | {ugdn} |")
     lines.append("")
     if reasons:
-        lines.append("Points marked none have no UGDN: LBLN stood above Vn from Vn near 0 until it "
-                     "flipped, so the keeper held no margin worth the name (under 10 mV). "
-                     "The measurement said:")
+        lines.append("Points marked none have no UGDN. The measurement said:")
         lines.append("")
         lines.extend(f"- {reason}" for reason in reasons)
         lines.append("")
-    lines.append(f"Longest MLA L at W = 0.15 um that meets U* = {target_mv:g} mV (log-L interpolation):")
+    lines.append(f"Weakest keeper current of each code that holds U* = {target_mv:g} mV at its band's "
+                 "top plus 5 C (log-current interpolation), against the code as drawn (kref = 1):")
     lines.append("")
-    for t in temps:
-        pairs = [(l, value[(w, l, t)]) for w, l in sizes if w == 0.15 and value.get((w, l, t)) is not None]
+    for code, temp in sorted(CODE_TEMP.items()):
+        here = [p for p in points if p["code"] == code and p["temp"] == temp and p["ugdn_mv"] is not None]
+        drawn = [p for p in here if p["kref"] == 1]
+        drawn_text = (f"{drawn[0]['keep_na']:.1f} nA drawn, UGDN {drawn[0]['ugdn_mv']:.1f} mV"
+                      if drawn else "the drawn code (kref = 1) was not run")
         try:
-            lines.append(f"- {t:g} C: L = {weakest_meeting(pairs, target_mv):.1f} um")
+            least = weakest_current([(p["keep_na"], p["ugdn_mv"]) for p in here], target_mv)
+            lines.append(f"- code {code} at {temp:g} C: {least:.1f} nA holds {target_mv:g} mV; {drawn_text}")
         except MeasureError as error:
-            lines.append(f"- {t:g} C: {error}")
+            lines.append(f"- code {code} at {temp:g} C: {error}; {drawn_text}")
     return "\n".join(lines) + "\n"
 
 
 def plot_data(points):
-    """UGDN against MLA L at W = 0.15 um for plot/keeper_sweep.gp: a block a temperature
-    (a "T C" title line, then "L_um UGDN_mV" lines; blocks two blank lines apart); a point with no
-    UGDN is left out."""
-    temps = sorted({p["temp"] for p in points})
-    series = {t: sorted((p["l_um"], p["ugdn_mv"]) for p in points
-                        if p["temp"] == t and p["w_um"] == 0.15 and p["ugdn_mv"] is not None)
-              for t in temps}
+    """UGDN against the keeper current for plot/keeper_sweep.gp: a block a code at its
+    temperature (a "code N, T C" title line, then "keep_nA UGDN_mV" lines; blocks two blank
+    lines apart); a point with no UGDN is left out."""
+    keys = sorted({(p["code"], p["temp"]) for p in points})
+    series = {k: sorted((p["keep_na"], p["ugdn_mv"]) for p in points
+                        if (p["code"], p["temp"]) == k and p["ugdn_mv"] is not None)
+              for k in keys}
     if not any(series.values()):
-        raise MeasureError("no point at W = 0.15 um to plot")
-    blocks = [f"\"{t:g} C\"\n" + "".join(f"{l:g} {u:.2f}\n" for l, u in series[t]) for t in temps if series[t]]
+        raise MeasureError("no point with a UGDN to plot")
+    blocks = [f"\"code {c}, {t:g} C\"\n" + "".join(f"{i:g} {u:.2f}\n" for i, u in series[(c, t)])
+              for c, t in keys if series[(c, t)]]
     return "\n\n".join(blocks)
 
 

@@ -20,6 +20,9 @@ meas/stimulus.py wrote (build/stim/march_plan.json). Prints, as name = number:
   t_dout_hold_ns       output hold: least delay from the CLK pin's rise to any DOUT bit's first
                        50 % crossing in a read cycle
   code_start           keeper code in force at the first read; the run fails unless it is {band}
+  m_vbp_move_mv        largest |VBP - its value just before the phase| over the access phases:
+                       in each read or write cycle, where PRE_N and the accessed row's RWL or
+                       WWL are both above VDD/2 (DR-23); each such cycle must have one
 
 Exits non-zero when any figure cannot be made.
 
@@ -34,6 +37,7 @@ $SIGNOFF_DIR/read_energy_ones.txt and build/stim/read_energy_ones_plan.json
   code_at_read         keeper code in force at the last read's edge; the run fails unless it is {band}
 """
 
+import bisect
 import json
 import os
 import sys
@@ -62,6 +66,7 @@ WWL = "v(xm.wwl{row})"
 FAR_WRITE = ("v(xm.wbl15)", "v(xm.wblb15)", "v(xm.d_l15)")
 # A wordline is closed, and another line has moved, at 10 % of VDD from its level.
 MOVE_SHARE = 0.1
+VBP = "v(xm.vbp)"  # the keepers' bias line at the macro instance
 
 
 def figures(table, plan, vdd, band, emit=lambda name, value: None):
@@ -116,6 +121,32 @@ def figures(table, plan, vdd, band, emit=lambda name, value: None):
 def order_figures(table, plan, vdd):
     """The closing order measured from the accessed real rows (DR-18), as a dict."""
     return {"m_wwl_wbl_ns": wwl_to_write_move_ns(table, plan, vdd), "m_rwl_pren_ns": rwl_to_pren_ns(table, plan, vdd)}
+
+
+def vbp_move_mv(table, plan, vdd):
+    """Largest |VBP - VBP at the sample before the phase| in mV over every read and write cycle's
+    access phase: the samples of the cycle (its edge less 0.5 ns to the next edge less 0.5 ns)
+    where PRE_N and the accessed row's RWL (read) or WWL (write) are both above VDD / 2."""
+    times, vbp, pre_n = table["time"], vector(table, VBP), vector(table, PRE_N)
+    period, edges = plan["period_ns"], plan["edges_ns"]
+    largest = None
+    for k, op in enumerate(plan["ops"]):
+        if op not in ("read", "write"):
+            continue
+        line = vector(table, (RWL if op == "read" else WWL).format(row=plan["rows"][k]))
+        start, stop = (edges[k] - 0.5) * 1e-9, (edges[k] + period - 0.5) * 1e-9
+        phase = [j for j in range(bisect.bisect_left(times, start), bisect.bisect_left(times, stop))
+                 if pre_n[j] > vdd / 2 and line[j] > vdd / 2]
+        if not phase:
+            raise MeasureError(f"cycle {k} ({op} of row {plan['rows'][k]}) has no access phase")
+        if phase[0] == 0:
+            raise MeasureError("the record starts inside an access phase")
+        before = vbp[phase[0] - 1]
+        move = max(abs(vbp[j] - before) for j in range(phase[0], phase[-1] + 1)) * 1e3
+        largest = move if largest is None else max(largest, move)
+    if largest is None:
+        raise MeasureError("the plan has no read or write cycle")
+    return largest
 
 
 def closing_windows(plan, op):
@@ -221,6 +252,7 @@ def main(argv):
             figures(table, plan, vdd, band, show)
             for key, value in order_figures(table, plan, vdd).items():
                 show(key, value)
+            show("m_vbp_move_mv", vbp_move_mv(table, plan, vdd))
         else:
             for key, value in ones_figures(table, plan, vdd, band).items():
                 print(f"{key} = {value:.6g}")

@@ -135,6 +135,31 @@ def extracted_names(text, instance="xcol"):
     return re.sub(rf"\b({instance})\.(\w+)\.(\w+)", r"\1.\2_\3", text, flags=re.I)
 
 
+def netlist_text(path, depth=0):
+    """A netlist file's text with the files that it .includes inlined (paths relative to it)."""
+    if depth > 8:
+        raise MeasureError("includes nest deeper than 8")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: netlist is missing")
+    out = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            out.append(netlist_text(path.parent / words[1].strip("'\""), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def column_is_extracted(netlist):
+    """True for the drawn column's extracted netlist (flat, xb0_q), False for its schematic (instance xb0)."""
+    body = re.search(r"^\.subckt\s+column\s(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if not body:
+        raise MeasureError("the netlist has no .subckt column")
+    return not re.search(r"^\s*xb0\s", body[1], re.I | re.M)
+
+
 def deck(header, netlist, kit_cells, body):
     return f"{header}.include {netlist}\n.include {kit_cells}\n{body}"
 
@@ -363,7 +388,8 @@ def code_terms(code, logs, folder, vdd):
         if isinstance(logs[name], MeasureError):
             raise logs[name]
     try:
-        column = column_terms(read_table(folder / f"column_c{code}" / "model_column.txt"), vdd, code)
+        table = read_table(folder / f"column_c{code}" / "model_column.txt")
+        column = column_terms({extracted_names(name): values for name, values in table.items()}, vdd, code)
     except MeasureError as error:
         raise MeasureError(f"column_c{code}: {error}") from None
     try:
@@ -415,14 +441,16 @@ def main():
     bench = lambda name: expand((root / "benches" / name).read_text(), root)
 
     required = lambda code: code == band
-    ugdn_text = with_param(extracted_names(bench("ugdn.sp")), "ramp_steps", UGDN_RAMP_STEPS)
+    # the benches name the column's inner nets as in the schematic
+    names = extracted_names if column_is_extracted(netlist_text(netlist)) else str
+    ugdn_text = with_param(names(bench("ugdn.sp")), "ramp_steps", UGDN_RAMP_STEPS)
     jobs = [("access", folder / "access", deck(header_with_band(header, band), netlist, kit_cells, bench("access.sp")), True)]
     jobs += [(f"ugdn_c{code}", folder / f"ugdn_c{code}",
               deck(header_with_band(header, code), netlist, kit_cells, ugdn_text), required(code))
              for code in CODES]
     jobs += [("decoder", folder / "decoder", deck(header, netlist, kit_cells, bench("decoder.sp")), True)]
     jobs += [(f"column_c{code}", folder / f"column_c{code}",
-              deck(header_with_band(header, code), netlist, kit_cells, bench("model_column.sp")), required(code))
+              deck(header_with_band(header, code), netlist, kit_cells, names(bench("model_column.sp"))), required(code))
              for code in CODES]
     logs = run_all(jobs)
 

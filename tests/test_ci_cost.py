@@ -157,6 +157,25 @@ class Refused(CaseTree):
         self.assertRefused("no simulation found")
 
 
+class Blocks(CaseTree):
+    def test_block_counts(self):
+        rows = ci_cost.block_table(self.run / "spec/bench_a/tt/run.sp", "block")
+        self.assertEqual(rows[2:], ["| inv | 3 | 2 | 6 |", "| nand2 | 1 | 4 | 4 |", "| all | | | 10 |"])
+
+    def test_unknown_top(self):
+        with self.assertRaisesRegex(CostError, "subcircuit nosuch is not defined"):
+            ci_cost.block_table(self.run / "spec/bench_a/tt/run.sp", "nosuch")
+
+    def test_main_with_blocks(self):
+        import io
+        from contextlib import redirect_stdout
+        out = io.StringIO()
+        with redirect_stdout(out):
+            code = ci_cost.main(["ci_cost", "--blocks", str(self.run / "spec/bench_a/tt/run.sp"), "block", str(self.run)])
+        self.assertEqual(code, 0)
+        self.assertIn("| nand2 | 1 | 4 | 4 |", out.getvalue())
+
+
 class Lines(unittest.TestCase):
     def test_instance_target(self):
         self.assertEqual(ci_cost.instance_target("x1 a b c inv w={1u}".split(), "t"), "inv")

@@ -149,6 +149,58 @@ class OrderFigures(unittest.TestCase):
         self.assertAlmostEqual(found["m_rwl_pren_ns"], 0.17, places=3)
 
 
+def vbp_table(*kicks, **changes):
+    """The plan's four cycles (writes of rows 3, 4, reads of rows 3, 4): PRE_N high from 0.5 ns
+    after each edge to CLK's fall, the accessed row's line as in wordlines(), and VBP at
+    0.6 V with a kick (start_ns, mV) of 1 ns each; the kick decays over 1 ns."""
+    signals = wordlines("wwl")
+    signals.update(wordlines("rwl"))
+    points = [(0, 0)]
+    for edge in PLAN["edges_ns"]:
+        points += [(edge + 0.4, 0), (edge + 0.5, VDD), (edge + 10.0, VDD), (edge + 10.2, 0)]
+    signals["xm__pre_n"] = pwl(*points)
+    shape = [(0, 0.6)]
+    for start, mv in kicks:
+        shape += [(start, 0.6), (start + 0.1, 0.6 + mv * 1e-3), (start + 1.0, 0.6 + mv * 1e-3), (start + 2.0, 0.6)]
+    signals["xm__vbp"] = pwl(*shape)
+    signals.update(changes)
+    return table_of(**signals)
+
+
+class BiasLineMove(unittest.TestCase):
+    def test_known_step(self):
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table((15.0, 3.0)), PLAN, VDD), 3.0, places=6)
+
+    def test_fall_counts_as_its_size(self):
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table((55.0, -2.5)), PLAN, VDD), 2.5, places=6)
+
+    def test_kick_in_the_last_phase(self):
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table((75.0, 4.0)), PLAN, VDD), 4.0, places=6)
+
+    def test_largest_in_either_order(self):
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table((15.0, 2.0), (55.0, 4.0)), PLAN, VDD), 4.0, places=6)
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table((15.0, 4.0), (55.0, 2.0)), PLAN, VDD), 4.0, places=6)
+
+    def test_move_outside_the_phases_does_not_count(self):
+        # at 25 ns PRE_N is low (precharge); only the 1 mV kick in a read counts
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table((25.0, 6.0), (57.0, 1.0)), PLAN, VDD), 1.0, places=6)
+
+    def test_reference_is_the_value_before_the_phase(self):
+        # VBP sits 2 mV high from 5 ns (before the first phase) and stays: no move inside any phase
+        shifted = pwl((0, 0.6), (5.0, 0.6), (5.1, 0.602))
+        self.assertAlmostEqual(march_post.vbp_move_mv(vbp_table(xm__vbp=shifted), PLAN, VDD), 0.0, places=6)
+
+    def test_missing_vbp_fails(self):
+        table = vbp_table((15.0, 3.0))
+        del table["v(xm.vbp)"]
+        with self.assertRaises(MeasureError):
+            march_post.vbp_move_mv(table, PLAN, VDD)
+
+    def test_cycle_without_a_phase_fails(self):
+        with self.assertRaises(MeasureError):
+            march_post.vbp_move_mv(vbp_table((15.0, 3.0), xm__rwl4=pwl((0, 0))), PLAN, VDD)
+
+
 class Main(unittest.TestCase):
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as root:

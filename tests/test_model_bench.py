@@ -106,6 +106,20 @@ class Decks(unittest.TestCase):
                          ".nodeset v(xcol.xb0_q)={vdd} v(xcol.lbl_u)={vdd} v(xcol.xgo_gbln)=0\n"
                          "save v(xcol.xb7_q) v(xm.xdec.rwl_enb)\n")
 
+    def test_column_naming_is_read_from_the_netlist(self):
+        sch = ".subckt column RWL0 VBP VDD VSS\nxb0 WBL WBLB WWL0 RWL0 LBL_U VDD VSS bitcell8t\n.ends column\n"
+        ext = "* column, extracted by Magic\n.subckt column RWL0 VBP VDD VSS\nX0 xb0_rn RWL0 lbl_u VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n"
+        self.assertFalse(model_bench.column_is_extracted(sch))
+        self.assertTrue(model_bench.column_is_extracted(ext))
+        folder = Path(tempfile.mkdtemp())
+        (folder / "col.spice").write_text(ext)
+        (folder / "top.spice").write_text(".include col.spice\n")
+        self.assertTrue(model_bench.column_is_extracted(model_bench.netlist_text(folder / "top.spice")))
+        with self.assertRaises(MeasureError):
+            model_bench.column_is_extracted(".subckt bitcell8t a\n.ends\n")
+        with self.assertRaises(MeasureError):
+            model_bench.netlist_text(folder / "none.spice")
+
 
 class Decoder(unittest.TestCase):
     def test_known_terms(self):

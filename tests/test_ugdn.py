@@ -1,5 +1,4 @@
-"""Known answers and refused inputs for meas/ugdn.py, meas/ugdn_post.py and
-meas/keeper_sweep.py.
+"""Known answers and refused inputs for meas/ugdn.py and meas/ugdn_post.py.
 
 The synthetic LBLN(Vn) curve used here is 0 below Vn = 0.1 V and
 60 (Vn - 0.1)^2 above it: it meets Vn, rising, at exactly Vn = 0.15 V (the
@@ -17,7 +16,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from meas import keeper_sweep, ugdn_post
+from meas import ugdn_post
 from meas.ugdn import ugdn
 from meas.wave import MeasureError
 
@@ -219,76 +218,6 @@ class PostScript(unittest.TestCase):
             self.assertIn("ugdn_mv = 150.00", lines)
         with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}, clear=True):
             self.assertEqual(ugdn_post.main(), 1)  # no $SIGNOFF_VDD
-
-
-class Sweep(unittest.TestCase):
-    def test_lengths(self):
-        self.assertAlmostEqual(keeper_sweep.micrometres("61u"), 61.0)
-        self.assertAlmostEqual(keeper_sweep.micrometres("500n"), 0.5)
-        self.assertAlmostEqual(keeper_sweep.micrometres("2e-6"), 2.0)
-        for bad in ("abc", "-1u", "0", "1meg", ""):
-            with self.assertRaises(MeasureError):
-                keeper_sweep.micrometres(bad)
-
-    def test_weakest_meeting_in_both_orders(self):
-        points = [(10.0, 200.0), (20.0, 160.0), (40.0, 140.0), (80.0, 110.0)]
-        # 150 mV lies halfway from 160 to 140: the geometric mean of 20 and 40
-        for order in (points, list(reversed(points))):
-            self.assertAlmostEqual(keeper_sweep.weakest_meeting(order, 150.0), 28.2843, places=3)
-        self.assertAlmostEqual(keeper_sweep.weakest_meeting(points, 120.0),
-                               keeper_sweep.weakest_meeting(list(reversed(points)), 120.0))
-
-    def test_weakest_meeting_outside_the_sweep_fails(self):
-        with self.assertRaises(MeasureError):
-            keeper_sweep.weakest_meeting([(10.0, 140.0), (20.0, 130.0)], 150.0)
-        with self.assertRaises(MeasureError):
-            keeper_sweep.weakest_meeting([(10.0, 190.0), (20.0, 170.0)], 150.0)
-        with self.assertRaises(MeasureError):
-            keeper_sweep.weakest_meeting([(10.0, 190.0), (10.0, 130.0)], 150.0)
-
-    def test_gather_refuses_missing_and_garbled_points(self):
-        folder = Path(tempfile.mkdtemp())
-        with self.assertRaises(MeasureError):
-            keeper_sweep.gather([folder])  # no run at all
-        (folder / "a").mkdir()
-        (folder / "a" / "run.sp").write_text("* a run\n")
-        with self.assertRaises(MeasureError):
-            keeper_sweep.gather([folder])  # a run without its point
-        (folder / "a" / "point.json").write_text("{not json")
-        with self.assertRaises(MeasureError):
-            keeper_sweep.gather([folder])
-        (folder / "a" / "point.json").write_text(json.dumps({"temp": 5}))
-        with self.assertRaises(MeasureError):
-            keeper_sweep.gather([folder])
-        point = {"corner": "ff_hot", "vdd": 1.32, "temp": 125.0, "w_um": 0.15, "l_um": 250.0, "ugdn_mv": None}
-        (folder / "a" / "point.json").write_text(json.dumps(point))
-        with self.assertRaises(MeasureError):
-            keeper_sweep.gather([folder])  # no UGDN and no reason
-
-    def test_plot_data_needs_points_and_has_a_block_a_temperature(self):
-        with self.assertRaises(MeasureError):
-            keeper_sweep.plot_data([{"temp": 5.0, "w_um": 0.3, "l_um": 8.0, "ugdn_mv": 250.0}])
-        points = [{"temp": t, "w_um": 0.15, "l_um": l, "ugdn_mv": u}
-                  for t, l, u in ((125.0, 61.0, None), (5.0, 61.0, 228.0), (125.0, 8.0, 131.0), (5.0, 8.0, 290.0))]
-        blocks = keeper_sweep.plot_data(points).split("\n\n\n")
-        self.assertEqual(blocks, ['"5 C"\n8 290.00\n61 228.00', '"125 C"\n8 131.00\n'])
-
-    def test_failed_point_is_shown_never_as_a_number(self):
-        folder = Path(tempfile.mkdtemp())
-        rows = [(0.15, 8.0, 125.0, 131.2, None), (0.15, 250.0, 125.0, None, "the only rising crossing is trivial")]
-        for index, (w, l, t, u, why) in enumerate(rows):
-            run = folder / str(index)
-            run.mkdir()
-            (run / "run.sp").write_text("* a run\n")
-            point = {"corner": "ff_hot", "vdd": 1.32, "temp": t, "w_um": w, "l_um": l, "ugdn_mv": u}
-            if why:
-                point["failed"] = why
-            (run / "point.json").write_text(json.dumps(point))
-        points = keeper_sweep.gather([folder])
-        text = keeper_sweep.table_text(points)
-        self.assertIn("| 0.15 | 250 | none (see below) |", text)
-        self.assertIn("| 0.15 | 8 | 131.2 |", text)
-        self.assertIn("the only rising crossing is trivial", text)
 
 
 if __name__ == "__main__":

@@ -15,9 +15,12 @@ its terms from block runs at each corner and is held to the transistors; the
 controller is checked by a self-checking logic bench, a reset test of its
 netlist and the kit's OpenROAD flow. The datasheet is doc/datasheet.md.
 
-Swakeep has no feedback amplifier and no self-biased block (no bias
-generator, reference or regulator): the specification's stability and
-start-up checks have nothing to judge here.
+Swakeep has no feedback amplifier and no self-biased block. The keepers'
+bias line comes from one reference branch for the macro (kbias): a long
+NMOS with its gate on VDD into a diode-connected PMOS, which every leg's
+limiter mirrors. It has no loop and one operating point, so it needs no
+start-up circuit; its settling after VDD rises is the power_up bench's
+figure, stated as RST_N's least low time after VDD (doc/datasheet.md, Pins).
 
 ## Block diagram
 
@@ -37,9 +40,9 @@ start-up checks have nothing to judge here.
     |           | WWL_EN     |       |             | (en_driver each; LAT_EN buf_2)
  +--v-----------v------------+-+  +--v-----------+ |
  | decoder: predec2to4 x2,     |  | write_driver | x16
- | en_driver x2, row_driver x16|  +--+--------+--+ |
- | replica row (17th driver,   |     | WBL    | WBLB
- | 16 cells, extracted row     |  +--v--------v----v------------------+
+ | en_driver x2, row_driver x16|  +--+--------+--+ |   kbias
+ | replica row (17th driver,   |     | WBL    | WBLB    | VBP (every leg's limiter)
+ | 16 cells, extracted row     |  +--v--------v----v-----v------------+
  | lines' C) -> EN_FAR         |  |                                    |
  +--+--------------------------+  | column x16 (drawn, extracted)      |
     | RWL[15:0] WWL[15:0]         |  8 bitcell8t - LBL_U - lbl_periph -+-> GBL
@@ -51,13 +54,14 @@ start-up checks have nothing to judge here.
 | block | kind | file | what it is |
 |---|---|---|---|
 | bitcell8t | xschem leaf | cells/bitcell8t.sch | 6T core (pull-up 0.15/0.30 um, pull-down and access 0.20/0.13 um) and a two-NMOS read stack gated by Q (0.50/0.13 um); a stored 1 conducts, DOUT = Q |
-| lbl_periph | xschem leaf | cells/lbl_periph.sch | LBL precharge; keeper legs A (always on), B, C, D, each a supply-side limiter (61, 61, 61, 8 um long), an enable and a 2 um keeper gated by LBLN; high-trip local inverter; GBL pull-down with a PRE_N footer |
+| lbl_periph | xschem leaf | cells/lbl_periph.sch | LBL precharge; keeper legs A (always on), B, C, D, each a supply-side limiter on the bias line VBP (0.15/2.5, 0.15/2.5, 0.25/1.4, 0.5/0.6 um), an enable and a 2 um keeper gated by LBLN; high-trip local inverter; GBL pull-down with a PRE_N footer |
+| kbias | xschem leaf | cells/kbias.sch | the keepers' bias: reference NMOS 0.15/40 um (gate on VDD) into the diode 2.4/1.5 um, VBP decoupled to VDD by a 40/40 um PMOS; one for the macro, not drawn |
 | gbl_out | xschem leaf | cells/gbl_out.sch | GBL precharge and keeper, high-skew inverter, non-inverting output latch (transparent while LAT_EN), DOUT driver; sized for the later bank's 60 fF GBL |
 | write_driver | xschem leaf | cells/write_driver.sch | WBL = D & WEN, WBLB = !D & WEN; both low in reads |
 | predec2to4, row_driver, en_driver | xschem leaves | cells/ | static predecoder; NAND3 and driver for RWL and WWL; hand-sized line driver |
 | column | SPICE and layout | spice/column.spice, layout/column.tcl | 16 bitcells on two 8-cell LBLs, two lbl_periph, gbl_out; drawn in Magic (layout/*.tcl), 4.0 x 209.4 um |
 | decoder | SPICE | spice/decoder.spice | predecoders, RWL_EN and WWL_EN drivers, 16 row drivers, the replica row whose far end gives EN_FAR |
-| swakeep | SPICE | spice/swakeep.spice | the macro top: controller, decoder, 16 columns, 16 write drivers, line drivers, wires |
+| swakeep | SPICE | spice/swakeep.spice | the macro top: controller, decoder, 16 columns, 16 write drivers, line drivers, kbias, wires |
 | swakeep_ctrl | SystemVerilog | rtl/swakeep_ctrl.sv | synthesised by syn/swakeep_ctrl.tcl; build/ctrl/swakeep_ctrl.spice is simulated with the kit's cell netlists |
 | swakeep_model | SystemVerilog | rtl/swakeep_model.sv | timed model: the controller's RTL, 16 words, t_access(code) = t_ctrl + max(t_dec + t_lbl(code) + t_out, t_far_rise + t_lat + t_q) (data path, or the output latch's late opening) and UGDN(code), each term a plusarg from a block run at the corner |
 

@@ -169,6 +169,25 @@ from the schematic, the extracted column or the model.
   deck stops and resumes the run). access, tt, band 3: 9,178 iterations,
   t_access 1.16794 ns against 1.16786 ns at 1e-4 throughout (scratch runs
   outside CI, extracted column).
+- Then: with the bias branch in the macro, the model bench's access run at
+  tt (code 1) stopped in that wait on 'timestep too small' at 30.7 ns, node
+  xbclk.net1 (the CLK pin's buffer, at a clock edge); the same deck at
+  1e-4 throughout ran to its end, 14,766 iterations and 588 s (a scratch copy
+  of the run, outside signoff). Fix: benches/access.sp runs at the
+  configuration's 1e-4 throughout; access_codes, read_energy_ones and the
+  march keep ngspice's default tolerance where they did, having run at tt
+  (the march at tt only before CI).
+
+### S11. Whole-macro benches do not run on the schematic column
+- What: `signoff sim signoff/swakeep.toml access --corner tt --schematic`
+  stopped with ngspice's '.ic syntax error' on v(xm.xc0.xb0_q).
+- Cause: meas/stimulus.py writes the array's start state in the extracted
+  column's flat names; model_column.sp's .ic and GBLN probe did too.
+- Fix: model_column.sp uses the schematic's names and meas/model_bench.py
+  maps them to the extracted ones only when the netlist's column is flat.
+  The stimulus is still open: the whole-macro benches run on the extracted
+  column only (their schematic runs here were made in scratch copies with
+  the names rewritten).
 
 ## Bitcell and write driver
 
@@ -337,6 +356,84 @@ from the schematic, the extracted column or the model.
   LBLN passes 0.6 V did not help: the stop comes at the flip's start. Fix:
   steps of 1/32000 of the ramp in the ugdn bench and 1/38400 in the sweep.
 
+### K6. The limiters' channel set the column's height (design change)
+- What: legs A to C held their current down with 61 um of channel each, 23
+  series segments (K5); each lbl_periph was 76.6 um tall, the two took
+  73.2 % of a 209.4 um column, and the segments were 2,176 of the 7,544 MOS
+  in every whole-macro bench.
+- Fix: one reference branch for the macro, kbias (a 0.15/40 um NMOS with
+  its gate on VDD into a 2.4/1.5 um PMOS diode, VBP decoupled to VDD), and
+  each leg's limiter one PMOS on VBP, W x L at least 0.3 um2 (DR-22): A and
+  B 0.15/2.5 um, C 0.25/1.4 um, D 0.5/0.6 um. The NMOS reference makes the
+  keepers follow the read stacks' NMOS over process. lbl_periph is 4.0 x
+  14.355 um, the column 4.0 x 84.87 um, 178 devices (LVS).
+- Sized code by code with kbias in the bench (DR-25), schematic column, ff,
+  1.32 V, signoff sim of a copy of the ugdn bench with kbias and the macro's
+  load: codes 3, 2, 1, 0 hold 152.87, 153.66, 177.09 and 214.37 mV at 125,
+  90, 50 and 5 C; at ff, 1.08 V 143.9, 146.8, 171.9 and 210.5 mV. Leg
+  currents at ff_hot (leg_current bench, LBL at 0.76 VDD): A 35.0, B 35.0,
+  C 91.5, D 304.6 nA; kbias 0.587 uA.
+
+### K7. The first-cut reference drew more than 1 uA
+- What: MNR 0.15/20 um into MPD 0.5/1 um drew 1.08 uA at ff, 1.32 V, 125 C
+  (DR-23: at most 1 uA there).
+- Cause: the reference NMOS was too short.
+- Fix: MNR 0.15/40 um, 0.587 uA at ff, 1.32 V, 125 C (row kbias_current);
+  MPD 2.4/1.5 um sets the mirror ratio that the codes need. At ff, 1.32 V,
+  -40 C it draws 1.03 uA, outside the row's corner.
+
+### K8. The bias line was kicked by 160 mV in a read (DR-23: at most 5 mV)
+- What: with MPC 2/2 um, 16 LBLs falling together raised VBP by 160 mV at
+  ff_hot, code 3 (scratch deck, schematic).
+- Cause: each limiter's drain leaves VDD as its LBL falls (ME and MK stay
+  on until LBLN rises) and its channel charge moves onto the gate; the line
+  sits 0.30 V below VDD, near the devices' threshold, where MPC and the
+  128 limiter gates hold little capacitance.
+- Attempts: MPC 10/10 um 46.1 mV (earlier leg sizes); 20/20 um 14.1 mV;
+  20/20 um in accumulation (gate at VDD, well at VBP) 34.7 mV; 30/30 um
+  6.67 mV; 80/20 um 5.51 mV; 40/40 um 3.96 mV (3.07 mV at tt, 2.14 mV at ss,
+  1.08 V, -40 C).
+- Fix: MPC 40/40 um, 1600 um2 of gate. In the whole macro the row vbp_move
+  reads 1.28 mV at tt (march, schematic column, a scratch copy of the tree).
+  Cost: the area (doc/datasheet.md, The macro's area) and the power-up (K9).
+
+### K9. The keepers settle up to 11.8 us after VDD (DR-23)
+- What: power_up with the final sizes: VBP and the keeper currents within
+  5 % of their final values 6.9 to 11.8 us after VDD reaches 90 %, the
+  latest at ss_hot (power_up bench, signoff sim at the five corners). The
+  first cut (MPC 2/2 um) settled in 146 to 253 ns.
+- Cause: VBP rises with VDD through MPC and the limiters' gates; the
+  reference, about 0.3 to 0.6 uA, then pulls it down through MPC's
+  capacitance at about 70 mV/us at ss_hot.
+- Decision: MPC stays at 40/40 um for the kick (K8); the datasheet states 20 us
+  as RST_N's least low time after VDD and the row bias_settle holds the
+  power_up figure to it at every corner. Reset opens no wordline, so no
+  read meets the unsettled keeper.
+
+### K10. Codes 0 and 1 hold more than their bands need (DR-21, DR-26)
+- What: code 0 holds 214.37 mV at 5 C and code 1 177.09 mV at 50 C against
+  the 150 mV that codes 2 and 3 are sized to (schematic, K6); before, 228.1
+  and 193.1 mV. Code 0 stays more than 30 mV above 150 mV.
+- Cause: the legs share one gate, and the envelope that the 20 um periphery
+  gives a limiter (W 0.15 to 0.5 um, L at most 2.5 um, W x L at least
+  0.3 um2) spans a current ratio of about 9 from the weakest leg to the
+  strongest; iso-UGDN needs code currents of about 1 : 5 : 19 : 66 (DR-26).
+  Code 0's keeper draws 64.5 nA where 9.4 nA would hold 150 mV at 5 C, code
+  1's 102.3 nA where 51.4 nA would (keeper sweep, factors on the reference).
+- Decision: A and B at the envelope's weakest, D at its strongest, C the
+  least that puts code 2 at 150 mV. The trade is in the datasheet: a sensor
+  reading one band too cold leaves code 1 at 90 C with 117.6 mV, under 120
+  (132.8 mV before), and code 0 at 50 C with 149.8 mV. The cold read access
+  does not move with the code: at ss, 1.08 V the four codes at their bands'
+  cold ends read in 1.717 to 1.727 ns, since the output latch's late opening
+  sets the access (K4, E2).
+
+### K11. A keeper-sweep run stopped on 'timestep too small'
+- What: code 1 with the reference at 0.6 of its current, 50 C, stopped at
+  129.4 us on node wwl0 at steps of 1/38400 of the ramp.
+- Fix: that point replaced by a factor of 0.5; the sweep's grid for code 1
+  is 0.4, 0.5 and 1.
+
 ## Layout
 
 ### L1. The bitcell is 2.90 um tall, not 2.5 um
@@ -371,6 +468,16 @@ from the schematic, the extracted column or the model.
   column lists them as joined ports; the macro joins them once, at its side
   (spice/swakeep.spice). PRE_N then carries 7.1 fF a column (signoff extract
   signoff/column.toml column).
+
+### L4. PRE_N and the enable lines ran over VBP's gate poly
+- What: the first compact periphery ran PRE_N and KEN_N1..3 on Metal3 over
+  the limiters' gate poly: the extraction gave PRE_N to VBP 33 aF and
+  KEN_N to VBP 70 to 76 aF in each periphery.
+- Cause: VBP's net is the whole limiter poly line, up to 3.5 x 2.5 um, not
+  only its Metal3 row line.
+- Fix: those lines moved over the keeper gates, and VDD Metal3 lines cover
+  the poly: PRE_N to VBP 6.3 aF a column (`signoff extract signoff/column.toml
+  column`).
 
 ## Read energy
 
