@@ -5,7 +5,7 @@ Both reviews of the plan in one table. DR-1 to DR-13 come from the design
 review of the architecture (serious findings DR-1 to DR-9, minor DR-10 to
 DR-13); DR-14 to DR-17 from the second review, which read the plan and the
 specification against the first circuit; DR-18 to DR-21 from the review of
-the built macro. Each row gives the failing case,
+the built macro; DR-22 to DR-26 from the review of the compact keeper plan. Each row gives the failing case,
 its severity, the fix (or why none), the test or run that covers it, and
 where it stands. A figure names its run and whether it comes from the
 schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
@@ -207,11 +207,70 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
    * - DR-21
      - The cold codes are stronger than their bands need.
      - serious
-     - Left to the keeper's redesign (the next piece of work), which sizes
-       codes 0 and 1 toward 150 mV.
-     - The four ugdn rows and the keeper sweep.
-     - open: code 0 holds 228.1 mV at 5 C and code 1 193.1 mV at 50 C
-       against 150 mV aimed at (CI run of commit 1aff2e3, extracted column)
+     - Codes 0 and 1 sized toward 150 mV as far as the compact periphery
+       allows: A and B at the limiter envelope's weakest (design notes, K10).
+     - The four ugdn rows; ``make ugdn-temp``; the keeper sweep.
+     - partly met: code 1 holds 177.2 mV at 50 C (193.1 before), code 0
+       214.5 mV at 5 C (228.1 before), extracted column, ``make ugdn-temp``
+       on commit 2358a0b; code 0 stays more than 30 mV over 150 mV, for the
+       reason in K10
+   * - DR-22
+     - Short limiters mismatch by a quarter.
+     - serious
+     - Limiters and diode of W x L at least 0.3 um2 (0.375 to 3.6 um2).
+     - Own rows leg_match_a to leg_match_d (sigma over mean of each leg's
+       current, 20 samples, bias branch sampled, at most 0.08);
+       ugdn_hot_mismatch_3sigma beside the worst-sample row;
+       ``make ugdn-mismatch`` for codes 0 to 2.
+     - met: leg_match 0.050, 0.070, 0.052, 0.049; ugdn_hot_mismatch worst
+       134.0 mV, mean minus 3 sigma 129.2 mV (CI run of commit 2358a0b,
+       extracted column, schematic bias branch); ``make ugdn-mismatch`` not
+       run
+   * - DR-23
+     - The bias branch's current, decoupling and power-up conflict.
+     - serious
+     - kbias draws 0.587 uA at ff, 1.32 V, 125 C, counted in the leakage;
+       VBP decoupled to VDD by a 40/40 um PMOS and run between VDD lines;
+       RST_N held low at least 20 us after VDD (design notes, K8, K9, L4).
+     - Own rows kbias_current, bias_settle (power_up bench, every corner)
+       and vbp_move (the march, every corner).
+     - met: kbias_current 0.587 uA; bias_settle 12.0 us at ss_hot (at most
+       20 us); vbp_move at most 1.86 mV (ff_hot) of 5 mV (CI run of commit
+       2358a0b); the cost: 1600 um2 of decoupling and the 20 us
+   * - DR-24
+     - Column-only benches would put an ideal source on the bias line.
+     - serious
+     - Every periphery bench instantiates kbias, loaded by the other
+       columns' limiter gates and the line's wire (build/bench/vbp_load.spice,
+       written from lbl_periph's netlist); both configurations list kbias.
+     - The ugdn, model, leg_current, power_up, leakage, keeper-sweep and
+       bank benches.
+     - met: no bench holds a source on VBP; the ugdn figures are
+       "extracted column, schematic bias branch"
+   * - DR-25
+     - One leg's sweep does not size mirrored legs.
+     - serious
+     - Each code swept as a whole with kbias (a factor on the reference
+       current) at its band's top plus 5 C, at ff, 1.32 V and 1.08 V.
+     - ``make keeper-sweep``, ``make keeper-sweep-low`` (doc/keeper-sweep.md).
+     - met: each code's keeper current and the weakest that holds 150 mV
+       (code 3 482.0 and 454.3 nA, code 2 191.2 and 176.0 nA, ff, 1.32 V;
+       ``make keeper-sweep`` on the tree of commit 2358a0b, schematic);
+       at ff, 1.08 V the drawn codes hold 143.9 to 210.5 mV (runs made here
+       by signoff sim; ``make keeper-sweep-low`` itself not run)
+   * - DR-26
+     - Iso-UGDN for the cold codes costs height and a sensor's tolerance for
+       little speed.
+     - serious
+     - The cold codes are not pushed to iso: the trade recorded code by code
+       in the datasheet (UGDN, keeper current against the weakest at 150 mV,
+       highest temperature at 120 mV, cold read access).
+     - ``make ugdn-temp``, the keeper sweep, the access bench at each band's
+       cold end.
+     - met as a record: a sensor one band too cold leaves code 1 at 90 C
+       with 117.7 mV (under 120 mV) and code 0 at 50 C with 149.9 mV; the
+       cold read access spans 9 ps over the four codes (ss, 1.08 V,
+       schematic column)
    * - lesser
      - The hold row is the CLK-to-latch-gate delay, not a capture; UGDN at
        fs, 1.32 V, 125 C has no run; no wire resistance is extracted.

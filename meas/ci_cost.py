@@ -6,7 +6,8 @@ Each argument is a configuration's folder of a signoff run. A simulation is a
 folder that holds run.sp and run.log: spec/BENCH/RUN/ (RUN is the corner,
 its parameters and the sample), the folders that a command bench such as the
 model bench runs its own ngspice jobs in (spec/model/CORNER/JOB/), and the
-same under faults/FAULT/run/. One row a simulation:
+same under faults/FAULT/run/ (a fault that ran only layout checks, or whose
+patch did not apply, simulated nothing and has no row). One row a simulation:
 
 - wall time: run.log's last change less its birth (the file system's
   creation time, from GNU stat): ngspice's output opens the log when the run
@@ -51,11 +52,16 @@ class CostError(Exception):
     """A simulation's cost could not be read from its folder."""
 
 
-def rusage(log_text, where="log"):
-    """{cpu_s, iterations, points} from one ngspice log; each line exactly once, a number."""
+def rusage(log_text, where="log", transient=True):
+    """{cpu_s, iterations, points} from one ngspice log; each line exactly once, a number. A run
+    with no transient (transient=False: its deck has no .tran) may lack the time points: points
+    is then None."""
     found = {}
     for key, pattern in RUSAGE.items():
         values = pattern.findall(log_text)
+        if key == "points" and not transient and not values:
+            found[key] = None
+            continue
         if len(values) != 1:
             raise CostError(f"{where}: {len(values)} rusage lines for {key}, not one")
         text = values[0].strip()
@@ -259,7 +265,8 @@ def simulation(folder):
         text = log.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CostError(f"{log}: unreadable ({error})") from None
-    row = rusage(text, str(log))
+    transient = re.search(r"^\s*\.tran\b", deck.read_text(errors="replace"), re.M | re.I) is not None
+    row = rusage(text, str(log), transient)
     row["wall_s"] = log.stat().st_mtime - born(log)
     if row["wall_s"] < 0:
         raise CostError(f"{log}: last changed before its birth: no wall time")
@@ -277,6 +284,13 @@ def layout_only(fault):
     return bool(match) and set(match.group(1).lstrip("=").split(",")) <= {"drc", "lvs"}
 
 
+def patch_failed(fault):
+    """True when a fault's patch did not apply, so that nothing of it ran: its patch.log
+    says that a hunk FAILED."""
+    log = fault / "patch.log"
+    return log.is_file() and re.search(r"\bhunks? FAILED\b", log.read_text()) is not None
+
+
 def simulations(config):
     """[(bench, run, folder)] of one configuration's run folder, in name order."""
     config = Path(config)
@@ -290,7 +304,7 @@ def simulations(config):
         for fault in sorted(faults.iterdir()):
             if fault.is_dir():
                 if not (fault / "run" / "spec").is_dir():
-                    if layout_only(fault):
+                    if layout_only(fault) or patch_failed(fault):
                         continue
                     raise CostError(f"{fault}: no run/spec folder")
                 roots.append((f"fault {fault.name}: ", fault / "run" / "spec"))
@@ -326,7 +340,8 @@ def table(configs, macro=None):
            "| config | bench | run | wall s | analysis s | time points | iterations | MOS | MOS x iterations x 8.5 us, s |",
            "|---|---|---|---:|---:|---:|---:|---:|---:|"]
     for name, bench, run, row in rows:
-        out.append(f"| {name} | {bench} | {run} | {row['wall_s']:.0f} | {row['cpu_s']:.1f} | {row['points']} | "
+        points = "-" if row["points"] is None else row["points"]
+        out.append(f"| {name} | {bench} | {run} | {row['wall_s']:.0f} | {row['cpu_s']:.1f} | {points} | "
                    f"{row['iterations']} | {row['mos']} | {row['mos'] * row['iterations'] * US_PER_MOS_ITERATION * 1e-6:.0f} |")
     wall = sum(row["wall_s"] for *_, row in rows) / 60
     cpu = sum(row["cpu_s"] for *_, row in rows) / 60

@@ -1,5 +1,6 @@
-# UGDN against leg A's limiter length at W = 0.15 um, a line a temperature,
-# from the data file of `make keeper-sweep` (meas/keeper_sweep.py plot_data).
+# UGDN against each whole code's keeper current, a line a code at its band's
+# top plus 5 C, from the data file of `make keeper-sweep` (meas/keeper_sweep.py
+# plot_data).
 #   gnuplot -e "data='DAT'; out='PNG'" plot/keeper_sweep.gp
 set terminal pngcairo size 720,440 font "DejaVu Sans,10" noenhanced
 set output out
@@ -7,12 +8,11 @@ undefine STATS_*
 stats data using 2 nooutput
 if (!exists("STATS_blocks") || STATS_records == 0) { print "keeper_sweep.gp: no points in ", data; exit status 1 }
 set logscale x
-set xrange [2:700]
-set xtics (3, 8, 16, 32, 61, 125, 250, 500)
-set xlabel "leg A limiter MLA channel length L (um), W = 0.15 um"
+set xrange [*:*]
+set xlabel "the code's keeper current at LBL = VDD/2 (nA)"
 set ylabel "UGDN (mV)"
 set yrange [0:*]
-set title "UGDN against keeper leg length, ff, 1.32 V, code 0 (make keeper-sweep, schematic)"
+set title "UGDN against keeper current, ff, 1.32 V, band top + 5 C (schematic)"
 set grid
 set key outside right
 colours = "#1f4e9c #2e7d32 #b35900 #c62828 #7b1fa2 #00695c"

@@ -133,6 +133,17 @@ class Refused(CaseTree):
             "cd /x && signoff run signoff/column.toml --only =lvs --out /x/run -j 8 --seed 0 --items=\n")
         self.assertNotIn("planted", ci_cost.table([self.run]))
 
+    def test_fault_whose_patch_failed_simulates_nothing(self):
+        shutil.rmtree(self.run / "faults/planted/run")
+        (self.run / "faults/planted/patch.log").write_text(
+            "patching file layout/column.tcl\nHunk #1 FAILED at 16.\n1 out of 2 hunks FAILED -- saving rejects\n")
+        self.assertNotIn("planted", ci_cost.table([self.run]))
+
+    def test_fault_whose_patch_applied_without_run_still_fails(self):
+        shutil.rmtree(self.run / "faults/planted/run")
+        (self.run / "faults/planted/patch.log").write_text("patching file layout/column.tcl\n")
+        self.assertRefused("planted: no run/spec folder")
+
     def test_spec_fault_without_run_still_fails(self):
         shutil.rmtree(self.run / "faults/planted/run")
         (self.run / "faults/planted/run.log.cmd").write_text(
@@ -174,6 +185,20 @@ class Blocks(CaseTree):
             code = ci_cost.main(["ci_cost", "--blocks", str(self.run / "spec/bench_a/tt/run.sp"), "block", str(self.run)])
         self.assertEqual(code, 0)
         self.assertIn("| nand2 | 1 | 4 | 4 |", out.getvalue())
+
+
+class Operating(unittest.TestCase):
+    def test_dc_run_has_no_points(self):
+        log = "Total analysis time (seconds) = 0.06\nTotal iterations = 10\n"
+        self.assertEqual(ci_cost.rusage(log, "t", transient=False), {"cpu_s": 0.06, "iterations": 10, "points": None})
+
+    def test_transient_run_without_points_fails(self):
+        with self.assertRaisesRegex(CostError, "0 rusage lines for points"):
+            ci_cost.rusage("Total analysis time (seconds) = 0.06\nTotal iterations = 10\n", "t")
+
+    def test_dc_sweep_keeps_its_points_line(self):
+        log = "Total analysis time (seconds) = 0.06\nTotal iterations = 10\nTransient timepoints = 0\n"
+        self.assertEqual(ci_cost.rusage(log, "t", transient=False)["points"], 0)
 
 
 class Lines(unittest.TestCase):

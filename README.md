@@ -71,27 +71,34 @@ figure, stated as RST_N's least low time after VDD (doc/datasheet.md, Pins).
 
 One Magic Tcl script a cell in `layout/` (bitcell8t, lbl_periph, gbl_out,
 and the column's assembly), devices from the kit's generator, written to
-`build/gds/` by `make layout`. The column is 4.0 x 209.36 um (837.4 um2;
-signoff's `column.area_um2`, 868.97 um2, is the bounding box with the wells'
+`build/gds/` by `make layout`. The column is 4.0 x 84.87 um (339.5 um2;
+signoff's `column.area_um2`, 352.33 um2, is the bounding box with the wells'
 and implants' overhang): the bitcell is 4.0 x 2.90 um, each lbl_periph
-4.0 x 76.6 um, gbl_out 4.0 x 9.76 um. The two peripheries take 73.2 % of the
-column, the 16 bitcells 22.2 %, gbl_out 4.7 %: the keeper legs' limiters,
-61 um of channel each as 23 series segments, set the periphery's height.
+4.0 x 14.355 um, gbl_out 4.0 x 9.76 um. The 16 bitcells take 54.7 % of the
+column, the two peripheries 33.8 %, gbl_out 11.5 %. Before the keeper's
+limiters became single devices on a bias line, each periphery was 76.6 um
+tall and the column 209.36 um (the peripheries 73.2 %).
 The upper periphery is the lower one mirrored about the array; the four
-keeper legs are drawn alike; every cell has its substrate and well ties.
+keeper legs are drawn alike from one template; VBP runs on its own Metal3
+line between VDD lines; every cell has its substrate and well ties.
 `signoff run signoff/column.toml` checks it alone: DRC (the kit's deck),
-LVS, extraction, the ugdn bench on the extracted netlist, and the planted
-layout fault.
+LVS, extraction, the ugdn bench on the extracted netlist (with kbias), and
+the planted layout fault.
 
 ## Results
 
-Figures from CI: `.ci/run` on a clean clone of commit 1aff2e3 (2026-12-25,
-empty HOME, alone on the machine but for one 8-minute single-thread run in
-its first minutes: 61.3 min on 8 cores, 384 CPU-minutes of user and system
-time in all, build, tests, simulations and flow together; verdicts SIGNOFF PASS for
-`signoff/column.toml` and for `signoff/swakeep.toml`; the two stretch rows
-are printed unmet and gate nothing). CI's cost is over its goal: see "CI's
-cost" below.
+Figures from CI: `.ci/run` on a clean clone of commit 2358a0b (2026-12-25,
+empty HOME; 44.9 min on 8 cores, 308 CPU-minutes of user and system time in
+all; for its first 15 minutes a two-job `make ugdn-temp` ran beside it, and
+for its last 4 minutes a two-job `make keeper-sweep`). That run did not
+sign off: `signoff/swakeep.toml` passed all 39 rows and two of its four
+planted faults, and the two faults of the read stack could not be applied
+(their patch still had the old periphery height in layout/column.tcl; the
+patch is mended, applied to a copy and built, and not yet rerun in CI);
+`signoff/column.toml` passed DRC, LVS, extraction and the layout fault, and
+failed ugdn_column because its bench now holds the bias branch kbias, which
+has no layout (its figures met). Both stand open until a CI run signs off.
+The figures below are that run's unless a row names another.
 "Extracted column" means that the bench simulated all 16 columns (or the one
 column) from the drawn column's netlist as Magic extracted it with
 capacitance; the rest of the macro (decoder, controller, write drivers, line
@@ -104,17 +111,17 @@ block runs at the corner (the model bench).
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.930 ns | ss, 1.08 V, 125 C | extracted column | met |
-| ugdn_hot: UGDN, code 3 | at least 120 mV | 151.6 mV | ff, 1.32 V, 125 C | extracted column | met |
-| ugdn_band2, band1, band0 | at least 120 mV | 151.7 mV, 193.1 mV, 228.1 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column | met |
-| ugdn_column (signoff/column.toml) | at least 120 mV | 151.6, 298.4, 291.2 mV (ff_hot, ss_hot, tt) | three corners, each with its code | extracted column | met |
-| column DRC, LVS | zero errors, a match | 0 errors; match (314 devices) | | layout | met |
+| read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.929 ns | ss, 1.08 V, 125 C | extracted column | met |
+| ugdn_hot: UGDN, code 3 | at least 120 mV | 152.9 mV | ff, 1.32 V, 125 C | extracted column, schematic bias branch | met |
+| ugdn_band2, band1, band0 | at least 120 mV | 153.7 mV, 177.2 mV, 214.5 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column, schematic bias branch | met |
+| ugdn_column (signoff/column.toml) | at least 120 mV | 152.9, 273.8, 254.9 mV (ff_hot, ss_hot, tt) | three corners, each with its code | extracted column, schematic bias branch | figures met; the row fails signoff's column configuration: kbias has no layout (below) |
+| column DRC, LVS | zero errors, a match | 0 errors; match (178 devices) | | layout | met |
 | hold_snm: mean minus 3 sigma | at least 120 mV | 368.8 mV | tt, 1.08 V, 125 C, 50 mismatch samples | schematic bitcell | met |
 | write_time: worst sample | at most 1.5 ns | 0.310 ns | ss, 1.08 V, -40 C, 50 mismatch samples | schematic bitcell | met |
 | function_tt: correct bit reads | 512 of 512 | 512 | tt | extracted column | met |
 | function_corners | 512 of 512 | 512 at each of the five corners | tt, ss_hot, ff_hot, sf_cold, fs_hot | extracted column | met |
-| read_energy: a checkerboard word | at most 3 pJ | 2.65 pJ | tt, 1.2 V, 27 C | extracted column | met |
-| model_access: the model's read access against the transistors' | at most 10 % | 1.72 % (tt), 2.83 % (ss_hot) | tt, ss_hot, the corner's code | model against extracted column | met |
+| read_energy: a checkerboard word | at most 3 pJ | 2.56 pJ | tt, 1.2 V, 27 C | extracted column | met |
+| model_access: the model's read access against the transistors' | at most 10 % | 1.68 % (tt), 2.86 % (ss_hot) | tt, ss_hot, the corner's code | model against extracted column | met |
 | logic_bench: failed checks | 0 | 0 in 2044705 checks | logic simulation | model with the controller's RTL | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | logic simulation | controller's netlist | met |
 | flow_violations: detailed-routing violations | 0 | 0 | OpenROAD flow | controller layout | met |
@@ -122,14 +129,19 @@ block runs at the corner (the model bench).
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 0.393 ns, 0.163 ns | fast Liberty corner, 5 % derate | controller layout | met |
 | rule_latchup: farthest N+ from a substrate tie | at most 20 um | 3.53 um | column GDS | layout, own rule script | met |
 | rule_wide_space: least space beside a wide line less its rule | at least 0 um | 1.0 um (the script's cap: no wide line has a neighbour within its space plus 1 um) | column GDS | layout, own rule script | met |
-| cold_speedup (stretch) | at least 15 % | -0.11 % (the output latch's late opening sets the access at every code) | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
-| leakage (stretch) | at most 2 nA a bit | 7.81 nA | ff, 1.32 V, 125 C | schematic bitcells | unmet, floor about 7 nA by analysis, three attempts (pending) |
-| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 2.92 pJ | tt, 1.2 V, 27 C | extracted column | met |
+| cold_speedup (stretch) | at least 15 % | -0.06 % (the output latch's late opening sets the access at every code) | tt, -40 C | extracted column | unmet, out of reach: three attempts, bound 4.48 % (pending) |
+| leakage (stretch) | at most 2 nA a bit | 10.10 nA (7.81 nA in the cells, 2.29 nA kbias's 0.587 uA spread over 256 bits) | ff, 1.32 V, 125 C | schematic bitcells and kbias | unmet, the cells' floor about 7 nA by analysis, three attempts (pending) |
+| own: read_energy_ones, 16 ones read after 16 ones | at most 3 pJ | 2.76 pJ | tt, 1.2 V, 27 C | extracted column | met |
 | own: model_access_hot, the model's own read access | at most 4.0 ns | 1.984 ns | ss, 1.08 V, 125 C, code 3 | model | met |
-| own: ugdn_hot_mismatch, worst of 20 samples | at least 120 mV | 136.1 mV | ff, 1.32 V, 125 C, code 3 | extracted column | met |
+| own: ugdn_hot_mismatch, worst of 20 samples | at least 120 mV | 134.0 mV | ff, 1.32 V, 125 C, code 3, bias branch sampled | extracted column, schematic bias branch | met |
+| own: ugdn_hot_mismatch_3sigma, mean minus 3 sigma of the same 20 | at least 120 mV | 129.2 mV | as above | extracted column, schematic bias branch | met |
+| own: leg_match_a to _d, sigma over mean of each leg's current (DR-22) | at most 0.08 | 0.050, 0.070, 0.052, 0.049 | ff, 1.32 V, 125 C, 20 samples | schematic | met |
+| own: kbias_current, the bias branch's supply current (DR-23) | at most 1 uA | 0.587 uA | ff, 1.32 V, 125 C | schematic | met |
+| own: bias_settle, keepers within 5 % of their final current after VDD (DR-23) | at most 20 us (RST_N's stated least low time) | 12.0 us at ss_hot; 7.0 to 8.3 us at the other corners | every corner | schematic | met |
+| own: vbp_move, the bias line's largest move in an access phase (DR-23) | at most 5 mV | 1.86 mV at ff_hot; 0.67 to 1.76 mV at the others | every corner, the march | extracted column, schematic bias branch | met |
 | own: write_kept, value held after the write closes | at least 600 mV | 1080 mV in every sample | ss, 1.08 V, -40 C, 50 samples, closing 0.474 ns after WWL (the macro's least) | schematic bitcell | met |
-| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.253, 0.109, 0.630 ns (least, each at ff_hot) | every corner | extracted column | met |
-| own: order_wwl_write, order_rwl_pren: the accessed row's WWL (10 %) to the first move of a write bitline or D_L; its RWL (10 %) to PRE_N's fall | at least 0 ns | 0.474, 0.262 ns (least, each at ff_hot) | every corner | extracted column | met |
+| own: order_enfar_pren, order_enfar_latch, order_laten_gbl | at least 0 ns | 0.245, 0.109, 0.595 ns (least, each at ff_hot) | every corner | extracted column | met |
+| own: order_wwl_write, order_rwl_pren: the accessed row's WWL (10 %) to the first move of a write bitline or D_L; its RWL (10 %) to PRE_N's fall | at least 0 ns | 0.474, 0.261 ns (least, each at ff_hot) | every corner | extracted column | met |
 | own: hold_time, latest input-latch close | at most 0.5 ns | 0.337 ns | ss_hot, the latest of five corners | extracted column | met |
 | own: setup_time, address decode less CLK to the enables | at most 0.6 ns | 0.432 ns | ss_hot, the latest of five corners | decoder bench, schematic | met |
 
@@ -141,70 +153,63 @@ reset-write` (whole macro at tt, extracted column, work tree of commit
 cadff25): reset falling 2.03 ns into a write leaves the written word and
 its two neighbours whole.
 
-Planted faults, each a patch that signoff applies to a copy, all caught in
-that run: leg D's enable tied to VDD in the schematic and the drawing
-(tests/faults/legd_enable_vdd.patch) fails ugdn_hot (92.4 mV at ff_hot); the
-read stack drawn at the keeper's channel length (tests/faults/read_stack_keeper_l.patch)
-fails read_access_hot (4.083 ns at ss_hot) and the model's own model_access_hot
-(4.329 ns at ss_hot); KEN_N's clock gate on CLK instead of its inverse, so
-that KEN_N moves at CLK's rise (tests/faults/ken_n_rising_edge.patch), fails
-logic_bench (10036 failed checks); the LBL strap drawn onto the GBL track
-(tests/faults/lbl_strap_on_gbl.patch) fails the column's LVS.
+Planted faults, each a patch that signoff applies to a copy: leg D's enable
+tied to VDD in the schematic and the drawing
+(tests/faults/legd_enable_vdd.patch) fails ugdn_hot (101.6 mV at ff_hot, in
+the CI run of commit 2358a0b); KEN_N's clock gate on CLK instead of its
+inverse, so that KEN_N moves at CLK's rise (tests/faults/ken_n_rising_edge.patch),
+fails logic_bench (in that run); the LBL strap drawn onto the GBL track
+(tests/faults/lbl_strap_on_gbl.patch) fails the column's LVS (in that run).
+The read stack drawn at the keeper's channel length
+(tests/faults/read_stack_keeper_l.patch), which failed read_access_hot
+(4.083 ns at ss_hot) and model_access_hot (4.329 ns) in the CI run of commit
+1aff2e3, did not apply in the run of 2358a0b; mended since (above).
 
 ## CI's cost
 
 The goal: `.ci/run` within 30 minutes on 8 cores, and its simulations within
-200 CPU-minutes, so that CI stays inside 120 minutes on 2 cores. Neither is
-met. In the CI run of commit 1aff2e3: 61.3 minutes on 8 cores, and its
-173 simulations 421 CPU-minutes as the sum of their wall times (415 by
-ngspice's own analysis time), against 384 CPU-minutes of user and system
-time for the whole run: at times signoff ran more single-thread runs than
-there are cores (eight at once, and the model bench two of its own), so a
-run's wall time holds some waiting and the 421 overstate the CPU by up to
-about a tenth (doc/ci-cost.md, every simulation with its wall time, time
-points, Newton iterations and MOS count, made by `make ci-cost` from that
-run's folders). The run before, of commit 9fa7a04, took
-77.3 minutes and 480 CPU-minutes of user and system time. At 384
-CPU-minutes a machine of 2 cores would need more than 190 minutes: CI does
-not yet fit the 120 minutes there.
+200 CPU-minutes (this change aimed at 150), so that CI stays inside 120
+minutes on 2 cores. Neither is met. In the CI run of commit 2358a0b: 44.9
+minutes on 8 cores (61.3 in that of 1aff2e3) and 308 CPU-minutes of user and
+system time for the whole run (384 before); its 188 simulations took 348.7
+CPU-minutes as the sum of their wall times (343.5 by ngspice's analysis
+time), with the two read-stack faults, about 36 CPU-minutes in the run
+before, not run (their patch did not apply). At about 340 CPU-minutes with
+those faults, a machine of 2 cores would need about 170 minutes.
 
-Where the time goes (doc/ci-cost.md, by bench): the march 186.3 CPU-minutes (five runs), the model bench 76.1 (of which its eight UGDN runs about 45 and its two whole-macro accesses about 22), the ugdn bench 52.4 (its 20 mismatch samples and four rows), the read-stack fault on the model bench 27.8 and on the access bench 7.9, access_codes 16.9, write 13.9 (50 samples), decoder 10.3, access 10.2, read_energy_ones 8.3, the column's ugdn 8.2, the leg-D fault 2.0, hold_snm 0.3.
+The keeper's single-device limiters cut each whole-macro bench from 7,544 to
+5,371 MOS (the macro itself from 6,928 to 4,755: the 16 columns 2,848, the
+controller 1,234, the decoder 454, the write drivers 192, the line drivers
+24, kbias 3; doc/ci-cost.md, MOS by block), and the march from 186.3 to
+145.7 CPU-minutes (five corners of 28 to 31 minutes). The model bench grew
+from 76.1 to 81.5: its access runs now run at 1e-4 throughout (design notes,
+S10), and its eight UGDN runs at 64,000 steps are 32 CPU-minutes. Where the
+time goes (doc/ci-cost.md, by bench): the march 145.7 CPU-minutes, the
+model bench 81.5, the ugdn bench 53.8 (20 mismatch samples and four rows),
+write 15.3, access_codes 11.7, access 11.7, decoder 11.3, the column's ugdn
+8.8, read_energy_ones 5.4, the leg-D fault 2.0, and the new power_up,
+leg_current and leakage benches 1.1 together. The 8-core time is set by the
+longest march (31 minutes) with the build before it and the faults after.
 
-The march alone is 186 CPU-minutes: five corners of about 36 minutes
-each on one core, which run at once, so no CI on 8 cores ends before the
-longest march, the build before it and the faults after it. A whole-macro
-bench simulates 7,544 MOS (the macro's 6,928, of which 5,024 in the 16
-columns and 2,304 of those in the keeper limiters' series segments; 104 in
-the bench's pin buffers and 512 in the DOUT loads' flip-flops), at about
-8.5 us a MOS and Newton iteration.
-
-Cut in this change, with no row eased, no corner dropped and every load
-still transistors (scratch runs at tt on the extracted column, outside CI,
-before and after, side by side; S6, S9, S10 are design notes):
+Earlier cuts, with no row eased, no corner dropped and every load still
+transistors (scratch runs at tt on the extracted column, outside CI, before
+and after, side by side; S6, S9, S10 are design notes):
 
 | cut | before | after |
 |---|---|---|
 | access benches store their words by `.ic` and write nothing; reset, the wait for the code and the reads only (S9) | access: 12,353 iterations, t_access 1.1677 ns | 15,081 iterations, 1.1679 ns: the wait for a weaker code (C11) costs more than the writes saved |
-| the same, reset and the wait at reltol 1e-3, the reads at 1e-4 (S10) | 15,081 iterations, 1.16786 ns | 9,178 iterations, 1.16794 ns |
+| the same, reset and the wait at reltol 1e-3, the reads at 1e-4 (S10; undone in benches/access.sp since: with kbias the wait stopped at tt, code 1) | 15,081 iterations, 1.16786 ns | 9,178 iterations, 1.16794 ns |
 | the march writes from reset's release: 69 cycles, 1390 ns, not 72 and 1470 ns | 45,128 iterations (CI run of commit 9fa7a04), bits 512, read energy 2.65603 pJ | 43,538, bits 512, 2.65583 pJ; the order and hold figures within 0.1 ps, t_latch_close 0.21686 to 0.21729 ns |
 | read_energy_ones from stored words | 2.93076 pJ | 2.9305 pJ (before C11 and E3) |
 
 Not cut: the model bench's UGDN runs keep their ramp in 64000 steps, twice
 the ugdn bench's 32000 (S6: every step count and method tried stopped some
-run at the keeper's flip; the figures agreed within 0.02 mV where they ran),
-about 45 of the model bench's 76 (and 16 more in the read-stack fault's model run) CPU-minutes; the ugdn bench's own 32000-step runs 52 CPU-minutes.
-Each fault already aims at the only bench of its row; the read-stack
-fault's model run is the whole model bench at ss_hot. Every whole-macro
-bench saves only the nodes that its post script reads (the march's new
-order rows added 35).
-
-What is left, and what the keeper's redesign is expected to take off: the
-limiters as single long devices (128 in place of 2,304) remove 2,176 of the 7,544 MOS of every
-whole-macro run, about 30 % of each: the march to about 25 minutes a corner
-and the simulations to about 340 CPU-minutes if the iterations stay as
-they are; the UGDN runs' cost falls only once their stop at the flip is
-understood. 200 CPU-minutes and 30 minutes on 8 cores are not reached by
-either alone.
+run at the keeper's flip); the ugdn bench's own 32000-step runs 53.8
+CPU-minutes. Each fault already aims at the only bench of its row. The
+keeper's redesign took off the 30 % of MOS that it was expected to (the
+march to 28 to 31 minutes a corner); 200 CPU-minutes and 30 minutes on 8
+cores are not reached: the march's five corners and the UGDN runs' step
+counts are what is left.
 
 ## Set-up and use
 
@@ -238,7 +243,7 @@ decoder timing).
 | pin | dir | function |
 |---|---|---|
 | CLK | in | 50 MHz; one operation a cycle, started by the rising edge; CLK high is the access phase |
-| RST_N | in | asynchronous reset of the controller, released synchronously; reset selects keeper code 3; an access in whose high phase RST_N falls finishes whole |
+| RST_N | in | asynchronous reset of the controller, released synchronously; reset selects keeper code 3; an access in whose high phase RST_N falls finishes whole; after VDD rises, held low at least 20 us (the keepers' bias settles) |
 | ME, WE | in | macro enable; write (1) or read (0) |
 | ADDR[3:0] | in | row address |
 | DIN[15:0] | in | write data |
@@ -259,15 +264,21 @@ doc/datasheet.md (Timing).
 
 ## Review
 
-Both design reviews of the plan (DR-1 to DR-17) and the review of the built
-macro (DR-18 to DR-21), each case with its severity, fix, the test or run
+Both design reviews of the plan (DR-1 to DR-17), the review of the built
+macro (DR-18 to DR-21) and that of the compact keeper plan (DR-22 to DR-26), each case with its severity, fix, the test or run
 that covers it and where it stands, are in one table: `doc/design_review.rst`.
 
 ## Open items
 
 `signoff/pending` lists every row not met; CI prints it. It holds the two
 stretch rows, both unmet (cold speed-up: out of reach, three attempts;
-leakage: about 7 nA a bit by analysis, three attempts).
+leakage: about 7 nA a bit in the cells by analysis, three attempts, and
+2.29 nA a bit of the bias branch).
+
+Not signed off yet: the CI run of commit 2358a0b failed ugdn_column in
+signoff/column.toml (kbias, in the column's ugdn bench, has no layout) and
+could not apply the read-stack fault (its patch, mended since). Until a CI
+run signs off both configurations, this version is not released.
 
 Known limits that no row judges:
 - CI's cost is over its goal (above).
@@ -289,8 +300,14 @@ Known limits that no row judges:
   ends that borrow time at slack 0 are left out of the flow's setup figure
   (flow/report.tcl, no unit test); the ugdn bench stops at ff, 1.32 V,
   -40 C with code 3 (design notes, S4); no wire resistance is extracted.
-- DR-21 (the cold codes stronger than their bands need) is left to the
-  keeper's redesign.
+- kbias's decoupling device is 40/40 um, 1600 um2 of gate, about 14 % of
+  the macro's estimated area, for the bias line's kick (design notes, K8);
+  RST_N must then stay low 20 us after VDD (K9).
+- The cold codes hold more than their bands need, code 0 more than 30 mV
+  more (design notes, K10): the compact periphery's limiter range.
+- The whole-macro benches run only on the extracted column: the stimulus
+  writes the array's start state in its names (design notes, S11).
+- `make ugdn-mismatch` (codes 0 to 2 under mismatch) was not run.
 
 ## Files
 

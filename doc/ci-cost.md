@@ -9,197 +9,225 @@ includes. The last column is the estimate at 8.5 us a MOS and iteration, beside 
 
 | config | bench | run | wall s | analysis s | time points | iterations | MOS | MOS x iterations x 8.5 us, s |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| swakeep | access | ss_hot_band_3 | 611 | 597.1 | 2056 | 8157 | 7544 | 523 |
-| swakeep | access_codes | tt_temp_-40 | 1012 | 992.8 | 3376 | 14113 | 7722 | 926 |
-| swakeep | decoder | ff_hot | 103 | 99.6 | 2663 | 8438 | 2128 | 153 |
-| swakeep | decoder | fs_hot | 109 | 105.0 | 2699 | 8896 | 2128 | 161 |
-| swakeep | decoder | sf_cold | 143 | 139.2 | 2764 | 10876 | 2128 | 197 |
-| swakeep | decoder | ss_hot | 144 | 140.4 | 2625 | 10159 | 2128 | 184 |
-| swakeep | decoder | tt | 120 | 116.5 | 2762 | 9382 | 2128 | 170 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_1 | 0 | 0.1 | 0 | 2697 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_10 | 0 | 0.1 | 0 | 2739 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_11 | 0 | 0.1 | 0 | 2704 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_12 | 0 | 0.1 | 0 | 2709 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_13 | 0 | 0.1 | 0 | 2714 | 12 | 0 |
+| swakeep | access | ss_hot_band_3 | 701 | 689.5 | 3517 | 13258 | 5371 | 605 |
+| swakeep | access_codes | tt_temp_-40 | 703 | 685.2 | 3351 | 13522 | 5536 | 636 |
+| swakeep | decoder | ff_hot | 110 | 106.7 | 2663 | 8438 | 2128 | 153 |
+| swakeep | decoder | fs_hot | 120 | 116.1 | 2699 | 8896 | 2128 | 161 |
+| swakeep | decoder | sf_cold | 164 | 160.0 | 2764 | 10876 | 2128 | 197 |
+| swakeep | decoder | ss_hot | 152 | 148.2 | 2625 | 10159 | 2128 | 184 |
+| swakeep | decoder | tt | 131 | 126.8 | 2762 | 9382 | 2128 | 170 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_1 | 0 | 0.2 | 0 | 2697 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_10 | 0 | 0.2 | 0 | 2739 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_11 | 1 | 0.2 | 0 | 2704 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_12 | 1 | 0.1 | 0 | 2709 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_13 | 0 | 0.2 | 0 | 2714 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_14 | 0 | 0.1 | 0 | 2745 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_15 | 0 | 0.1 | 0 | 2723 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_16 | 0 | 0.1 | 0 | 2717 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_17 | 0 | 0.1 | 0 | 2723 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_18 | 0 | 0.1 | 0 | 2728 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_19 | 0 | 0.1 | 0 | 2694 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_15 | 1 | 0.2 | 0 | 2723 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_16 | 1 | 0.3 | 0 | 2717 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_17 | 1 | 0.3 | 0 | 2723 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_18 | 1 | 0.2 | 0 | 2728 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_19 | 0 | 0.2 | 0 | 2694 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_2 | 0 | 0.1 | 0 | 2698 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_20 | 0 | 0.1 | 0 | 2709 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_21 | 0 | 0.1 | 0 | 2697 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_22 | 0 | 0.1 | 0 | 2704 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_23 | 0 | 0.1 | 0 | 2717 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_24 | 0 | 0.1 | 0 | 2728 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_20 | 0 | 0.2 | 0 | 2709 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_21 | 1 | 0.2 | 0 | 2697 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_22 | 1 | 0.4 | 0 | 2704 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_23 | 1 | 0.3 | 0 | 2717 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_24 | 1 | 0.3 | 0 | 2728 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_25 | 0 | 0.1 | 0 | 2700 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_26 | 0 | 0.1 | 0 | 2691 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_27 | 0 | 0.1 | 0 | 2736 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_28 | 0 | 0.1 | 0 | 2698 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_26 | 1 | 0.3 | 0 | 2691 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_27 | 1 | 0.1 | 0 | 2736 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_28 | 1 | 0.2 | 0 | 2698 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_29 | 0 | 0.1 | 0 | 2697 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_3 | 0 | 0.1 | 0 | 2693 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_30 | 0 | 0.1 | 0 | 2690 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_31 | 0 | 0.1 | 0 | 2722 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_30 | 1 | 0.3 | 0 | 2690 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_31 | 1 | 0.3 | 0 | 2722 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_32 | 0 | 0.1 | 0 | 2711 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_33 | 0 | 0.1 | 0 | 2692 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_34 | 0 | 0.1 | 0 | 2700 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_35 | 0 | 0.1 | 0 | 2711 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_36 | 0 | 0.1 | 0 | 2694 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_37 | 0 | 0.1 | 0 | 2697 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_38 | 0 | 0.1 | 0 | 2748 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_39 | 0 | 0.1 | 0 | 2713 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_33 | 1 | 0.3 | 0 | 2692 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_34 | 1 | 0.1 | 0 | 2700 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_35 | 1 | 0.2 | 0 | 2711 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_36 | 1 | 0.3 | 0 | 2694 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_37 | 1 | 0.2 | 0 | 2697 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_38 | 1 | 0.2 | 0 | 2748 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_39 | 1 | 0.2 | 0 | 2713 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_4 | 0 | 0.1 | 0 | 2697 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_40 | 0 | 0.1 | 0 | 2710 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_40 | 1 | 0.5 | 0 | 2710 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_41 | 0 | 0.1 | 0 | 2703 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_42 | 0 | 0.1 | 0 | 2696 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_42 | 1 | 0.2 | 0 | 2696 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_43 | 0 | 0.1 | 0 | 2708 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_44 | 0 | 0.1 | 0 | 2712 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_45 | 0 | 0.2 | 0 | 2705 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_45 | 1 | 0.2 | 0 | 2705 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_46 | 0 | 0.1 | 0 | 2710 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_47 | 0 | 0.1 | 0 | 2708 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_48 | 0 | 0.1 | 0 | 2704 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_49 | 0 | 0.1 | 0 | 2704 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_5 | 0 | 0.1 | 0 | 2683 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_50 | 0 | 0.1 | 0 | 2721 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_6 | 0 | 0.2 | 0 | 2691 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_7 | 0 | 0.1 | 0 | 2723 | 12 | 0 |
-| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_8 | 0 | 0.1 | 0 | 2714 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_6 | 1 | 0.3 | 0 | 2691 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_7 | 1 | 0.2 | 0 | 2723 | 12 | 0 |
+| swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_8 | 1 | 0.3 | 0 | 2714 | 12 | 0 |
 | swakeep | hold_snm | tt_temp_125_vdd_1.08_sample_9 | 0 | 0.1 | 0 | 2700 | 12 | 0 |
-| swakeep | leakage | ff_hot | 2 | 1.1 | 408 | 858 | 284 | 2 |
-| swakeep | march | ff_hot | 2131 | 2113.5 | 9677 | 40108 | 7544 | 2572 |
-| swakeep | march | fs_hot | 2166 | 2149.6 | 9804 | 40172 | 7544 | 2576 |
-| swakeep | march | sf_cold | 2343 | 2324.9 | 9967 | 44371 | 7544 | 2845 |
-| swakeep | march | ss_hot | 2237 | 2221.2 | 9727 | 42731 | 7544 | 2740 |
-| swakeep | march | tt | 2303 | 2288.0 | 9967 | 43266 | 7544 | 2774 |
-| swakeep | model | ss_hot access | 627 | 609.2 | 2056 | 8157 | 7544 | 523 |
-| swakeep | model | ss_hot column_c0 | 37 | 34.8 | 1743 | 5223 | 882 | 39 |
-| swakeep | model | ss_hot column_c1 | 29 | 26.9 | 1748 | 5221 | 882 | 39 |
-| swakeep | model | ss_hot column_c2 | 27 | 25.2 | 1745 | 5207 | 882 | 39 |
-| swakeep | model | ss_hot column_c3 | 29 | 27.4 | 1743 | 5168 | 882 | 39 |
-| swakeep | model | ss_hot decoder | 180 | 172.3 | 2625 | 10159 | 2128 | 184 |
-| swakeep | model | ss_hot ugdn_c0 | 345 | 342.9 | 64341 | 129570 | 418 | 460 |
-| swakeep | model | ss_hot ugdn_c1 | 340 | 338.5 | 64343 | 129369 | 418 | 460 |
-| swakeep | model | ss_hot ugdn_c2 | 344 | 343.0 | 64346 | 129361 | 418 | 460 |
-| swakeep | model | ss_hot ugdn_c3 | 327 | 324.8 | 64344 | 129344 | 418 | 460 |
-| swakeep | model | tt access | 683 | 665.1 | 2245 | 9431 | 7544 | 605 |
-| swakeep | model | tt column_c0 | 31 | 27.9 | 1838 | 5446 | 882 | 41 |
-| swakeep | model | tt column_c1 | 30 | 27.7 | 1849 | 5480 | 882 | 41 |
-| swakeep | model | tt column_c2 | 28 | 26.4 | 1846 | 5470 | 882 | 41 |
-| swakeep | model | tt column_c3 | 28 | 26.2 | 1840 | 5401 | 882 | 40 |
-| swakeep | model | tt decoder | 150 | 145.4 | 2762 | 9382 | 2128 | 170 |
-| swakeep | model | tt ugdn_c0 | 329 | 327.1 | 64357 | 129632 | 418 | 461 |
-| swakeep | model | tt ugdn_c1 | 329 | 327.0 | 64362 | 129479 | 418 | 460 |
-| swakeep | model | tt ugdn_c2 | 345 | 342.8 | 64366 | 129594 | 418 | 460 |
-| swakeep | model | tt ugdn_c3 | 331 | 327.8 | 64369 | 129611 | 418 | 461 |
-| swakeep | read_energy_ones | tt | 501 | 487.8 | 1750 | 7737 | 7544 | 496 |
-| swakeep | ugdn | ff_hot_band_0_temp_5 | 153 | 151.7 | 32367 | 65403 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_1_temp_50 | 154 | 153.0 | 32362 | 65542 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_2_temp_90 | 152 | 151.2 | 32358 | 65473 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3 | 152 | 150.6 | 32388 | 65905 | 418 | 234 |
-| swakeep | ugdn | ff_hot_band_3_sample_1 | 127 | 125.9 | 32346 | 65345 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_10 | 131 | 130.0 | 32352 | 65435 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_11 | 125 | 124.4 | 32351 | 65423 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_12 | 124 | 122.5 | 32352 | 65437 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_13 | 122 | 120.9 | 32355 | 65496 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3_sample_14 | 121 | 120.4 | 32377 | 66184 | 418 | 235 |
-| swakeep | ugdn | ff_hot_band_3_sample_15 | 127 | 125.8 | 32374 | 65580 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3_sample_16 | 128 | 126.7 | 32372 | 65801 | 418 | 234 |
-| swakeep | ugdn | ff_hot_band_3_sample_17 | 125 | 123.7 | 32384 | 65788 | 418 | 234 |
-| swakeep | ugdn | ff_hot_band_3_sample_18 | 123 | 122.3 | 32358 | 65428 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_19 | 119 | 118.4 | 32369 | 65746 | 418 | 234 |
-| swakeep | ugdn | ff_hot_band_3_sample_2 | 127 | 125.8 | 32359 | 65922 | 418 | 234 |
-| swakeep | ugdn | ff_hot_band_3_sample_20 | 124 | 122.8 | 32353 | 65431 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_3 | 132 | 131.1 | 32371 | 65625 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3_sample_4 | 133 | 132.1 | 32370 | 65685 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3_sample_5 | 138 | 136.3 | 32389 | 65858 | 418 | 234 |
-| swakeep | ugdn | ff_hot_band_3_sample_6 | 128 | 127.2 | 32362 | 65512 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3_sample_7 | 126 | 124.8 | 32355 | 65399 | 418 | 232 |
-| swakeep | ugdn | ff_hot_band_3_sample_8 | 126 | 125.5 | 32363 | 65465 | 418 | 233 |
-| swakeep | ugdn | ff_hot_band_3_sample_9 | 126 | 124.8 | 32353 | 65491 | 418 | 233 |
-| swakeep | write | ss_hot_temp_-40_sample_1 | 16 | 14.7 | 4266 | 10070 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_10 | 18 | 16.7 | 4266 | 10078 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_11 | 17 | 16.3 | 4266 | 10082 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_12 | 19 | 17.6 | 4266 | 10080 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_13 | 19 | 18.1 | 4266 | 10067 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_14 | 17 | 15.8 | 4266 | 10077 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_15 | 18 | 16.9 | 4266 | 10064 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_16 | 19 | 17.9 | 4266 | 10073 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_17 | 18 | 17.2 | 4266 | 10081 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_18 | 18 | 17.3 | 4266 | 10086 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_19 | 17 | 16.7 | 4266 | 10059 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_2 | 16 | 15.5 | 4266 | 10071 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_20 | 17 | 16.5 | 4266 | 10074 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_21 | 17 | 16.4 | 4266 | 10081 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_22 | 17 | 16.3 | 4266 | 10084 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_23 | 17 | 15.9 | 4266 | 10080 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_24 | 17 | 16.0 | 4266 | 10074 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_25 | 16 | 15.0 | 4266 | 10069 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_26 | 15 | 14.4 | 4266 | 10097 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_27 | 16 | 15.0 | 4266 | 10062 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_28 | 17 | 15.8 | 4266 | 10078 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_29 | 16 | 15.2 | 4266 | 10084 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_3 | 16 | 14.7 | 4266 | 10071 | 300 | 26 |
+| swakeep | leakage | ff_hot | 3 | 2.0 | 408 | 858 | 415 | 3 |
+| swakeep | leg_current | ff_hot | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_1 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_10 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_11 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_12 | 2 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_13 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_14 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_15 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_16 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_17 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_18 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_19 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_2 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_20 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_3 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_4 | 1 | 0.1 | - | 11 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_5 | 1 | 0.1 | - | 11 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_6 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_7 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_8 | 1 | 0.1 | - | 13 | 547 | 0 |
+| swakeep | leg_current | ff_hot_sample_9 | 1 | 0.1 | - | 10 | 547 | 0 |
+| swakeep | march | ff_hot | 1676 | 1665.6 | 9685 | 40210 | 5371 | 1836 |
+| swakeep | march | fs_hot | 1688 | 1677.5 | 9658 | 39601 | 5371 | 1808 |
+| swakeep | march | sf_cold | 1831 | 1819.5 | 9957 | 44341 | 5371 | 2024 |
+| swakeep | march | ss_hot | 1756 | 1745.4 | 9735 | 42746 | 5371 | 1952 |
+| swakeep | march | tt | 1790 | 1779.0 | 9953 | 43160 | 5371 | 1970 |
+| swakeep | model | ss_hot access | 683 | 670.6 | 3517 | 13258 | 5371 | 605 |
+| swakeep | model | ss_hot column_c0 | 32 | 30.0 | 1730 | 5135 | 869 | 38 |
+| swakeep | model | ss_hot column_c1 | 30 | 26.9 | 1724 | 5107 | 869 | 38 |
+| swakeep | model | ss_hot column_c2 | 33 | 29.6 | 1728 | 5122 | 869 | 38 |
+| swakeep | model | ss_hot column_c3 | 35 | 31.8 | 1741 | 5142 | 869 | 38 |
+| swakeep | model | ss_hot decoder | 208 | 203.7 | 2625 | 10159 | 2128 | 184 |
+| swakeep | model | ss_hot ugdn_c0 | 352 | 350.2 | 64324 | 129385 | 405 | 445 |
+| swakeep | model | ss_hot ugdn_c1 | 350 | 348.3 | 64327 | 129351 | 405 | 445 |
+| swakeep | model | ss_hot ugdn_c2 | 334 | 332.1 | 64323 | 129320 | 405 | 445 |
+| swakeep | model | ss_hot ugdn_c3 | 345 | 343.2 | 64343 | 129651 | 405 | 446 |
+| swakeep | model | tt access | 788 | 774.8 | 3802 | 14759 | 5371 | 674 |
+| swakeep | model | tt column_c0 | 45 | 40.5 | 1851 | 5390 | 869 | 40 |
+| swakeep | model | tt column_c1 | 36 | 33.8 | 1851 | 5404 | 869 | 40 |
+| swakeep | model | tt column_c2 | 36 | 34.5 | 1848 | 5372 | 869 | 40 |
+| swakeep | model | tt column_c3 | 36 | 34.5 | 1860 | 5408 | 869 | 40 |
+| swakeep | model | tt decoder | 183 | 178.3 | 2762 | 9382 | 2128 | 170 |
+| swakeep | model | tt ugdn_c0 | 355 | 353.0 | 64345 | 129613 | 405 | 446 |
+| swakeep | model | tt ugdn_c1 | 341 | 339.1 | 64331 | 129419 | 405 | 446 |
+| swakeep | model | tt ugdn_c2 | 329 | 326.9 | 64336 | 129344 | 405 | 445 |
+| swakeep | model | tt ugdn_c3 | 338 | 336.1 | 64354 | 129549 | 405 | 446 |
+| swakeep | power_up | ff_hot | 6 | 6.1 | 4017 | 8176 | 157 | 11 |
+| swakeep | power_up | fs_hot | 6 | 5.9 | 4017 | 8138 | 157 | 11 |
+| swakeep | power_up | sf_cold | 6 | 5.6 | 4017 | 8229 | 157 | 11 |
+| swakeep | power_up | ss_hot | 7 | 6.7 | 4017 | 8138 | 157 | 11 |
+| swakeep | power_up | tt | 8 | 7.3 | 4017 | 8226 | 157 | 11 |
+| swakeep | read_energy_ones | tt | 325 | 311.8 | 1737 | 7633 | 5371 | 348 |
+| swakeep | ugdn | ff_hot_band_0_temp_5 | 187 | 185.3 | 32357 | 65425 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_1_temp_50 | 174 | 172.7 | 32356 | 65438 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_2_temp_90 | 171 | 169.3 | 32369 | 65740 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3 | 173 | 171.0 | 32357 | 65579 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_1 | 131 | 129.7 | 32379 | 65837 | 405 | 227 |
+| swakeep | ugdn | ff_hot_band_3_sample_10 | 122 | 121.2 | 32348 | 65593 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_11 | 125 | 123.6 | 32377 | 65946 | 405 | 227 |
+| swakeep | ugdn | ff_hot_band_3_sample_12 | 125 | 124.4 | 32375 | 65971 | 405 | 227 |
+| swakeep | ugdn | ff_hot_band_3_sample_13 | 126 | 124.9 | 32345 | 65383 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_3_sample_14 | 132 | 131.0 | 32357 | 65403 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_3_sample_15 | 139 | 137.7 | 32352 | 65539 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_16 | 127 | 126.1 | 32350 | 65473 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_3_sample_17 | 131 | 129.6 | 32345 | 65380 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_3_sample_18 | 126 | 125.1 | 32355 | 65556 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_19 | 133 | 131.8 | 32360 | 65499 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_3_sample_2 | 121 | 119.9 | 32378 | 65682 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_20 | 125 | 123.6 | 32354 | 65518 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_3 | 122 | 121.3 | 32346 | 65536 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_4 | 123 | 122.2 | 32361 | 65553 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_5 | 121 | 120.1 | 32358 | 65868 | 405 | 227 |
+| swakeep | ugdn | ff_hot_band_3_sample_6 | 122 | 121.4 | 32357 | 65702 | 405 | 226 |
+| swakeep | ugdn | ff_hot_band_3_sample_7 | 122 | 121.3 | 32349 | 65403 | 405 | 225 |
+| swakeep | ugdn | ff_hot_band_3_sample_8 | 121 | 120.5 | 32389 | 65959 | 405 | 227 |
+| swakeep | ugdn | ff_hot_band_3_sample_9 | 126 | 125.3 | 32380 | 65953 | 405 | 227 |
+| swakeep | write | ss_hot_temp_-40_sample_1 | 21 | 20.5 | 4266 | 10070 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_10 | 30 | 29.3 | 4266 | 10078 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_11 | 20 | 19.3 | 4266 | 10082 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_12 | 20 | 19.2 | 4266 | 10080 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_13 | 23 | 21.5 | 4266 | 10067 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_14 | 23 | 22.4 | 4266 | 10077 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_15 | 19 | 18.7 | 4266 | 10064 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_16 | 19 | 18.1 | 4266 | 10073 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_17 | 19 | 17.6 | 4266 | 10081 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_18 | 20 | 18.7 | 4266 | 10086 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_19 | 17 | 16.1 | 4266 | 10059 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_2 | 22 | 20.5 | 4266 | 10071 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_20 | 17 | 16.2 | 4266 | 10074 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_21 | 17 | 16.0 | 4266 | 10081 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_22 | 19 | 18.0 | 4266 | 10084 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_23 | 17 | 16.0 | 4266 | 10080 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_24 | 19 | 18.3 | 4266 | 10074 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_25 | 18 | 16.8 | 4266 | 10069 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_26 | 17 | 16.0 | 4266 | 10097 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_27 | 17 | 16.6 | 4266 | 10062 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_28 | 16 | 15.0 | 4266 | 10078 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_29 | 16 | 14.6 | 4266 | 10084 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_3 | 22 | 21.4 | 4266 | 10071 | 300 | 26 |
 | swakeep | write | ss_hot_temp_-40_sample_30 | 16 | 15.0 | 4266 | 10079 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_31 | 17 | 15.9 | 4266 | 10081 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_32 | 16 | 14.9 | 4266 | 10062 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_33 | 16 | 15.6 | 4266 | 10069 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_34 | 15 | 14.8 | 4266 | 10087 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_35 | 15 | 14.3 | 4266 | 10065 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_36 | 16 | 15.0 | 4266 | 10071 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_37 | 16 | 14.8 | 4266 | 10090 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_38 | 14 | 13.6 | 4266 | 10071 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_39 | 15 | 14.5 | 4266 | 10086 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_4 | 18 | 16.8 | 4266 | 10179 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_40 | 16 | 15.2 | 4266 | 10074 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_41 | 17 | 16.1 | 4266 | 10061 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_42 | 16 | 15.1 | 4266 | 10069 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_43 | 16 | 15.4 | 4266 | 10069 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_31 | 17 | 15.8 | 4266 | 10081 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_32 | 16 | 15.1 | 4266 | 10062 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_33 | 15 | 14.5 | 4266 | 10069 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_34 | 15 | 14.9 | 4266 | 10087 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_35 | 16 | 15.2 | 4266 | 10065 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_36 | 16 | 15.2 | 4266 | 10071 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_37 | 16 | 15.2 | 4266 | 10090 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_38 | 15 | 14.0 | 4266 | 10071 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_39 | 15 | 14.4 | 4266 | 10086 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_4 | 28 | 26.6 | 4266 | 10179 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_40 | 16 | 15.1 | 4266 | 10074 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_41 | 15 | 13.9 | 4266 | 10061 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_42 | 15 | 14.2 | 4266 | 10069 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_43 | 16 | 15.0 | 4266 | 10069 | 300 | 26 |
 | swakeep | write | ss_hot_temp_-40_sample_44 | 15 | 14.6 | 4266 | 10089 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_45 | 16 | 15.2 | 4266 | 10083 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_46 | 18 | 17.1 | 4266 | 10071 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_47 | 16 | 15.3 | 4266 | 10073 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_48 | 14 | 13.2 | 4266 | 10071 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_49 | 18 | 17.2 | 4266 | 10070 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_5 | 19 | 18.1 | 4266 | 10064 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_50 | 16 | 15.3 | 4266 | 10074 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_6 | 17 | 15.8 | 4266 | 10064 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_7 | 17 | 16.5 | 4266 | 10065 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_8 | 18 | 17.0 | 4266 | 10076 | 300 | 26 |
-| swakeep | write | ss_hot_temp_-40_sample_9 | 17 | 16.0 | 4266 | 10073 | 300 | 26 |
-| swakeep | fault legd_enable_vdd: ugdn | ff_hot_band_3 | 120 | 119.2 | 32352 | 65396 | 418 | 232 |
-| swakeep | fault read_stack_keeper_l_access: access | ss_hot_band_3 | 475 | 462.2 | 2137 | 8492 | 7544 | 545 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot access | 471 | 458.7 | 2137 | 8492 | 7544 | 545 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot column_c0 | 22 | 20.8 | 1684 | 5065 | 882 | 38 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot column_c1 | 25 | 22.9 | 1689 | 5069 | 882 | 38 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot column_c2 | 24 | 22.7 | 1693 | 5086 | 882 | 38 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot column_c3 | 25 | 22.9 | 1690 | 5057 | 882 | 38 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot decoder | 149 | 145.0 | 2656 | 10232 | 2128 | 185 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot ugdn_c0 | 239 | 237.6 | 64358 | 129518 | 418 | 460 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot ugdn_c1 | 237 | 235.5 | 64370 | 129570 | 418 | 460 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot ugdn_c2 | 234 | 233.0 | 64370 | 129459 | 418 | 460 |
-| swakeep | fault read_stack_keeper_l_model: model | ss_hot ugdn_c3 | 240 | 239.1 | 64374 | 129455 | 418 | 460 |
-| column | ugdn | ff_hot | 164 | 162.3 | 32325 | 65795 | 544 | 304 |
-| column | ugdn | ss_hot | 164 | 162.4 | 32282 | 65430 | 544 | 303 |
-| column | ugdn | tt | 165 | 163.9 | 32292 | 65213 | 544 | 302 |
+| swakeep | write | ss_hot_temp_-40_sample_45 | 16 | 15.3 | 4266 | 10083 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_46 | 15 | 14.3 | 4266 | 10071 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_47 | 15 | 14.5 | 4266 | 10073 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_48 | 16 | 15.0 | 4266 | 10071 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_49 | 15 | 14.0 | 4266 | 10070 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_5 | 23 | 21.5 | 4266 | 10064 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_50 | 17 | 16.6 | 4266 | 10074 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_6 | 22 | 21.0 | 4266 | 10064 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_7 | 19 | 18.2 | 4266 | 10065 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_8 | 27 | 25.7 | 4266 | 10076 | 300 | 26 |
+| swakeep | write | ss_hot_temp_-40_sample_9 | 21 | 20.6 | 4266 | 10073 | 300 | 26 |
+| swakeep | fault legd_enable_vdd: ugdn | ff_hot_band_3 | 123 | 122.0 | 32372 | 65907 | 405 | 227 |
+| column | ugdn | ff_hot | 173 | 171.4 | 32286 | 65278 | 531 | 295 |
+| column | ugdn | ss_hot | 180 | 179.3 | 32270 | 65352 | 531 | 295 |
+| column | ugdn | tt | 174 | 173.1 | 32257 | 65094 | 531 | 294 |
 
-173 simulations: 420.6 CPU-minutes (the sum of their wall times, one thread each); 414.8 minutes of ngspice analysis time (rusage).
+188 simulations: 348.7 CPU-minutes (the sum of their wall times, one thread each); 343.5 minutes of ngspice analysis time (rusage).
 
 By bench (CPU-minutes):
 
 | config | bench | runs | CPU-minutes |
 |---|---|---:|---:|
-| swakeep | march | 5 | 186.3 |
-| swakeep | model | 20 | 76.1 |
-| swakeep | ugdn | 24 | 52.4 |
-| swakeep | fault read_stack_keeper_l_model: model | 10 | 27.8 |
-| swakeep | access_codes | 1 | 16.9 |
-| swakeep | write | 50 | 13.9 |
-| swakeep | decoder | 5 | 10.3 |
-| swakeep | access | 1 | 10.2 |
-| swakeep | read_energy_ones | 1 | 8.3 |
-| column | ugdn | 3 | 8.2 |
-| swakeep | fault read_stack_keeper_l_access: access | 1 | 7.9 |
+| swakeep | march | 5 | 145.7 |
+| swakeep | model | 20 | 81.5 |
+| swakeep | ugdn | 24 | 53.8 |
+| swakeep | write | 50 | 15.3 |
+| swakeep | access_codes | 1 | 11.7 |
+| swakeep | access | 1 | 11.7 |
+| swakeep | decoder | 5 | 11.3 |
+| column | ugdn | 3 | 8.8 |
+| swakeep | read_energy_ones | 1 | 5.4 |
 | swakeep | fault legd_enable_vdd: ugdn | 1 | 2.0 |
-| swakeep | hold_snm | 50 | 0.3 |
-| swakeep | leakage | 1 | 0.0 |
+| swakeep | power_up | 5 | 0.6 |
+| swakeep | hold_snm | 50 | 0.5 |
+| swakeep | leg_current | 21 | 0.4 |
+| swakeep | leakage | 1 | 0.1 |
+
+MOS of swakeep by block, in the deck of spec/access/ss_hot_band_3/run.sp:
+
+| block | instances | MOS each | MOS |
+|---|---:|---:|---:|
+| column | 16 | 178 | 2848 |
+| decoder | 1 | 454 | 454 |
+| en_driver | 5 | 4 | 20 |
+| kbias | 1 | 3 | 3 |
+| sg13g2_buf_2 | 1 | 4 | 4 |
+| swakeep_ctrl | 1 | 1234 | 1234 |
+| write_driver | 16 | 12 | 192 |
+| all | | | 4755 |

@@ -15,8 +15,8 @@ Every figure names its run and its source:
   `.ci/run` on a clean clone of the commit named.
 - **extracted column**: the bench simulated the drawn column (layout/*.tcl)
   from Magic's extraction with capacitance, in all 16 places of the macro;
-  decoder, controller, write drivers and line drivers are schematic with
-  estimated wires; the row lines carry the extracted column's row-line
+  decoder, controller, write drivers, line drivers and the bias branch kbias
+  are schematic with estimated wires; the row lines carry the extracted column's row-line
   capacitance, the replica row's lumped at the heaviest row's.
 - **schematic**: the xschem leaf cells and the SPICE levels above them with
   estimated wires.
@@ -77,7 +77,7 @@ move.
 ![A read cycle](read-cycle-tt.png)
 
 The read above is the first read of the typical march (row 0, word 0xAAAA),
-from the tt march of the CI run of commit 1aff2e3 on the extracted column
+from the tt march of the CI run of commit 2358a0b on the extracted column
 (`make datasheet-plots`). Column 15 reads 1: its GBL discharges, LAT_EN
 opens after EN_FAR's rise and the delay cell, and DOUT15 rises; column 0
 reads 0. At CLK's fall LAT_EN closes first, EN_FAR falls when the replica
@@ -88,7 +88,7 @@ wordlines close, and only then PRE_N falls and the GBL is precharged.
 | pin | dir | function |
 |---|---|---|
 | CLK | in | 50 MHz; one operation a cycle, started by the rising edge; CLK high is the access phase |
-| RST_N | in | asynchronous reset of the controller, released synchronously at the second rising edge after RST_N rises; no wordline opens in reset; reset selects keeper code 3 and clears the enable, address and data latches, in the first low phase of CLK after the replica row has closed: an access in whose high phase RST_N falls finishes whole. CLK must run (or stay low) for reset to take effect. Keep RST_N's fall out of the window from 0.6 ns before to 0.5 ns after CLK's rise (the inputs' set-up and hold; not characterised inside it) |
+| RST_N | in | asynchronous reset of the controller, released synchronously at the second rising edge after RST_N rises; no wordline opens in reset; reset selects keeper code 3 and clears the enable, address and data latches, in the first low phase of CLK after the replica row has closed: an access in whose high phase RST_N falls finishes whole. CLK must run (or stay low) for reset to take effect. Keep RST_N's fall out of the window from 0.6 ns before to 0.5 ns after CLK's rise (the inputs' set-up and hold; not characterised inside it). After VDD rises, hold RST_N low at least 20 us: the keepers' bias settles within 5 % in 12.0 us at ss_hot and 7.0 to 8.3 us at the other corners (power_up, own row bias_settle, CI run of commit 2358a0b, schematic) |
 | ME | in | macro enable: with ME low the cycle neither reads nor writes, and DOUT holds |
 | WE | in | write (1) or read (0) |
 | ADDR[3:0] | in | row address |
@@ -118,33 +118,34 @@ specification's (read access) or the ones stated here (set-up, hold).
 
 | parameter | stated | tt | ss_hot | ff_hot | sf_cold | fs_hot | run, source |
 |---|---|---|---|---|---|---|---|
-| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 1aff2e3, extracted column (512 of 512 bits) |
-| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.432 ns | 0.192 ns | 0.296 ns | 0.266 ns | decoder bench, CI run of commit 1aff2e3, schematic |
-| hold of every input after CLK's rise | 0.5 ns | 0.217 ns | 0.337 ns | 0.164 ns | 0.283 ns | 0.192 ns | march, CI run of commit 1aff2e3, extracted column |
-| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 1.183 ns | 1.930 ns | (0.828 ns) | (1.478 ns) | (1.035 ns) | model bench's access run, extracted column; in brackets: commit 9fa7a04, before the replica's load (below) |
+| clock | 50 MHz, 10 ns high | passes | passes | passes | passes | passes | march, CI run of commit 2358a0b, extracted column (512 of 512 bits) |
+| set-up of ADDR before CLK's rise | 0.6 ns | 0.274 ns | 0.432 ns | 0.192 ns | 0.296 ns | 0.266 ns | decoder bench, CI run of commit 2358a0b, schematic |
+| hold of every input after CLK's rise | 0.5 ns | 0.217 ns | 0.337 ns | 0.164 ns | 0.282 ns | 0.192 ns | march, CI run of commit 2358a0b, extracted column |
+| read access, transistors, the corner's code | 4.0 ns (ss_hot, code 3) | 1.183 ns | 1.929 ns | (0.828 ns) | (1.478 ns) | (1.035 ns) | model bench's access run, extracted column, CI run of commit 2358a0b; in brackets: commit 9fa7a04, before the replica's load and this keeper (below) |
 | read access, every code (0 to 3) | | 1.203 ns | 1.984 ns | (0.835 ns, code 3; codes 0 to 2: no read, UGDN 24, 70, 92 mV) | (1.503 ns) | (1.056 ns, codes 1 to 3; code 0: no read, UGDN 85 mV) | model bench, model; in brackets as above |
-| output hold: least delay from CLK's rise to a DOUT change | | 1.166 ns | 1.899 ns | 0.833 ns | 1.504 ns | 1.024 ns | march, CI run of commit 1aff2e3, extracted column |
+| output hold: least delay from CLK's rise to a DOUT change | | 1.166 ns | 1.900 ns | 0.833 ns | 1.508 ns | 1.029 ns | march, CI run of commit 2358a0b, extracted column |
 
 Read access is the CLK pin's 50 % rise to the last DOUT bit's 50 % crossing,
 for the slowest word (row 15, 0xAAAA) read after its inverse. The transistor
 figure is the access bench's whole macro with the corner's code, run inside
 the model bench (CI, at tt and ss_hot; the access bench's own run at ss_hot,
-row read_access_hot, gave 1.930 ns). The figures for each code are the
+row read_access_hot, gave 1.929 ns). The figures for each code are the
 model's at that corner (equations under "The timed model"), each term from
 its block run there. At every corner run the output latch's late opening,
 not the data path, sets the access, so every code gives the same figure: the
 keeper code does not move the access (the data path with code 0 is 0.009 ns
-quicker than with code 3 at tt and 0.014 ns at ss_hot, model bench, CI run
-of commit 1aff2e3, and is hidden). Where a code's UGDN is under 120 mV at
+quicker than with code 3 at tt and 0.012 ns at ss_hot, model bench, CI run
+of commit 2358a0b, and is hidden). Where a code's UGDN is under 120 mV at
 the corner, the model refuses the read (DOUT unknown) and the table says so.
 The model's read for the corner's code is held to the transistors in row
-model_access (at most 10 % apart at tt and ss_hot: 1.72 % and 2.83 %).
+model_access (at most 10 % apart at tt and ss_hot: 1.68 % and 2.86 %).
 
 The figures in brackets are from `signoff sim signoff/swakeep.toml model
 --corner ff_hot,sf_cold,fs_hot` outside CI on commit 9fa7a04 (model against
 extracted column: errors 0.84 %, 1.68 % and 2.01 %), before the replica row
 got the real rows' load (design notes, C10), which made the access at
-ss_hot 0.028 ns slower (1.902 to 1.930 ns); they were not run again. The
+ss_hot 0.028 ns slower (1.902 to 1.930 ns), and before this keeper; they
+were not run again. The
 plot below is from the same runs of commit 9fa7a04.
 
 ![Read access against corner and code](access-corners.png)
@@ -195,50 +196,106 @@ buffers the inputs reach the pins 0.433 to 0.463 ns after the CLK pin.
 
 ## Keeper band code and UGDN
 
-| BAND | band | legs on |
-|---|---|---|
-| 0 | -40 to 0 C | A |
-| 1 | 0 to 45 C | A, B |
-| 2 | 45 to 85 C | A, B, C |
-| 3 | 85 to 125 C | A, B, C, D |
+| BAND | band | legs on | keeper current, ff, 1.32 V, 125 C |
+|---|---|---|---|
+| 0 | -40 to 0 C | A | 35.0 nA |
+| 1 | 0 to 45 C | A, B | 69.9 nA |
+| 2 | 45 to 85 C | A, B, C | 161.5 nA |
+| 3 | 85 to 125 C | A, B, C, D | 466.1 nA |
 
-UGDN of every code at every band's top plus 5 C, fast, 1.32 V, extracted
-column: `make ugdn-temp` (the ugdn bench at ff_hot with each code and
-temperature, run on commit b919e59, whose column drawing is CI's), limit
-120 mV. The diagonal is each code in its own band; the entry right of it is
-a sensor one band too cold:
+Each leg is a limiter on the bias line VBP (A and B 0.15/2.5 um, C 0.25/1.4
+um, D 0.5/0.6 um), an enable and a 0.15/2 um keeper gated by LBLN. The
+currents are the leg_current bench's (LBL held at 0.76 VDD, LBLN low, kbias
+loaded as in the macro; schematic, CI run of commit 2358a0b); the legs share
+one gate, so their currents do not follow W/L (DR-25). kbias is described
+below (The keepers' bias).
 
-| code | 5 C | 50 C | 90 C | 130 C |
-|---|---|---|---|---|
-| 0 | **228.1 mV** | 164.7 mV | 100.2 mV | no UGDN |
-| 1 | 252.7 mV | **193.1 mV** | 132.8 mV | 59.5 mV |
-| 2 | 267.1 mV | 209.7 mV | **151.7 mV** | 82.7 mV |
-| 3 | 305.8 mV | 254.3 mV | 202.9 mV | **143.6 mV** |
+UGDN of every code against temperature, fast, 1.32 V, extracted column,
+schematic bias branch: `make ugdn-temp` (the ugdn bench at ff_hot with each
+code and temperature, on the tree of commit 2358a0b), limit 120 mV. The
+bold entry is each code at its band's top plus 5 C; the entry right of it
+is a sensor one band too cold:
+
+| code | -40 C | 5 C | 27 C | 50 C | 90 C | 125 C | 130 C |
+|---|---|---|---|---|---|---|---|
+| 0 | 272.8 | **214.5** | 183.7 | 149.9 | 87.6 | 28.8 | 18.7 |
+| 1 | 293.6 | 238.4 | 209.2 | **177.2** | 117.7 | 61.6 | 53.1 |
+| 2 | 316.4 | 265.5 | 238.5 | 208.8 | **153.7** | stopped (a) | 93.8 |
+| 3 | 345.3 | 299.8 | 275.7 | 249.2 | 199.7 | **152.9** | 145.9 |
+
+(a) ngspice stopped on 'timestep too small' at node lat_en at the keeper's
+flip; the schematic column gives 101.5 mV there (a signoff sim of a copy of
+the ugdn bench with kbias, outside the configuration).
 
 ![UGDN against temperature for each code](ugdn-temp.png)
 
-Rows judged in the CI run of commit 1aff2e3 (extracted column, ff, 1.32 V): ugdn_band0 228.1 mV at
-5 C, ugdn_band1 193.1 mV at 50 C, ugdn_band2 151.7 mV at 90 C, ugdn_hot 151.6 mV at
-125 C with code 3, and the worst of 20 mismatch samples there 136.1 mV (own row
-ugdn_hot_mismatch).
+The ladder's trade, code by code (DR-21, DR-26). UGDN from the table above;
+keeper current from `make keeper-sweep` (LBL at VDD/2, LBLN low,
+schematic, a factor on the reference current, on the tree of commit
+2358a0b; doc/keeper-sweep.md): the code's own, and the weakest that still holds
+150 mV at its band's top plus 5 C (interpolated between factors); the
+highest temperature that still holds 120 mV (a sensor that reads too cold),
+interpolated in the table above; the cold read access: the access bench at
+ss, 1.08 V with the code at its band's cold end (schematic column, scratch
+copies of the tree with the stimulus's names rewritten, design notes S11):
 
-A code colder than the die's temperature is the chip's error. A sensor one
-band too cold still holds the limit with code 0 at 50 C and code 1 at
-90 C, but not with code 2 at 130 C. At 130 C code 0's leg A no longer holds
-the LBL at all (no UGDN: the only crossing is the trivial one near 0 V), and
-at -40 C with code 3 the run stopped (ngspice: timestep too small at node
-wbl; design notes, S4). Reset selects code 3; a weaker code is in force
-for reads from the 14th rising edge after reset or after it settles on the
-pins, a stronger one from the third (Pins). The keeper sizing and its sweep: doc/keeper-sweep.md.
+| code | UGDN at band top + 5 C | keeper current, and the weakest at 150 mV | highest temperature at 120 mV | cold read access, ss, 1.08 V |
+|---|---|---|---|---|
+| 3 | 152.9 mV (125 C) | 482.0 nA; 454.3 nA | above 130 C (145.9 mV at 130 C; about 148 C on the schematic) | 1.718 ns at 85 C |
+| 2 | 153.7 mV (90 C) | 191.2 nA; 176.0 nA | about 112 C | 1.724 ns at 45 C |
+| 1 | 177.2 mV (50 C) | 102.1 nA; 51.4 nA | about 88 C | 1.725 ns at 0 C |
+| 0 | 214.5 mV (5 C) | 64.3 nA; 9.4 nA | about 69 C | 1.727 ns at -40 C |
+
+Codes 3 and 2 are sized to 150 mV. Codes 1 and 0 hold more, and code 0
+more than 30 mV more, because the four legs share one gate and the
+periphery's 20 um leave a limiter a range of about 9 in current, where the
+iso-UGDN ladder needs about 1 : 5 : 19 : 66 (design notes, K10). The cold
+codes buy no speed: the output latch's late opening sets the access (the
+cold read access above spans 9 ps over the four codes). Before this keeper,
+code 0 held 228.1 mV at 5 C and code 1 193.1 mV at 50 C (CI run of commit
+1aff2e3). A sensor one band too cold now leaves code 1 at 90 C with
+117.7 mV, under 120 mV (132.8 mV before), and code 0 at 50 C with 149.9 mV.
+
+Rows judged in the CI run of commit 2358a0b (extracted column, schematic bias
+branch, ff, 1.32 V): ugdn_band0 214.45 mV at 5 C, ugdn_band1 177.15 mV at 50 C, ugdn_band2 153.69 mV at 90 C, ugdn_hot 152.88 mV at 125 C with code 3.
+
+Under mismatch (20 fixed-seed samples, the bias branch sampled too):
+the worst sample 134.0 mV (own row ugdn_hot_mismatch) and the mean minus 3 sigma 129.2 mV (own row ugdn_hot_mismatch_3sigma), code 3, ff, 1.32 V, 125 C, extracted column, schematic bias branch, CI run of commit 2358a0b (before the bias line: worst 136.1 mV); on the schematic column 144.9 and 134.3 mV (signoff sim, runs made here). Codes 0 to 2 under the same mismatch at their bands' tops plus 5
+C: `make ugdn-mismatch` (outside CI), not run for this version.
+
+A code colder than the die's temperature is the chip's error. Reset selects
+code 3; a weaker code is in force for reads from the 14th rising edge after
+reset or after it settles on the pins, a stronger one from the third
+(Pins). The keeper sizing and its sweep: doc/keeper-sweep.md.
+
+## The keepers' bias
+
+kbias (cells/kbias.sch), one for the macro: a 0.15/40 um NMOS with its gate
+on VDD sets the reference current into a 2.4/1.5 um PMOS diode, whose gate
+VBP every leg's limiter shares; a 40/40 um PMOS decouples VBP to VDD. The
+NMOS reference makes the keepers follow the read stacks' NMOS over process.
+It has no loop and one operating point; VBP runs in both periphery rows
+between VDD lines (shielded from PRE_N and KEN_N, design notes L4).
+
+| figure | value | condition | run, source |
+|---|---|---|---|
+| supply current | 0.587 uA (own row kbias_current, at most 1 uA) | ff, 1.32 V, 125 C | leg_current, CI run of commit 2358a0b, schematic |
+| the same at other conditions | 0.29 uA at ss, 1.08 V, 125 C; 0.50 uA at ss, 1.08 V, -40 C; 1.03 uA at ff, 1.32 V, -40 C | | leg_current by signoff sim, runs made here, schematic |
+| VDD less VBP | 0.30 V at ff, 1.32 V, 125 C; 0.48 V at ss, 1.08 V, -40 C | | the same runs |
+| code 3's keeper current, LBL at 0.76 VDD | tt 394.9, ss_hot 176.2, ff_hot 466.1, sf_cold 405.5, fs_hot 349.1 nA | each corner | leg_current; ff_hot in the CI run of commit 2358a0b, the others by signoff sim, schematic |
+| a leg's current mismatch, sigma over mean | A 0.050, B 0.070, C 0.052, D 0.049 (own rows leg_match_a to _d, at most 0.08) | ff, 1.32 V, 125 C, 20 samples, kbias sampled | leg_current, CI run of commit 2358a0b, schematic |
+| keepers within 5 % of their final current after VDD | tt 7.3 us, ss_hot 12.0 us, ff_hot 7.4 us, sf_cold 7.0 us, fs_hot 8.3 us (own row bias_settle, at most 20 us: RST_N's least low time) | VDD from 0 in 1 us through 10 ohm | power_up, CI run of commit 2358a0b, schematic |
+| the bias line's largest move in an access phase | tt 1.19, ss_hot 1.38, ff_hot 1.86, sf_cold 0.67, fs_hot 1.76 mV (own row vbp_move, at most 5 mV) | the march | march, CI run of commit 2358a0b, extracted column, schematic bias branch |
+| share of the leakage | 2.29 nA a bit | ff, 1.32 V, 125 C | leakage, CI run of commit 2358a0b |
 
 ## Energy and leakage
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| read energy, checkerboard word (mean over the march's reads) | 2.65 pJ (limit 3 pJ) | tt, 1.2 V, 27 C | march, CI run of commit 1aff2e3, extracted column |
-| the same at the other corners | ss_hot 2.14 pJ, ff_hot 3.63 pJ, sf_cold 2.12 pJ, fs_hot 3.34 pJ | | march, CI run of commit 1aff2e3, extracted column |
-| read energy, 16 ones read after 16 ones, both reads with the corner's code | 2.92 pJ (own row, limit 3 pJ: met; 3.78 pJ in the CI run of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 1aff2e3, extracted column |
-| leakage a bit, worst stored value | 7.81 nA (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 1aff2e3, schematic bitcells |
+| read energy, checkerboard word (mean over the march's reads) | 2.56 pJ (limit 3 pJ; 2.65 pJ before this keeper) | tt, 1.2 V, 27 C | march, CI run of commit 2358a0b, extracted column |
+| the same at the other corners | ss_hot 2.07 pJ, ff_hot 3.52 pJ, sf_cold 2.05 pJ, fs_hot 3.24 pJ (before: 2.14, 3.63, 2.12, 3.34 pJ) | | march, CI run of commit 2358a0b, extracted column |
+| read energy, 16 ones read after 16 ones, both reads with the corner's code | 2.76 pJ (own row, limit 3 pJ: met; 2.92 pJ before this keeper, CI run of commit 1aff2e3; 3.78 pJ in that of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 2358a0b, extracted column |
+| leakage a bit, worst stored value | 10.10 nA: the cells 7.81 nA, kbias 2.29 nA (0.587 uA over 256 bits) (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 2358a0b, schematic bitcells and kbias |
 
 Read energy is the charge from the macro's VDD over a whole read cycle times
 VDD: for the checkerboard, the mean over the march's reads (8 of 16 bits
@@ -249,17 +306,18 @@ run; design notes, E2). The first read after a band change that turns legs
 off costs more: the legs' limiters, drawn down in the read before, recharge
 from VDD (3.02 pJ for the second read of ones with the first at code 3,
 CI run of commit cadff25; design notes, E3). Leakage is the bitcell's own current from VDD
-and from its precharged LBL; about 7 nA a bit is the floor that the kit's
-devices set at that corner (design notes, B1).
+and from its precharged LBL, and the bias branch's current spread over the
+256 bits; about 7 nA a bit is the floor that the kit's devices set in the
+cells at that corner (design notes, B1).
 
 ## Bitcell
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 1aff2e3, schematic bitcell |
+| hold SNM, mean minus 3 sigma | 368.8 mV (limit 120 mV) | tt, 1.08 V, 125 C, 50 mismatch samples | hold_snm, CI run of commit 2358a0b, schematic bitcell |
 | write time, worst sample | 0.310 ns (limit 1.5 ns; 0.285 ns before the row lines carried the extracted capacitance) | ss, 1.08 V, -40 C, 50 mismatch samples, both directions | write, CI run of commit 1aff2e3, schematic bitcell |
 | value kept after the write closes, the write bitlines moving 0.474 ns after WWL has closed (the macro's least, order_wwl_write) | 1080 mV, least of 50 samples | same run | write, CI run of commit 1aff2e3, schematic bitcell |
-| cold speed-up, code 0 against code 3 | -0.11 % (t_hot 1.161 ns, t_cold 1.163 ns: the output latch's late opening sets both) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 1aff2e3, extracted column |
+| cold speed-up, code 0 against code 3 | -0.06 % (t_hot 1.161 ns, t_cold 1.162 ns: the output latch's late opening sets both) (stretch limit 15 %: unmet, out of reach) | tt, -40 C | access_codes, CI run of commit 2358a0b, extracted column |
 
 ## The timed model
 
@@ -286,34 +344,34 @@ are the largest of the four column runs'.
 
 | term | tt | ss_hot | run, source |
 |---|---|---|---|
-| t_ctrl | 0.203 ns | 0.322 ns | decoder bench in the model bench, CI run of commit 1aff2e3, schematic |
+| t_ctrl | 0.203 ns | 0.322 ns | decoder bench in the model bench, CI run of commit 2358a0b, schematic |
 | t_dec | 0.131 ns | 0.211 ns | same |
 | t_far_rise (RWL_EN at the row drivers to EN_FAR's rise) | 0.268 ns | 0.434 ns | same |
 | t_far_fall (CLK pin's fall to EN_FAR's fall) | 0.524 ns | 0.837 ns | same |
 | t_lat (EN_FAR's rise to LAT_EN at the columns) | 0.433 ns | 0.706 ns | same |
-| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.260, 0.264, 0.267, 0.270 ns | 0.428, 0.433, 0.438, 0.442 ns | model_column, CI run of commit 1aff2e3, extracted column |
-| t_out (LBLN to DOUT, latch open) | 0.311 ns | 0.515 ns | model_column, CI run of commit 1aff2e3, extracted column |
-| t_q (LAT_EN to DOUT, GBL settled) | 0.300 ns | 0.522 ns | model_column, CI run of commit 1aff2e3, extracted column |
-| UGDN(0) .. UGDN(3) at the corner's temperature | 266.5, 291.2, 305.8, 345.2 mV | 205.5, 234.9, 252.2, 298.4 mV | ugdn bench, CI run of commit 1aff2e3, extracted column |
-| model's read access, the corner's code | 1.203 ns | 1.984 ns | model, CI run of commit 1aff2e3 |
-| transistors' read access, the corner's code | 1.183 ns | 1.930 ns | access bench, CI run of commit 1aff2e3, extracted column |
-| model's error (row model_access, at most 10 %) | 1.72 % | 2.83 % | CI run of commit 1aff2e3 |
-| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.984 ns | model, CI run of commit 1aff2e3 |
+| t_lbl(0), t_lbl(1), t_lbl(2), t_lbl(3) | 0.261, 0.264, 0.267, 0.270 ns | 0.429, 0.433, 0.437, 0.441 ns | model_column, CI run of commit 2358a0b, extracted column, schematic bias branch |
+| t_out (LBLN to DOUT, latch open) | 0.298 ns | 0.496 ns | model_column, CI run of commit 2358a0b, extracted column |
+| t_q (LAT_EN to DOUT, GBL settled) | 0.300 ns | 0.522 ns | model_column, CI run of commit 2358a0b, extracted column |
+| UGDN(0) .. UGDN(3) at the corner's temperature | 230.7, 254.9, 287.4, 328.5 mV | 143.0, 171.1, 216.7, 273.8 mV | ugdn bench, CI run of commit 2358a0b, extracted column, schematic bias branch |
+| model's read access, the corner's code | 1.203 ns | 1.984 ns | model, CI run of commit 2358a0b |
+| transistors' read access, the corner's code | 1.183 ns | 1.929 ns | access bench, CI run of commit 2358a0b, extracted column |
+| model's error (row model_access, at most 10 %) | 1.68 % | 2.86 % | CI run of commit 2358a0b |
+| model's own read access at ss_hot (own row model_access_hot, at most 4.0 ns) | | 1.984 ns | model, CI run of commit 2358a0b |
 
 The logic bench (benches/logic_bench.sv, Icarus, row logic_bench) runs the
 model with the architecture's stage budgets as its terms: writes and reads
 of every row, reset inside reads and writes, ME low cycles, and the band
 code changed at several CLK phases with its two bits skewed in both orders;
-it checks DOUT and the code in force at every read, and that no enable, A_L, D_L or KEN_N moves inside CLK's high phase: 0 failures in 2044705 checks (CI run of commit 1aff2e3).
+it checks DOUT and the code in force at every read, and that no enable, A_L, D_L or KEN_N moves inside CLK's high phase: 0 failures in 2044705 checks (CI run of commit 2358a0b).
 
 ## The controller
 
 rtl/swakeep_ctrl.sv, synthesised by Yosys onto the kit's standard cells
 (syn/swakeep_ctrl.tcl); its netlist is what every macro bench simulates.
 Reset test (benches/logic_reset.sv, the netlist in Icarus with every other
-input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 1aff2e3). 85 cells, 1848.9 um2 (Yosys). Placed and routed with the kit's OpenROAD flow
+input unknown): 0 unknown outputs once reset has taken effect (CI run of commit 2358a0b). 85 cells, 1848.9 um2 (Yosys). Placed and routed with the kit's OpenROAD flow
 (flow/, mk/flow.mk; CORNERS = slow fast, 5 % derate, the constraints and
-what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 1aff2e3:
+what each exception is for in flow/swakeep_ctrl.sdc), CI run of commit 2358a0b (the same figures as in that of 1aff2e3):
 
 | figure | slow | fast |
 |---|---|---|
@@ -351,6 +409,12 @@ X7, fs_hot's own conditions (fast NMOS, slow PMOS, 1.32 V, 125 C) with code
 run alone (`make build/crossings/ugdn_X7.log`, without mismatch) on commit
 72b5a6e, extracted column. The other benches were not run at X7, and the
 table above and doc/crossings.md were not made again since commit f8aaf8f.
+All of these ran before the keeper's limiters moved onto the bias line
+(commit 2358a0b) and were not run again on it: the UGDN and leakage figures
+above are the old keeper's. On the new keeper, UGDN at ff, 1.08 V with the
+drawn codes: 143.9, 146.8, 171.9 and 210.5 mV (codes 3, 2, 1, 0 at 125, 90,
+50, 5 C; schematic, keeper sweep bench, runs made here), and at fs_hot with
+code 3 177.5 mV (schematic, a copy of the ugdn bench with kbias).
 
 ## The column
 
@@ -358,13 +422,39 @@ table above and doc/crossings.md were not made again since commit f8aaf8f.
 
 | figure | value | run |
 |---|---|---|
-| size | 4.0 x 209.36 um (837.4 um2; bounding box with well overhang 868.97 um2) | layout/column.tcl; signoff's column.area_um2 |
-| share | two lbl_periph 73.2 %, 16 bitcells 22.2 %, gbl_out 4.7 % | cell heights 76.6, 2.90, 9.76 um |
-| DRC (kit deck), LVS | 0 errors; match (314 devices) | signoff/column.toml, CI run of commit 1aff2e3 |
-| wiring of the extracted column | GBL 14.3 fF, LBL 6.8 fF each, WBL 11.7 fF, PRE_N 7.1 fF | `signoff extract signoff/column.toml column` on commit bd243f9's layout (unchanged since) |
-| row lines of the extracted column, a column | RWL 1.161 to 1.173 fF, WWL 1.405 to 1.421 fF (18.77 and 22.73 fF over 16 columns for the heaviest row, the replica row's load) | `signoff extract signoff/swakeep.toml column` on the same layout |
-| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 1aff2e3 |
-| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 1aff2e3 |
+| size | 4.0 x 84.87 um (339.5 um2; bounding box with well overhang 352.33 um2); 4.0 x 209.36 um before this keeper | layout/column.tcl; signoff's column.area_um2 |
+| share | 16 bitcells 54.7 %, two lbl_periph 33.8 %, gbl_out 11.5 % | cell heights 2.90, 14.355, 9.76 um |
+| DRC (kit deck), LVS | 0 errors; match (178 devices; 314 before) | signoff/column.toml, CI run of commit 2358a0b |
+| wiring of the extracted column | 138.69 fF in all; VBP 6.81 fF, 6.01 fF of it to VDD, PRE_N to VBP 6.3 aF | `signoff extract signoff/column.toml column` on commit 2358a0b's layout |
+| row lines of the extracted column, a column | RWL 1.161 to 1.173 fF, WWL 1.405 to 1.421 fF (18.77 and 22.73 fF over 16 columns for the heaviest row, the replica row's load); the bitcell rows are drawn as before, the figures are from commit bd243f9's layout and were not extracted again | `signoff extract signoff/swakeep.toml column` |
+| LU.b: farthest N+ outside a well from a substrate tie | 3.53 um (at most 20 um) | own rule script (meas/rules.py), CI run of commit 2358a0b |
+| wide-line spacing margin | 1.0 um, the script's cap: no wide line has a neighbour within its rule's space plus 1 um | own rule script, CI run of commit 2358a0b |
+
+## The macro's area
+
+An estimate: only the column is drawn. The other blocks are counted by their
+devices, each MOS at the area that the controller's kit cells take a MOS
+(the flow's cell area over its MOS count) at 70 % utilisation, except kbias's
+decoupling device, counted by its own gate, and the replica row's 16 cells,
+counted as bitcells.
+
+| block | counted as | area (um2) |
+|---|---|---:|
+| 16 columns | drawn, 16 x 4.0 x 84.87 um | 5,432 |
+| kbias | MPC's 40 x 40 um gate and its well, about 41 x 41 um; MNR and MPD | 1,700 |
+| controller | the flow's cell area, 1,950 um2 (CI run of commit 2358a0b), at 70 % utilisation | 2,786 |
+| decoder | 326 MOS at 2.26 um2 a MOS, and the replica row's 16 bitcells at 11.6 um2 | 922 |
+| 16 write drivers | 192 MOS at 2.26 um2 | 434 |
+| line drivers | 24 MOS at 2.26 um2 (the en_drivers are wider than a kit cell's devices: an underestimate) | 54 |
+| the macro | | 11,328, 44.3 um2 a bit |
+
+The columns alone are 21.2 um2 a bit (52 um2 before this keeper); kbias's
+decoupling device is 15 % of the macro. The MOS counts are the CI run's
+(doc/ci-cost.md, MOS by block); 2.26 um2 a MOS is the controller's 1,950 um2
+over its 1,234 MOS at 70 %.
+
+The kit's own SRAM macro RM_IHPSG13_2P_64x32_c2 (2,048 bits, two ports) is
+52,620.88 um2 by its Liberty's area, 25.7 um2 a bit.
 
 ## Not characterised
 

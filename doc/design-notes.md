@@ -479,6 +479,18 @@ from the schematic, the extracted column or the model.
   the poly: PRE_N to VBP 6.3 aF a column (`signoff extract signoff/column.toml
   column`).
 
+### L5. The CI run of commit 2358a0b did not sign off
+- What: signoff/column.toml failed ugdn_column ("kbias has no layout yet;
+  met on the schematic"), and the two read-stack faults of
+  signoff/swakeep.toml did not apply (1 of 2 hunks failed in
+  layout/column.tcl).
+- Cause: the column's ugdn bench holds the bias branch since DR-24, and in
+  a drawn configuration every block of a bench must be drawn; the fault's
+  patch carried the periphery's old height (76.6 um) as context.
+- Fix: the patch regenerated against the new column script (applied to a
+  copy, `make cells layout column-netlist`: DRC 0, the column 144.71 um
+  tall with the grown cell); kbias to be drawn (layout/kbias.tcl).
+
 ## Read energy
 
 ### E1. Read energy missed: 3.81 pJ a word against at most 3 pJ

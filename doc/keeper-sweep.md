@@ -1,186 +1,120 @@
 # Keeper sweep and sizing
 
 The local-bitline keeper of lbl_periph is sized by the iso-UGDN method
-(Meterelliyoz et al., ISLPED 2008, Section 4.5): one target U* = 150 mV
-(30 mV over the 120 mV limit) for every band code, met at fast, 1.32 V, at the
-band's top temperature plus 5 C (code 0 at 5 C, 1 at 50 C, 2 at 90 C, 3 at
-125 C), each code's keeper the weakest that meets it. Every figure here is
-from the schematic netlists (cells/lbl_periph.sch, cells/gbl_out.sch,
-cells/bitcell8t.sch, the column with its estimated wires) with the kit's
-models through `signoff sim`, except the UGDN rows' table, which names its
-source.
+(Meterelliyoz et al., ISLPED 2008, Section 4.5) as far as the periphery
+allows: one target U* = 150 mV (30 mV over the 120 mV limit), met at fast,
+1.32 V, at the band's top temperature plus 5 C (code 0 at 5 C, 1 at 50 C, 2
+at 90 C, 3 at 125 C). Every figure here is from the schematic netlists with
+the kit's models through `signoff sim`, except where a table names the
+extracted column.
 
 ## Leg structure
 
-Each leg runs VDD -> ML (a long PMOS, gate VSS: the leg's current limiter) ->
-ME (the enable, 0.15/0.13 um; gate VSS for A, KEN_N1..3 for B, C, D) -> MK
-(the keeper proper, 0.15/2 um, gated by LBLN) -> LBL.
+Each leg runs VDD -> ML (the limiter: a PMOS whose gate is the bias line VBP)
+-> ME (the enable, 0.15/0.13 um; gate VSS for A, KEN_N1..3 for B, C, D) -> MK
+(the keeper proper, 0.15/2 um, gated by LBLN) -> LBL. VBP comes from kbias,
+one reference branch for the macro: a 0.15/40 um NMOS with its gate on VDD
+into a 2.4/1.5 um PMOS diode, VBP decoupled to VDD by a 40/40 um PMOS. Every
+limiter mirrors the diode, so the keepers follow the NMOS reference over
+process, as the read stacks that they fight do.
 
-The first plan put the length in the LBLN-gated keeper itself. A scratch
-transient (kit models in a plain ngspice deck outside signoff: eight read
-stacks, 5 fF on LBL, legs of 0.15/63 um, ss, 1.08 V, 125 C, code 3) put that
-channel's charge on LBL and LBLN: LBL 50 % came 0.58 ns and LBLN 50 % 2.15 ns
-after RWL 50 %. With the same length in a supply-side device and a 2 um
-keeper, the same deck gave 0.20 ns and 0.38 ns. A minimum-length keeper under
-a 100 um supply-side device gave 0.86 ns and 0.93 ns: the long device's
-drain-side channel charge then reaches LBL through the strong keeper, which is
-why MK is 2 um long. The enables stay minimum, so KEN_N1..3 carry one
-0.15/0.13 um gate a leg.
+The length sits on the supply side and MK is 2 um long for the reason found
+with the first keeper (design notes, K1): a long channel on LBL and LBLN put
+its charge on both (LBLN 50 % 2.15 ns after RWL at ss, 1.08 V, 125 C, against
+0.38 ns with the length on the supply side).
+
+The limiters were 0.15/61 um (A to C) and 0.15/8 um (D), 23 and 3 series
+segments, gate on VSS; the periphery was 76.6 um tall. On the shared gate
+each is one device inside the envelope that the 20 um periphery gives (W
+0.15 to 0.5 um, L at most 2.5 um) with W x L of at least 0.3 um2, so that a
+leg's current varies by at most about 8 % (1 sigma) with the kit's mismatch
+(DR-22): A and B 0.15/2.5 um, C 0.25/1.4 um, D 0.5/0.6 um.
 
 The local inverter is skewed high (MPI 2/0.13 um over MNI 0.15/1 um; trip
 about 0.85 to 0.95 V at ff, 1.32 V in a scratch DC sweep). DR-10's trade: a
-higher trip point lowers the UGDN that a given leg gives (so the legs are
-shorter for U*) and speeds the read; UGDN itself measures what it costs.
+higher trip point lowers the UGDN that a given leg gives and speeds the read.
 
 ## The sweep
 
 `make keeper-sweep` (mk/keeper.mk): benches/keeper_sweep.sp, one local bitline
-as in the ugdn bench, with lbl_periph's own netlist in which leg A's limiter,
-the chain of 23 segments MLA[0:22], is given each W and each total L
-(build/keeper/lbl_periph_swept.spice), code 0 (leg A alone), corner ff_hot
-(ff, 1.32 V) at 5, 50, 90 and 125 C, the ugdn bench's stimulus and ramp rate
-(0.6 V in 480 us, steps of at most 1/38400 of it), UGDN by meas/ugdn.py: 44
-runs, about 45 minutes with two ngspice runs at a time. With the chain, runs
-stopped at the flip on a time step too small at 1/9600 and 1/19200 (design
-notes, K5). The table below is of the folded chain (run of 2026-12-24 on the
-tree of commit bd243f9); the shortest chain swept is 3 um, 0.13 um a
-segment.
+as in the ugdn bench with lbl_periph as drawn and kbias, whose reference NMOS
+is given a factor kref on its current (its length divided by kref,
+build/keeper/kbias_swept.spice), so that every leg of a code moves with it on
+the shared gate (DR-25: on a shared gate the legs' currents do not follow W/L,
+and a sweep of one leg does not size a code). VBP is loaded as in the macro
+(build/bench/vbp_load.spice); a second lbl_periph on the same VBP with LBL
+held at VDD/2 and LBLN at 0 meters the code's keeper current. Each code runs
+at its band's top plus 5 C, ff, 1.32 V, at three factors that bracket 150 mV:
+12 runs, about 20 minutes with two at a time. The table is of the run on the
+tree of commit 2358a0b.
+`make keeper-sweep-low` runs the drawn codes at ff, 1.08 V.
 
 <!-- keeper-sweep table: begin (written by make keeper-sweep) -->
-UGDN (mV) of leg A alone (code 0) against its limiter MLA's W/L, corner ff_hot at 1.32 V; MEA 0.15/0.13 um and MKA 0.15/2 um in series as in lbl_periph.
+UGDN (mV) of one local bitline against the strength of each whole keeper code (legs and the bias branch kbias together, a factor kref on kbias's reference current), corner ff_hot at 1.32 V. Keeper current: the code's, LBL at VDD/2 and LBLN at 0.
 
-| MLA W (um) | MLA L (um) | 5 C | 50 C | 90 C | 125 C |
-|---:|---:|---:|---:|---:|---:|
-| 1.2 | 8 | 326.7 | 278.2 | 230.7 | 185.0 |
-| 0.6 | 8 | 316.3 | 267.2 | 219.1 | 172.2 |
-| 0.15 | 3 | 318.9 | 269.6 | 221.4 | 174.6 |
-| 0.3 | 8 | 303.4 | 253.2 | 203.7 | 154.9 |
-| 0.15 | 8 | 290.1 | 237.5 | 185.1 | 132.9 |
-| 0.15 | 16 | 270.4 | 214.5 | 158.4 | 101.8 |
-| 0.15 | 32 | 249.1 | 189.5 | 129.3 | 67.0 |
-| 0.15 | 61 | 228.0 | 164.7 | 100.2 | 24.2 |
-| 0.15 | 125 | 203.6 | 135.6 | 64.5 | none (see below) |
-| 0.15 | 250 | 179.5 | 104.9 | none (see below) | none (see below) |
-| 0.15 | 500 | 152.3 | 54.1 | none (see below) | none (see below) |
+| code | temperature | kref | keeper current (nA) | UGDN (mV) |
+|---:|---:|---:|---:|---:|
+| 0 | 5 C | 0.1 | 7.0 | 140.2 |
+| 0 | 5 C | 0.2 | 15.7 | 166.9 |
+| 0 | 5 C | 1 | 64.3 | 214.4 |
+| 1 | 50 C | 0.4 | 45.9 | 145.5 |
+| 1 | 50 C | 0.5 | 56.0 | 153.3 |
+| 1 | 50 C | 1 | 102.1 | 177.2 |
+| 2 | 90 C | 0.8 | 156.5 | 144.7 |
+| 2 | 90 C | 1 | 191.2 | 153.7 |
+| 2 | 90 C | 1.2 | 225.0 | 161.0 |
+| 3 | 125 C | 0.9 | 435.7 | 148.0 |
+| 3 | 125 C | 1 | 482.0 | 152.9 |
+| 3 | 125 C | 1.1 | 527.9 | 157.3 |
 
-Points marked none have no UGDN: LBLN stood above Vn from Vn near 0 until it flipped, so the keeper held no margin worth the name (under 10 mV). The measurement said:
+Weakest keeper current of each code that holds U* = 150 mV at its band's top plus 5 C (log-current interpolation), against the code as drawn (kref = 1):
 
-- the only rising crossing is at Vn = 0.005 mV, the trivial meeting near 0
-- the only rising crossing is at Vn = 0.017 mV, the trivial meeting near 0
-- the only rising crossing is at Vn = 2.982 mV, the trivial meeting near 0
-
-Longest MLA L at W = 0.15 um that meets U* = 150 mV (log-L interpolation):
-
-- 5 C: the weakest leg in the sweep still meets 150.0 mV
-- 50 C: L = 87.6 um
-- 90 C: L = 19.5 um
-- 125 C: L = 5.3 um
+- code 0 at 5 C: 9.4 nA holds 150 mV; 64.3 nA drawn, UGDN 214.4 mV
+- code 1 at 50 C: 51.4 nA holds 150 mV; 102.1 nA drawn, UGDN 177.2 mV
+- code 2 at 90 C: 176.0 nA holds 150 mV; 191.2 nA drawn, UGDN 153.7 mV
+- code 3 at 125 C: 454.3 nA holds 150 mV; 482.0 nA drawn, UGDN 152.9 mV
 <!-- keeper-sweep table: end -->
 
-![UGDN against leg A's limiter length](keeper-sweep.png)
+![UGDN against each code's keeper current](keeper-sweep.png)
 
 ## Sizing
 
-Weakest single leg meeting U* (from the table): code 0 needs a leg longer
-than the 500 um swept at 5 C (500 um still gives 152.3 mV), code 1 a leg of
-about 88 um at 50 C, code 2 about 19.5 um at 90 C, code 3 about 5.3 um at
-125 C. Leakage of the seven cells at
-Vn = 150 mV grows about 40 times from 5 C to 125 C (a scratch DC run: 1.3 nA
-to 48 nA a cell with LBL at 0.7 V), and the cold codes want
-keepers that much weaker.
+- Codes 3 and 2 are sized to U*. C is the least gate area that puts code 2
+  (A + B + C) at 150 mV at 90 C; the reference's length (MNR 0.15/40 um)
+  then puts code 3 at 150 mV at 125 C. The reference draws 0.587 uA at ff,
+  1.32 V, 125 C (at most 1 uA, DR-23).
+- Codes 1 and 0 are not: A and B are the envelope's weakest and D its
+  strongest, a current ratio of about 9 on the shared gate, where iso-UGDN
+  needs code currents of about 1 : 5 : 19 : 66 (DR-26). Code 0 draws 64.3 nA
+  where 9.4 nA would hold 150 mV at 5 C; code 1 102.1 nA where 51.4 nA would
+  (the table above). The trade, code by code, is in the datasheet (Keeper
+  band code and UGDN); design notes, K10.
 
-Exact iso-UGDN at every code would take, adding the legs' currents as
-conductances, A = 480 um, B about 105 um, C about 25 um: about 610 um of
-0.15 um-wide channel a local bitline. Codes 3 and 2 are
-sized exactly; codes 1 and 0 are not:
-
-- Code 2 (A + B + C) is the weakest keeper that meets U* at 90 C. A, B and C
-  are equal (MLA = MLB = MLC = 0.15/61 um), the least channel for that sum of
-  currents (for n equal legs the total length is n^2 over the code's
-  conductance). This also makes the planted fault (leg D lost) fall well below
-  the limit at 125 C.
-- Code 3 adds D (MLD = 0.15/8 um), the weakest that meets U* at 125 C. D
-  carries about two thirds of code 3's keeper current.
-- Codes 1 and 0 then hold 193 and 228 mV instead of 150 mV: weaker legs A and
-  B would need the 480 um and 105 um channels above. Their keeper current is
-  0.1 to 0.2 % of the read current (below), so the cold read pays almost
-  nothing for it; the cost is that the cold codes' keepers are stronger than
-  the method asks.
-
-U* stays at 150 mV: raising it would make the hot keeper a bigger share of the
-read current and slow the hot read for no margin that any row asks for.
-
-The limiters add up to 3 x 61 + 8 = 191 um of 0.15 um-wide PMOS channel a
-local bitline (about 29 um2 of gate), longer than the 8-cell bitline itself
-(about 23 um drawn). They are drawn as series segments of 2.65 um, and the
-schematic has the same segments (design notes, K5).
+At ff, 1.08 V, the drawn codes hold 143.9, 146.8, 171.9 and 210.5 mV (codes
+3, 2, 1, 0 at 125, 90, 50, 5 C; schematic, runs made here before the make
+target).
 
 ## UGDN rows
 
-On the extracted column, CI run of commit bd243f9 (benches/ugdn.sp, Vn ramp
-0 to 0.5 V in 400 us, steps of at most 1/32000 of it):
+The rows on the extracted column with the schematic bias branch are the CI
+run's: README, Results; `make ugdn-temp` gives every code from -40 to 130 C
+(datasheet).
 
-| row | code | temperature | UGDN (mV) |
-|---|---:|---:|---:|
-| ugdn_hot | 3 | 125 C | 151.63 |
-| ugdn_band2 | 2 | 90 C | 151.69 |
-| ugdn_band1 | 1 | 50 C | 193.09 |
-| ugdn_band0 | 0 | 5 C | 228.06 |
-| ugdn_hot_mismatch, worst of 20 samples | 3 | 125 C | 136.12 |
-
-Before the column was drawn, with single-device limiters on the schematic
-column with estimated wires, steps of 1/8000 (at 1/4000 the four rows gave
-the same figures):
-
-| row | code | temperature | UGDN (mV) | LBL at the crossing (mV) |
-|---|---:|---:|---:|---:|
-| ugdn_hot | 3 | 125 C | 151.03 | 1037.4 |
-| ugdn_band2 | 2 | 90 C | 150.92 | 999.9 |
-| ugdn_band1 | 1 | 50 C | 192.55 | 946.0 |
-| ugdn_band0 | 0 | 5 C | 227.75 | 897.6 |
-
-Ramp rate (single-device limiters, schematic): the same runs with `--at tramp=800u` (half the rate) gave 150.96,
-150.74, 192.35 and 227.44 mV: 0.07 to 0.31 mV apart. The first ramp, 0.5 V in
-40 us, was too fast: halving it moved UGDN by 0.7 to 2.1 mV (152.28 against
-151.60 mV at code 3, 231.81 against 229.76 mV at code 0).
-
-Crossings (DR-12), same bench, code 3 at 125 C unless said:
-
-| corner | VDD | UGDN (mV) |
-|---|---:|---:|
-| ff | 1.08 V | 145.60 |
-| fs | 1.08 V | 184.12 |
-| fs (fs_hot) | 1.32 V | 195.09 |
-| ff, code 2 at 90 C | 1.08 V | 146.75 |
-| ff, code 1 at 50 C | 1.08 V | 188.25 |
-| ff, code 0 at 5 C | 1.08 V | 223.50 |
-
-Planted fault (tests/faults/legd_enable_vdd.patch, leg D's enable gate tied to
-VDD), applied to a scratch copy, `make cells`, then the ugdn bench at ff_hot,
-code 3, 125 C: 91.22 mV (the clean design: 151.03 mV), on the schematic
-column. The patch now changes the drawing too, and signoff's fault run on
-the extracted column gave 92.37 mV (CI run of commit bd243f9).
+The planted fault (tests/faults/legd_enable_vdd.patch, leg D's enable gate
+tied to VDD in the schematic and the drawing): 101.51 mV at ff, 1.32 V,
+125 C on the schematic column (a scratch copy of the tree); signoff's fault
+run on the extracted column is in the CI run.
 
 ## Keeper share of the read current
 
 `make keeper-share` (benches/keeper_sweep_share.sp, DC): each code's keeper
-current with LBL held at VDD/2 and LBLN at 0 (the keeper fully on, as while a
-read pulls LBL through VDD/2 before the inverter flips), against one read
-stack's current (cell holding 1, RWL high) at LBL = VDD/2.
-
-| condition | code | keeper (uA) | read stack (uA) | share |
-|---|---:|---:|---:|---:|
-| ff, 1.32 V, 5 C | 0 | 0.128 | 141.4 | 0.091 % |
-| ff, 1.32 V, 50 C | 1 | 0.221 | 134.0 | 0.165 % |
-| ff, 1.32 V, 90 C | 2 | 0.296 | 126.5 | 0.234 % |
-| ff, 1.32 V, 125 C | 3 | 0.844 | 119.9 | 0.704 % |
-| tt, 1.2 V, -40 C | 0 | 0.112 | 92.8 | 0.121 % |
-| tt, 1.2 V, -40 C | 3 | 1.038 | 92.8 | 1.118 % |
-
-At -40 C the hot code's keeper takes about 1.1 % of the read current and the
-cold code's 0.1 %: the LBL stage can move by about 1 % between them, the whole
-access by less. The stretch row cold_speedup (15 %) is out of reach with this
-sizing.
+current with LBL held at VDD/2 and LBLN at 0, against one read stack's
+current (cell holding 1, RWL high) at LBL = VDD/2, with kbias and the macro's
+32 peripheries on VBP. Code 3 at ff, 1.32 V, 125 C: 0.48 uA against 119.85 uA
+(0.40 %); at tt, -40 C code 0 draws 0.036 uA and code 3 0.51 uA (runs made
+here by `signoff sim` of that bench; the make target was not run). The cold
+speed-up that the keeper can buy stays far under the stretch row's 15 %
+(design notes, K4).
 
 ## Bank of eight local bitlines on one GBL (DR-9)
 
