@@ -17,7 +17,9 @@ VDD - VBP 0.30 V at ff, 125 C;
 0.48 V at ss, 1.08 V, -40 C.} 660 -320 0 0 0.2 0.2 {}
 T {MPC: 40/40 um: 16 LBLs falling at once move VBP
 by 4.0 mV (the legs' channel charge; 160 mV at 2/2 um).
-It slows power-up: VBP within 1 mV about 10 us after VDD.} 1160 -320 0 0 0.2 0.2 {}
+It slows power-up: VBP within 1 mV about 10 us after VDD.
+Drawn as two 20/40 um fingers: the kit's generator
+draws no single device over 29 um wide.} 1160 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MNR l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 lab=VBP}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=VDD}

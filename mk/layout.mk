@@ -3,7 +3,7 @@
 .PHONY: layout column-netlist layout-png
 
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := bitcell8t lbl_periph gbl_out column
+LAYOUT_CELLS := bitcell8t lbl_periph gbl_out column kbias
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 layout: $(LAYOUT_GDS)

@@ -55,7 +55,7 @@ figure, stated as RST_N's least low time after VDD (doc/datasheet.md, Pins).
 |---|---|---|---|
 | bitcell8t | xschem leaf | cells/bitcell8t.sch | 6T core (pull-up 0.15/0.30 um, pull-down and access 0.20/0.13 um) and a two-NMOS read stack gated by Q (0.50/0.13 um); a stored 1 conducts, DOUT = Q |
 | lbl_periph | xschem leaf | cells/lbl_periph.sch | LBL precharge; keeper legs A (always on), B, C, D, each a supply-side limiter on the bias line VBP (0.15/2.5, 0.15/2.5, 0.25/1.4, 0.5/0.6 um), an enable and a 2 um keeper gated by LBLN; high-trip local inverter; GBL pull-down with a PRE_N footer |
-| kbias | xschem leaf | cells/kbias.sch | the keepers' bias: reference NMOS 0.15/40 um (gate on VDD) into the diode 2.4/1.5 um, VBP decoupled to VDD by a 40/40 um PMOS; one for the macro, not drawn |
+| kbias | xschem leaf and layout | cells/kbias.sch, layout/kbias.tcl | the keepers' bias: reference NMOS 0.15/40 um (gate on VDD) into the diode 2.4/1.5 um, VBP decoupled to VDD by a 40/40 um PMOS; one for the macro, 85.0 x 24.7 um drawn (the column's configuration simulates it extracted; the macro's benches use its schematic) |
 | gbl_out | xschem leaf | cells/gbl_out.sch | GBL precharge and keeper, high-skew inverter, non-inverting output latch (transparent while LAT_EN), DOUT driver; sized for the later bank's 60 fF GBL |
 | write_driver | xschem leaf | cells/write_driver.sch | WBL = D & WEN, WBLB = !D & WEN; both low in reads |
 | predec2to4, row_driver, en_driver | xschem leaves | cells/ | static predecoder; NAND3 and driver for RWL and WWL; hand-sized line driver |

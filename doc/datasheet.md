@@ -432,24 +432,23 @@ code 3 177.5 mV (schematic, a copy of the ugdn bench with kbias).
 
 ## The macro's area
 
-An estimate: only the column is drawn. The other blocks are counted by their
-devices, each MOS at the area that the controller's kit cells take a MOS
-(the flow's cell area over its MOS count) at 70 % utilisation, except kbias's
-decoupling device, counted by its own gate, and the replica row's 16 cells,
-counted as bitcells.
+An estimate: the column and kbias are drawn. The other blocks are counted by
+their devices, each MOS at the area that the controller's kit cells take a
+MOS (the flow's cell area over its MOS count) at 70 % utilisation, and the
+replica row's 16 cells as bitcells.
 
 | block | counted as | area (um2) |
 |---|---|---:|
 | 16 columns | drawn, 16 x 4.0 x 84.87 um | 5,432 |
-| kbias | MPC's 40 x 40 um gate and its well, about 41 x 41 um; MNR and MPD | 1,700 |
+| kbias | drawn, 85.0 x 24.7 um (layout/kbias.tcl) | 2,100 |
 | controller | the flow's cell area, 1,950 um2 (CI run of commit 2358a0b), at 70 % utilisation | 2,786 |
 | decoder | 326 MOS at 2.26 um2 a MOS, and the replica row's 16 bitcells at 11.6 um2 | 922 |
 | 16 write drivers | 192 MOS at 2.26 um2 | 434 |
 | line drivers | 24 MOS at 2.26 um2 (the en_drivers are wider than a kit cell's devices: an underestimate) | 54 |
-| the macro | | 11,328, 44.3 um2 a bit |
+| the macro | | 11,728, 45.8 um2 a bit |
 
-The columns alone are 21.2 um2 a bit (52 um2 before this keeper); kbias's
-decoupling device is 15 % of the macro. The MOS counts are the CI run's
+The columns alone are 21.2 um2 a bit (52 um2 before this keeper); kbias,
+most of it its decoupling device, is 18 % of the macro. The MOS counts are the CI run's
 (doc/ci-cost.md, MOS by block); 2.26 um2 a MOS is the controller's 1,950 um2
 over its 1,234 MOS at 70 %.
 

@@ -489,7 +489,36 @@ from the schematic, the extracted column or the model.
   patch carried the periphery's old height (76.6 um) as context.
 - Fix: the patch regenerated against the new column script (applied to a
   copy, `make cells layout column-netlist`: DRC 0, the column 144.71 um
-  tall with the grown cell); kbias to be drawn (layout/kbias.tcl).
+  tall with the grown cell); kbias drawn (layout/kbias.tcl, L6).
+
+### L6. kbias: the generator would not draw the decoupling device
+- What: the kit's Magic generator never returned on sg13_lv_pmos W 40, L
+  40 um, nf 1, printing "Transistor width must be < 29 um to avoid tap
+  spacing violation" without end.
+- Cause: its tap-distance guard caps W at 29 um but goes on looping while L
+  is over 29 um too.
+- Fix: MPC drawn as two fingers of 20/40 um, which LVS merges into the
+  schematic's 40/40 um.
+- Then: lvs:kbias found MPC's terminals reaching the rest of VDD only
+  through the well: the foot VDD rail met the top rail only through the
+  n-well ties. Metal1 straps join the two rails at both edges of the cell.
+  `signoff run signoff/column.toml` then signed off (kbias 85.0 x 24.7 um,
+  3 devices; ugdn_column 254.89, 273.76, 152.85 mV at tt, ss_hot, ff_hot
+  on the extracted column and the extracted kbias).
+
+### L7. The read-stack fault no longer fails read access
+- What: tests/faults/read_stack_keeper_l.patch (the read stack drawn at the
+  keeper's 2 um) gave 3.851 ns at ss_hot on the access bench, under the
+  4.0 ns limit, so its entry read_stack_keeper_l_access is not caught
+  (`signoff run signoff/swakeep.toml --only faults` on the tree of commit
+  4dacd74); its model entry gave 4.096 ns and is caught. In the CI run of
+  commit 1aff2e3 the access was 4.083 ns.
+- Cause: the compact periphery made the column 84.87 um tall (144.71 um
+  with the grown cell, against about 269 um before): the bitlines that the
+  slowed read stack drives are shorter.
+- Standing: listed in signoff/pending as a miss; the design is not slowed to
+  catch it. The circuit faults still caught are leg D's enable (ugdn_hot)
+  and the read stack in the timed model (model_access_hot).
 
 ## Read energy
 
