@@ -224,8 +224,9 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
        ``make ugdn-mismatch`` for codes 0 to 2.
      - met: leg_match 0.050, 0.070, 0.052, 0.049; ugdn_hot_mismatch worst
        134.0 mV, mean minus 3 sigma 129.2 mV (CI run of commit 2358a0b,
-       extracted column, schematic bias branch); ``make ugdn-mismatch`` not
-       run
+       extracted column, schematic bias branch); ``make ugdn-mismatch``
+       (tree of commit 4dacd74): code 0 197.4 and 190.2 mV, code 1 159.0
+       and 153.6 mV , code 2 135.3 and 131.3 mV (worst, mean minus 3 sigma)
    * - DR-23
      - The bias branch's current, decoupling and power-up conflict.
      - serious

@@ -114,7 +114,7 @@ block runs at the corner (the model bench).
 | read_access_hot: CLK pin to the last DOUT bit, code 3 | at most 4.0 ns | 1.929 ns | ss, 1.08 V, 125 C | extracted column | met |
 | ugdn_hot: UGDN, code 3 | at least 120 mV | 152.9 mV | ff, 1.32 V, 125 C | extracted column, schematic bias branch | met |
 | ugdn_band2, band1, band0 | at least 120 mV | 153.7 mV, 177.2 mV, 214.5 mV | ff, 1.32 V, at 90, 50, 5 C | extracted column, schematic bias branch | met |
-| ugdn_column (signoff/column.toml) | at least 120 mV | 152.9, 273.8, 254.9 mV (ff_hot, ss_hot, tt) | three corners, each with its code | extracted column, schematic bias branch | figures met; the row fails signoff's column configuration: kbias has no layout (below) |
+| ugdn_column (signoff/column.toml) | at least 120 mV | 152.9, 273.8, 254.9 mV (ff_hot, ss_hot, tt) | three corners, each with its code | extracted column, schematic bias branch | figures met; failed in that run for want of kbias's layout; with kbias drawn and extracted, 152.9, 273.8, 254.9 mV and SIGNOFF PASS for signoff/column.toml (run outside CI, commit 5e4bc46) |
 | column DRC, LVS | zero errors, a match | 0 errors; match (178 devices) | | layout | met |
 | hold_snm: mean minus 3 sigma | at least 120 mV | 368.8 mV | tt, 1.08 V, 125 C, 50 mismatch samples | schematic bitcell | met |
 | write_time: worst sample | at most 1.5 ns | 0.310 ns | ss, 1.08 V, -40 C, 50 mismatch samples | schematic bitcell | met |
@@ -276,9 +276,15 @@ leakage: about 7 nA a bit in the cells by analysis, three attempts, and
 2.29 nA a bit of the bias branch).
 
 Not signed off yet: the CI run of commit 2358a0b failed ugdn_column in
-signoff/column.toml (kbias, in the column's ugdn bench, has no layout) and
-could not apply the read-stack fault (its patch, mended since). Until a CI
-run signs off both configurations, this version is not released.
+signoff/column.toml (kbias, in the column's ugdn bench, had no layout) and
+could not apply the read-stack fault (its patch). Since then kbias is drawn
+and `signoff run signoff/column.toml` signs off on its own (SIGNOFF PASS,
+run outside CI on the tree of commit 5e4bc46: ugdn_column 254.9, 273.8,
+152.9 mV at tt, ss_hot, ff_hot with the extracted kbias); the patch is
+mended, and its access entry is no longer caught (3.851 ns against 4.0 ns:
+the compact column is faster; listed in signoff/pending, design notes L7).
+No CI run has been made on these commits: until one signs off both
+configurations, this version is not released.
 
 Known limits that no row judges:
 - CI's cost is over its goal (above).
@@ -307,7 +313,8 @@ Known limits that no row judges:
   more (design notes, K10): the compact periphery's limiter range.
 - The whole-macro benches run only on the extracted column: the stimulus
   writes the array's start state in its names (design notes, S11).
-- `make ugdn-mismatch` (codes 0 to 2 under mismatch) was not run.
+- A new planted slip for read access is wanted: the read-stack fault's
+  access entry is no longer caught (design notes, L7; signoff/pending).
 
 ## Files
 

@@ -261,7 +261,10 @@ branch, ff, 1.32 V): ugdn_band0 214.45 mV at 5 C, ugdn_band1 177.15 mV at 50 C, 
 
 Under mismatch (20 fixed-seed samples, the bias branch sampled too):
 the worst sample 134.0 mV (own row ugdn_hot_mismatch) and the mean minus 3 sigma 129.2 mV (own row ugdn_hot_mismatch_3sigma), code 3, ff, 1.32 V, 125 C, extracted column, schematic bias branch, CI run of commit 2358a0b (before the bias line: worst 136.1 mV); on the schematic column 144.9 and 134.3 mV (signoff sim, runs made here). Codes 0 to 2 under the same mismatch at their bands' tops plus 5
-C: `make ugdn-mismatch` (outside CI), not run for this version.
+C: `make ugdn-mismatch UGDNMM_JOBS=3` (outside CI, on the tree of commit
+4dacd74, extracted column, schematic bias branch): code 0 at 5 C worst
+197.4 mV, mean minus 3 sigma 190.2 mV; code 1 at 50 C 159.0 and 153.6 mV;
+code 2 at 90 C 135.3 and 131.3 mV. All hold 120 mV in both figures.
 
 A code colder than the die's temperature is the chip's error. Reset selects
 code 3; a weaker code is in force for reads from the 14th rising edge after

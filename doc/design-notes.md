@@ -189,6 +189,17 @@ from the schematic, the extracted column or the model.
   column only (their schematic runs here were made in scratch copies with
   the names rewritten).
 
+### S12. make ugdn-mismatch printed no figures
+- What: after its 60 runs the target printed "no figures" for every code
+  (tree of commit 4dacd74).
+- Cause: its sed read values.csv field by field at commas, and the 3sigma
+  row's "where" field is quoted and holds a comma; it also took every
+  sample's row rather than the least.
+- Fix: the figures are read with Python's csv module in a target of their
+  own, `make ugdn-mismatch-table`, which fails unless it finds 20 samples
+  and both 3sigma values; it printed code 0 197.41 and 190.16 mV, code 1
+  158.98 and 153.56 mV, code 2 135.32 and 131.32 mV.
+
 ## Bitcell and write driver
 
 ### B1. Leakage stretch row missed (leakage, stretch: at most 2 nA a bit at ff, 1.32 V, 125 C)
