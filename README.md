@@ -281,7 +281,8 @@ could not apply the read-stack fault (its patch). Since then kbias is drawn
 and `signoff run signoff/column.toml` signs off on its own (SIGNOFF PASS,
 run outside CI on the tree of commit 5e4bc46: ugdn_column 254.9, 273.8,
 152.9 mV at tt, ss_hot, ff_hot with the extracted kbias); the patch is
-mended, and its access entry is no longer caught (3.851 ns against 4.0 ns:
+mended, and its access entry is no longer caught (3.851 ns against 4.0 ns in
+its fault run outside CI, whose verdict timed out:
 the compact column is faster; listed in signoff/pending, design notes L7).
 No CI run has been made on these commits: until one signs off both
 configurations, this version is not released.

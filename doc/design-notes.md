@@ -521,15 +521,19 @@ from the schematic, the extracted column or the model.
 - What: tests/faults/read_stack_keeper_l.patch (the read stack drawn at the
   keeper's 2 um) gave 3.851 ns at ss_hot on the access bench, under the
   4.0 ns limit, so its entry read_stack_keeper_l_access is not caught
-  (`signoff run signoff/swakeep.toml --only faults` on the tree of commit
-  4dacd74); its model entry gave 4.096 ns and is caught. In the CI run of
-  commit 1aff2e3 the access was 4.083 ns.
+  (the fault runs of `signoff run signoff/swakeep.toml --only faults` on
+  the tree of commit 4dacd74; that run itself ended in a time-out of its
+  clean reference runs, made beside other jobs, so it printed no verdict);
+  its model entry gave 4.096 ns, over the limit. In the CI run of commit
+  1aff2e3 the access was 4.083 ns.
 - Cause: the compact periphery made the column 84.87 um tall (144.71 um
   with the grown cell, against about 269 um before): the bitlines that the
   slowed read stack drives are shorter.
 - Standing: listed in signoff/pending as a miss; the design is not slowed to
-  catch it. The circuit faults still caught are leg D's enable (ugdn_hot)
-  and the read stack in the timed model (model_access_hot).
+  catch it. The circuit faults that still move their rows are leg D's
+  enable (ugdn_hot, 101.6 mV in the CI run of commit 2358a0b) and the read
+  stack in the timed model (model_access_hot, 4.096 ns); the next CI run
+  judges both.
 
 ## Read energy
 
