@@ -86,7 +86,7 @@ UGDN_RAMP_STEPS = 64000
 UGDN_LIMIT_MV = 120.0
 
 # ngspice log lines that void a run (a failed measure is judged by the figure that uses it);
-# "simulation interrupted" alone is a deck's own stop before it resumes (benches/access.sp)
+# "simulation interrupted" alone is a deck's own stop before it resumes (as benches/access_codes.sp stops)
 RUN_FAILED = re.compile(r"^\s*(error\b(?!: measure)|fatal\b)|simulation interrupted due to error|timestep too small|"
                         r"no simulations run|unable to find definition|aborted", re.I | re.M)
 MEASURE_FAILED = re.compile(r"^\s*error: measure\s+(\w+)|^\s*\.meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I | re.M)

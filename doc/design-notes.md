@@ -290,6 +290,7 @@ from the schematic, the extracted column or the model.
   channel charge reaches LBL through it), hence the 2 um keeper.
 
 ### K2. Iso-UGDN is not reached at codes 1 and 0
+- Superseded by K6 and K10 (the limiters on a bias line); kept as the record.
 - What: with U* fixed at 150 mV (DR-16), codes 3 and 2 meet it
   (151.0 and 150.9 mV, ugdn bench, ff, 1.32 V, 125 and 90 C, schematic
   column), codes 1 and 0 hold 192.6 and 227.8 mV.
@@ -347,6 +348,7 @@ from the schematic, the extracted column or the model.
   column). The row stays a stretch row, unmet and listed.
 
 ### K5. The 61 um limiters do not fit the column's pitch (layout)
+- Superseded by K6 (single limiters on a bias line); kept as the record.
 - What: legs A to C's limiters, one PMOS each of 0.15/61 um, are longer than
   the whole column is wide, and a single device that long can't be folded
   by the kit's generator.
