@@ -1,4 +1,4 @@
-* read_energy_ones: read energy of the whole Swakeep macro with the worst data
+* read_energy_ones: read energy of the whole Swakeep macro, 16 ones read after 16 ones
 * Rows 14 and 15 store 0xFFFF from t = 0 (.ic, no write). Reset, idle
 * cycles while the band code is agreed (DR-19), then both rows are read with
 * the corner's code in force, row 14 at the 14th rising edge after RST_N rises

@@ -126,7 +126,7 @@ schematic or the extracted column; "CI run" is ``.ci/run`` on a clean clone.
      - minor
      - Read energy measured from the macro's supply over whole read cycles.
      - Row ``read_energy`` on the march; own row ``read_energy_ones``.
-     - met: 2.65 pJ at tt, the worst word 2.92 pJ with the late output
+     - met: 2.65 pJ at tt, 16 ones after 16 ones 2.92 pJ with the late output
        latch (design notes E2, E3; CI run of commit 1aff2e3, extracted
        column)
    * - DR-14

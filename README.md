@@ -4,16 +4,19 @@ Swakeep is a 16-word by 16-bit 8T SRAM hard macro on IHP SG13G2 (sg13_lv
 devices, 1.2 V, 1.08 to 1.32 V, -40 to 125 C), the line buffer of an
 image-sensor readout chip. Its local-bitline keeper is sized by temperature
 band instead of for the hottest case: a 2-bit band code on pins, from the
-chip's own sensor, enables one to four keeper legs, each code the weakest
-keeper that holds the noise margin (UGDN) in its band. Every block is
-transistors: xschem leaf cells, hand-written SPICE levels above them, and a
-SystemVerilog controller synthesised onto the kit's standard cells. The
-column (16 bitcells, both local-bitline peripheries and the GBL end) is
-drawn in Magic and simulated from its extracted netlist in every
-whole-macro bench. A timed SystemVerilog model (rtl/swakeep_model.sv) takes
-its terms from block runs at each corner and is held to the transistors; the
-controller is checked by a self-checking logic bench, a reset test of its
-netlist and the kit's OpenROAD flow. The datasheet is doc/datasheet.md.
+chip's own sensor, enables one to four keeper legs; each code enables a
+keeper that holds the noise margin (UGDN) in its band. Codes 3 and 2 are the
+weakest that hold 150 mV at the band's top plus 5 C, and codes 1 and 0 are
+stronger than their bands need (datasheet, Keeper band code and UGDN).
+Every block is transistors: xschem leaf cells, hand-written SPICE levels
+above them, and a SystemVerilog controller synthesised onto the kit's
+standard cells. The column (16 bitcells, both local-bitline peripheries
+and the GBL end) is drawn in Magic and simulated from its extracted netlist
+in every whole-macro bench. A timed SystemVerilog model
+(rtl/swakeep_model.sv) takes its terms from block runs at each corner and is
+held to the transistors; the controller is checked by a self-checking logic
+bench, a reset test of its netlist and the kit's OpenROAD flow. The
+datasheet is doc/datasheet.md.
 
 Swakeep has no feedback amplifier and no self-biased block. The keepers'
 bias line comes from one reference branch for the macro (kbias): a long
@@ -258,6 +261,9 @@ decoder timing).
 | hold of every input after CLK's rise | 0.5 ns |
 | read access, CLK's rise to DOUT | 4.0 ns (the specification's, slow, 1.08 V, 125 C) |
 | DOUT valid | from the access time after a read's edge to the next read's edge |
+
+Timing and energy figures are for 20 fF of wire and one sg13g2_dfrbpq_1 D
+input on each DOUT pin. The read energy includes that load's charge.
 
 The figures measured at each corner, with their runs, are in
 doc/datasheet.md (Timing).

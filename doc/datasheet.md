@@ -4,8 +4,10 @@ Swakeep is a 16-word by 16-bit SRAM hard macro on IHP SG13G2: 8T bitcells
 with a decoupled read port, sg13_lv devices, one supply of 1.08 to 1.32 V,
 -40 to 125 C, 50 MHz, one operation a cycle. Its local-bitline keeper has four
 legs, enabled by a 2-bit band code from the chip's temperature sensor: each
-code enables the weakest keeper that holds the read's noise margin (UGDN) in
-its band.
+code enables a keeper that holds the noise margin (UGDN) in its band. Codes 3
+and 2 are the weakest that hold 150 mV at the band's top plus 5 C, and codes 1
+and 0 are stronger than their bands need (datasheet, Keeper band code and
+UGDN).
 
 ## Where the figures come from
 
@@ -93,7 +95,7 @@ wordlines close, and only then PRE_N falls and the GBL is precharged.
 | WE | in | write (1) or read (0) |
 | ADDR[3:0] | in | row address |
 | DIN[15:0] | in | write data |
-| DOUT[15:0] | out | read data, DOUT = the stored bit; held until the next read's edge |
+| DOUT[15:0] | out | read data, DOUT = the stored bit; held until the next read's edge. Timing and energy figures are for 20 fF of wire and one sg13g2_dfrbpq_1 D input on each DOUT pin. The read energy includes that load's charge. |
 | BAND[1:0] | in | keeper band code (0: -40 to 0 C, 1: 0 to 45 C, 2: 45 to 85 C, 3: 85 to 125 C), asynchronous, its two bits skewed by at most 10 CLK cycles; a stronger (hotter) code is in force for reads from the third rising edge after it settles, a weaker one from the 14th |
 | VDD, VSS | | one supply, 1.08 to 1.32 V |
 
@@ -295,9 +297,9 @@ between VDD lines (shielded from PRE_N and KEN_N, design notes L4).
 
 | figure | value | condition | run, source |
 |---|---|---|---|
-| read energy, checkerboard word (mean over the march's reads) | 2.56 pJ (limit 3 pJ; 2.65 pJ before this keeper) | tt, 1.2 V, 27 C | march, CI run of commit 2358a0b, extracted column |
-| the same at the other corners | ss_hot 2.07 pJ, ff_hot 3.52 pJ, sf_cold 2.05 pJ, fs_hot 3.24 pJ (before: 2.14, 3.63, 2.12, 3.34 pJ) | | march, CI run of commit 2358a0b, extracted column |
-| read energy, 16 ones read after 16 ones, both reads with the corner's code | 2.76 pJ (own row, limit 3 pJ: met; 2.92 pJ before this keeper, CI run of commit 1aff2e3; 3.78 pJ in that of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C | read_energy_ones, CI run of commit 2358a0b, extracted column |
+| read energy, checkerboard word (mean over the march's reads) | 2.56 pJ (limit 3 pJ; 2.65 pJ before this keeper) | tt, 1.2 V, 27 C. Timing and energy figures are for 20 fF of wire and one sg13g2_dfrbpq_1 D input on each DOUT pin. The read energy includes that load's charge. | march, CI run of commit 2358a0b, extracted column |
+| the same at the other corners | ss_hot 2.07 pJ, ff_hot 3.52 pJ, sf_cold 2.05 pJ, fs_hot 3.24 pJ (before: 2.14, 3.63, 2.12, 3.34 pJ) | the same DOUT load | march, CI run of commit 2358a0b, extracted column |
+| read energy, 16 ones read after 16 ones, both reads with the corner's code | 2.76 pJ (own row, limit 3 pJ: met; 2.92 pJ before this keeper, CI run of commit 1aff2e3; 3.78 pJ in that of commit 1bc849d, before the late output latch) | tt, 1.2 V, 27 C, the same DOUT load | read_energy_ones, CI run of commit 2358a0b, extracted column |
 | leakage a bit, worst stored value | 10.10 nA: the cells 7.81 nA, kbias 2.29 nA (0.587 uA over 256 bits) (stretch limit 2 nA: unmet) | ff, 1.32 V, 125 C | leakage, CI run of commit 2358a0b, schematic bitcells and kbias |
 
 Read energy is the charge from the macro's VDD over a whole read cycle times

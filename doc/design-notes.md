@@ -560,7 +560,7 @@ from the schematic, the extracted column or the model.
   (spice/column.spice, spice/swakeep.spice).
 - After: march at tt (schematic): e_read 2.45 pJ, 512 of 512 bits.
 
-### E2. Read energy with the worst data missed: 16 ones read after 16 ones
+### E2. Read energy of 16 ones read after 16 ones missed
 - What: benches/read_energy_ones.sp (0xFFFF in rows 14 and 15, row 15 read
   after row 14, tt) gave 3.41 pJ on the schematic column with estimated
   wires (`signoff sim` in a scratch configuration, commit f8aaf8f with the
@@ -636,7 +636,7 @@ from the schematic, the extracted column or the model.
   speed-up (stretch, already out of reach) shrinks with it; access at
   ss_hot rose from 1.520 to 1.902 ns, against 4.0 ns.
 
-### E3. Read energy with the worst data missed again: 3.02 pJ after a band change
+### E3. Read energy of 16 ones read after 16 ones missed again: 3.02 pJ after a band change
 - What: read_energy_ones 3.024 pJ at tt against at most 3 pJ (CI run of
   commit cadff25, extracted column); 2.93 pJ in the CI run of 9fa7a04.
 - Cause: the bench's first read of ones came at the 13th edge after reset,
